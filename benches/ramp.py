@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Ramp bench: one part of eight DC levels through the whole converter."""
+import csv
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from scripts import converter_deck as cd  # noqa: E402
+from scripts import ramp_figures as rf  # noqa: E402
+
+LEVELS_FILE = "tests/cases/ramp_levels.csv"
+SAMPLES = 8
+CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
+COARSE_BITS = [f"xdut.r{bit}" for bit in range(5, -1, -1)]
+BACKEND_BITS = [f"xdut.b{bit}" for bit in range(5, -1, -1)]
+SAVED = (["clk", "valid"] + CODE_BITS + COARSE_BITS + BACKEND_BITS
+         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.ctp", "xdut.xcore.ctn"])
+
+
+def short(name):
+    return name.split(".")[-1]
+
+
+def part_levels(root, part):
+    rows = []
+    with open(os.path.join(root, LEVELS_FILE)) as source:
+        for row in csv.DictReader(line for line in source if not line.startswith("#")):
+            if int(row["part"]) == part:
+                rows.append((int(row["index"]), float(row["vdiff_v"])))
+    if len(rows) != SAMPLES:
+        raise cd.BenchError(f"{LEVELS_FILE} has {len(rows)} levels for part {part}, not {SAMPLES}")
+    return [level for _, level in sorted(rows)]
+
+
+def main():
+    root = os.getcwd()
+    part = int(cd.environment("SIGNOFF_PART"))
+    workdir = cd.environment("SIGNOFF_DIR")
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = float(cd.environment("SIGNOFF_VDD"))
+    levels = part_levels(root, part)
+
+    # two more periods so that the last code is read, and a third for its handover margin
+    stop_ns = cd.sampling_edge_ns(SAMPLES + 2) + 3.0
+    deck = os.path.join(workdir, "ramp.sp")
+    data = os.path.join(workdir, "ramp.txt")
+    names = [short(name) for name in SAVED]
+    cd.write_deck(deck, root, f"ramp part {part} at {corner}", levels, stop_ns,
+                  [f"v({name})" for name in SAVED], "ramp.txt")
+    cd.run_ngspice(deck, os.path.join(workdir, "ramp.log"), timeout_s=3000)
+
+    time, signals = rf.read_wrdata(data, names)
+    threshold = vdd / 2
+    edges = rf.crossings(time, signals["clk"], threshold, rising=True)
+    edges = edges[edges > cd.sampling_edge_ns(0) * 1e-9 - 2e-9]
+    if len(edges) < SAMPLES + 3:
+        raise cd.BenchError(f"only {len(edges)} sampling edges after reset")
+
+    # codes registered on the second rising edge after each sampling edge
+    read_times = edges[2:SAMPLES + 2] + 2e-9
+    codes = rf.bus_value(time, signals, CODE_BITS, read_times, threshold)
+    valid = rf.value_at(time, signals["valid"], read_times) > threshold
+
+    backend_done = rf.crossings(time, signals["bdone"], threshold)
+    coarse_done = rf.crossings(time, signals["cdone"], threshold)
+    latency = rf.latencies(edges, backend_done, SAMPLES)
+    margin = rf.handover_margins(edges, backend_done, coarse_done, SAMPLES)
+
+    finish = rf.pair_after(edges, coarse_done, SAMPLES)
+    coarse = rf.coarse_value(np.array([[rf.value_at(time, signals[short(name)], when) > threshold
+                                        for name in COARSE_BITS] for when in finish]).astype(int))
+    residue = rf.value_at(time, signals["ctp"], finish) - rf.value_at(time, signals["ctn"], finish)
+    backend = rf.bus_value(time, signals, [short(n) for n in BACKEND_BITS],
+                           rf.pair_after(edges, backend_done, SAMPLES) + 1e-9, threshold)
+
+    print(f"ramp part {part} at {corner}: level, coarse R, backend B, code, valid, latency")
+    for index in range(SAMPLES):
+        print(f"  {levels[index] * 1000:9.3f} mV  R {coarse[index]:2d}  B {backend[index]:2d}  "
+              f"code {codes[index]:4d}  valid {int(valid[index])}  latency {latency[index] * 1e9:6.2f} ns")
+
+    if np.all(valid):
+        inl = rf.local_inl(levels, codes)
+    else:
+        # a code that never became valid is a missed conversion, the worst error there is
+        print(f"  {int(np.sum(~valid))} of {SAMPLES} codes not valid at their read edge")
+        inl = 1023.0
+    print(f"local_inl_lsb = {inl:.3f}")
+    print(f"latency_ns = {np.max(latency) * 1e9:.3f}")
+    print(f"handover_margin_ns = {np.min(margin) * 1e9:.3f}")
+    print(f"coarse_step_mv = {rf.coarse_step(levels, coarse, residue) * 1000:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (cd.BenchError, rf.FigureError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,109 @@
+"""Whole-converter ngspice deck: the IP with its output logic, driven the way a board would."""
+import os
+import subprocess
+
+PERIOD_NS = 50.0
+FIRST_FALL_NS = 5.0
+RESET_FALL_NS = 0.5
+RESET_RELEASE_NS = 2.0
+# rst_n pulses low from 0.5 to 2 ns, so the synchroniser releases on the falling edge at 55 ns
+# and the first sampling edge is the rising edge at 80 ns. The pulse starts high because
+# the output logic in Verilator starts at zero and only sees a reset on a falling rst_n.
+FIRST_SAMPLE_NS = FIRST_FALL_NS + PERIOD_NS + PERIOD_NS / 2
+
+LEVELS_ABOVE = ["cells/coarse_sequencer.spice", "cells/backend_sequencer.spice",
+                "cells/ardent_core.spice", "cells/ardent_pipe.spice"]
+COSIM_LIBRARY = "build/cosim/output_logic_cosim.so"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def sampling_edge_ns(index):
+    return FIRST_SAMPLE_NS + index * PERIOD_NS
+
+
+def input_pwl(levels_v, common_mode, sign):
+    """Each level is applied 2 ns after the sampling edge before its own, while the switch is off."""
+    points = [(0.0, common_mode + sign * levels_v[0] / 2)]
+    for index in range(1, len(levels_v)):
+        change = sampling_edge_ns(index - 1) + 2.0
+        points.append((change, common_mode + sign * levels_v[index - 1] / 2))
+        points.append((change + 1.0, common_mode + sign * levels_v[index] / 2))
+    return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
+
+
+def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512, test_mode=0,
+               force_code=0, extra_control=""):
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    common_mode = float(os.environ.get("SIGNOFF_VCM", "0.9"))
+    includes = "\n".join(f".include {os.path.join(root, level)}" for level in LEVELS_ABOVE)
+    cosim = os.path.join(root, COSIM_LIBRARY)
+    if not os.path.isfile(cosim):
+        raise BenchError(f"{cosim} is missing; run make first")
+    trim_bits = " ".join(("vdd" if (trim >> bit) & 1 else "0") for bit in range(9, -1, -1))
+    force_bits = " ".join(("vdd" if (force_code >> bit) & 1 else "0") for bit in range(5, -1, -1))
+    mode = "vdd" if test_mode else "0"
+    deck = f"""{title}
+.include {header}
+.include {netlist}
+{includes}
+.model ardent_output_logic d_cosim (simulation="{cosim}" delay=10p)
+
+* supply, references and input through their source impedances
+Vdd vdd 0 {{vdd}}
+Vrefp refp_source 0 {{vrefp}}
+Rrefp refp_source vrefp 10
+Vrefn refn_source 0 {{vrefn}}
+Rrefn refn_source vrefn 10
+Vinp inp_source 0 PWL({input_pwl(levels_v, common_mode, +1)})
+Rinp inp_source vinp 100
+Vinn inn_source 0 PWL({input_pwl(levels_v, common_mode, -1)})
+Rinn inn_source vinn 100
+
+* 20 MHz clock with 100 ps edges, reset released before the first falling edge
+Vclk clk_source 0 PULSE({vdd} 0 {FIRST_FALL_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
+Rclk clk_source clk 50
+Vrst rst_source 0 PWL(0 {vdd} {RESET_FALL_NS}n {vdd} {RESET_FALL_NS + 0.1}n 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})
+Rrst rst_source rst_n 50
+
+Xdut vinp vinn vrefp vrefn clk rst_n {mode} {force_bits} {trim_bits}
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
++ raw11 raw10 raw9 raw8 raw7 raw6 raw5 raw4 raw3 raw2 raw1 raw0 vdd 0 ardent_pipe
+
+.control
+set num_threads=1
+save {' '.join(saved)}
+tran 0.1n {stop_ns}n
+{extra_control}
+wrdata {data_file} {' '.join(saved)}
+.endc
+.end
+"""
+    with open(path, "w") as out:
+        out.write(deck)
+
+
+def run_ngspice(deck, log, timeout_s):
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], stdout=open(log, "w"), stderr=subprocess.STDOUT,
+                                timeout=timeout_s, cwd=os.path.dirname(deck) or ".")
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"ngspice ran past {timeout_s} s on {deck}") from error
+    text = open(log, errors="replace").read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+    for marker in ("Error:", "error:", "singular matrix", "Timestep too small", "aborted"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker.strip()}'; see {log}")
+    return text

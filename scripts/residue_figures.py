@@ -1,0 +1,150 @@
+#!/usr/bin/env python3
+"""Residue bench figures from the waveform files that benches/residue.sp writes."""
+
+import glob
+import math
+import os
+import sys
+
+SETTLE_AFTER_DONE = 0.5e-9
+OUTPUT_SPAN = 0.8
+MIN_SWEEP_POINTS = 5
+COLUMNS = ["time", "vin", "vout", "v(amp)", "v(done)"]
+
+
+class BenchDataError(Exception):
+    pass
+
+
+def read_waveform(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != COLUMNS:
+            raise BenchDataError(f"{path}: unexpected columns {header}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(COLUMNS):
+                raise BenchDataError(f"{path}:{number}: expected {len(COLUMNS)} fields")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise BenchDataError(f"{path}:{number}: not a number")
+            if not all(math.isfinite(value) for value in values):
+                raise BenchDataError(f"{path}:{number}: not a finite number")
+            rows.append(values)
+    if len(rows) < 2:
+        raise BenchDataError(f"{path}: no waveform")
+    times = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchDataError(f"{path}: time does not increase")
+    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
+
+
+def value_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise BenchDataError(f"time {when:.3e} s is outside the waveform")
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            span = times[index] - times[index - 1]
+            weight = (when - times[index - 1]) / span
+            return values[index - 1] + weight * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def rising_crossing(times, values, level, after=None):
+    for index in range(1, len(times)):
+        if after is not None and times[index] <= after:
+            continue
+        if values[index - 1] < level <= values[index]:
+            weight = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + weight * (times[index] - times[index - 1])
+    return None
+
+
+def handover(wave, path):
+    """Times of the amp edge and of done, and the output once done has settled."""
+    times = wave["time"]
+    level = 0.5 * max(wave["v(amp)"])
+    if level <= 0:
+        raise BenchDataError(f"{path}: amp never rises")
+    amp_time = rising_crossing(times, wave["v(amp)"], level)
+    if amp_time is None:
+        raise BenchDataError(f"{path}: no amp edge")
+    done_time = rising_crossing(times, wave["v(done)"], level, after=amp_time)
+    if done_time is None:
+        raise BenchDataError(f"{path}: done never rises")
+    return amp_time, done_time, done_time + SETTLE_AFTER_DONE
+
+
+def best_fit(inputs, outputs):
+    count = len(inputs)
+    mean_in = sum(inputs) / count
+    mean_out = sum(outputs) / count
+    spread = sum((x - mean_in) ** 2 for x in inputs)
+    if spread == 0:
+        raise BenchDataError("the sweep inputs are all equal")
+    slope = sum((x - mean_in) * (y - mean_out) for x, y in zip(inputs, outputs)) / spread
+    return slope, mean_out - slope * mean_in
+
+
+def sweep_figures(paths):
+    if len(paths) < MIN_SWEEP_POINTS:
+        raise BenchDataError(f"{len(paths)} sweep points, at least {MIN_SWEEP_POINTS} needed")
+    inputs, outputs, delays = [], [], []
+    for path in paths:
+        wave = read_waveform(path)
+        amp_time, done_time, sample_time = handover(wave, path)
+        inputs.append(value_at(wave["time"], wave["vin"], amp_time))
+        outputs.append(value_at(wave["time"], wave["vout"], sample_time))
+        delays.append(done_time - amp_time)
+    gain, offset = best_fit(inputs, outputs)
+    deviation = max(abs(y - (gain * x + offset)) for x, y in zip(inputs, outputs))
+    return {
+        "gain": gain,
+        "inl_pct": 100 * deviation / OUTPUT_SPAN,
+        "done_ns": 1e9 * max(delays),
+    }
+
+
+def hold_disturbance(paths):
+    if not paths:
+        raise BenchDataError("no hold run")
+    worst = 0.0
+    for path in paths:
+        wave = read_waveform(path)
+        _, _, sample_time = handover(wave, path)
+        held = value_at(wave["time"], wave["vout"], sample_time)
+        worst = max(worst, abs(wave["vout"][-1] - held))
+    return 1e3 * worst
+
+
+def figures(folder):
+    sweep = sorted(glob.glob(os.path.join(folder, "residue_sweep_*.txt")))
+    hold = sorted(glob.glob(os.path.join(folder, "residue_hold_*.txt")))
+    result = sweep_figures(sweep)
+    result["hold_disturbance_mv"] = hold_disturbance(hold)
+    return result
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("residue_figures: no run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
+        return 2
+    try:
+        result = figures(folder)
+    except (BenchDataError, OSError) as error:
+        print(f"residue_figures: {error}", file=sys.stderr)
+        return 1
+    print(f"gain = {result['gain']:.4f}")
+    print(f"inl_pct = {result['inl_pct']:.4f}")
+    print(f"done_ns = {result['done_ns']:.3f}")
+    print(f"hold_disturbance_mv = {result['hold_disturbance_mv']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,145 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "residue_figures.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import residue_figures  # noqa: E402
+
+STEP = 0.05e-9
+AMP_TIME = 1.5e-9
+
+
+def write_run(path, vin, vout, done_delay, disturbance=0.0, stop=18e-9, vdd=1.8):
+    """A waveform as wrdata writes it: amp at 1.5 ns, done after done_delay."""
+    done_time = AMP_TIME + done_delay
+    lines = ["time vin vout v(amp) v(done)"]
+    count = int(round(stop / STEP))
+    for index in range(count + 1):
+        time = index * STEP
+        amp = vdd * min(max((time - AMP_TIME) / 0.1e-9 + 0.5, 0.0), 1.0)
+        done = vdd * min(max((time - done_time) / 0.1e-9 + 0.5, 0.0), 1.0)
+        output = vout * min(max((time - AMP_TIME) / done_delay, 0.0), 1.0)
+        if time > 15e-9:
+            output += disturbance
+        lines.append(f"{time:.6e} {vin:.6e} {output:.6e} {amp:.6e} {done:.6e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_sweep(folder, gain, curvature=0.0, delays=None):
+    inputs = [-0.05 + 0.01 * index for index in range(11)]
+    for index, vin in enumerate(inputs):
+        delay = delays[index] if delays else 4e-9
+        vout = gain * vin + curvature * vin ** 3
+        write_run(folder / f"residue_sweep_{index}.txt", vin, vout, delay)
+    return inputs
+
+
+def test_gain_and_linearity(tmp_path):
+    inputs = write_sweep(tmp_path, gain=8.0, curvature=20.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9, disturbance=0.002)
+    result = residue_figures.figures(str(tmp_path))
+
+    outputs = [8.0 * x + 20.0 * x ** 3 for x in inputs]
+    slope, offset = residue_figures.best_fit(inputs, outputs)
+    worst = max(abs(y - slope * x - offset) for x, y in zip(inputs, outputs))
+    assert result["gain"] == pytest.approx(slope, rel=1e-6)
+    assert 8.0 < result["gain"] < 8.1
+    assert result["inl_pct"] == pytest.approx(100 * worst / 0.8, rel=1e-3)
+    assert result["done_ns"] == pytest.approx(4.0, abs=0.01)
+    assert result["hold_disturbance_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_inverted_gain_keeps_its_sign(tmp_path):
+    write_sweep(tmp_path, gain=-4.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, -0.12, 4e-9)
+    result = residue_figures.figures(str(tmp_path))
+    assert result["gain"] == pytest.approx(-4.0, rel=1e-6)
+    assert result["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow_index", [0, 10])
+def test_done_is_the_slowest_point(tmp_path, slow_index):
+    delays = [3e-9] * 11
+    delays[slow_index] = 5.5e-9
+    write_sweep(tmp_path, gain=8.0, delays=delays)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 3e-9)
+    assert residue_figures.figures(str(tmp_path))["done_ns"] == pytest.approx(5.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.001, -0.003), (-0.003, 0.001)])
+def test_hold_takes_the_largest_change(tmp_path, first, second):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9, disturbance=first)
+    write_run(tmp_path / "residue_hold_12.txt", 0.03, 0.24, 4e-9, disturbance=second)
+    assert residue_figures.figures(str(tmp_path))["hold_disturbance_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_prints_the_four_figures(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9, disturbance=0.001)
+    run = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
+    assert run.returncode == 0
+    names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
+    assert names == ["gain", "inl_pct", "done_ns", "hold_disturbance_mv"]
+    assert float(run.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(8.0, rel=1e-4)
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, SCRIPT, str(folder)], capture_output=True, text=True)
+
+
+def test_too_few_points_fail(tmp_path):
+    for index in range(3):
+        write_run(tmp_path / f"residue_sweep_{index}.txt", 0.01 * index, 0.08 * index, 4e-9)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    run = run_script(tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+def test_missing_hold_run_fails(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_missing_folder_fails(tmp_path):
+    assert run_script(tmp_path / "absent").returncode != 0
+
+
+def test_garbled_file_fails(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    with open(tmp_path / "residue_sweep_4.txt", "a") as handle:
+        handle.write("1.0e-8 0.0 nan? 1.8 1.8\n")
+    run = run_script(tmp_path)
+    assert run.returncode != 0
+    assert run.stdout == ""
+
+
+def test_nan_fails(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    with open(tmp_path / "residue_sweep_7.txt", "a") as handle:
+        handle.write("1.9e-8 0.0 nan 1.8 1.8\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_wrong_columns_fail(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    path = tmp_path / "residue_sweep_2.txt"
+    text = path.read_text().replace("time vin vout", "time vout vin", 1)
+    path.write_text(text)
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_done_that_never_rises_fails(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 40e-9)
+    assert run_script(tmp_path).returncode != 0
