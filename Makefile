@@ -7,7 +7,7 @@ COSIM := build/cosim/output_logic_cosim.so
 LOGIC_NETLIST := build/logic/output_logic.spice
 LEVELS := tests/cases/ramp_levels.csv
 
-.PHONY: all setup demo test unit signoff clean
+.PHONY: all setup demo test unit signoff plots clean
 
 all: $(COSIM) $(LOGIC_NETLIST)
 
@@ -17,22 +17,29 @@ setup:
 $(COSIM): rtl/output_logic.sv rtl/output_logic_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
-$(LOGIC_NETLIST): rtl/output_logic.sv scripts/synth_logic.sh
+$(LOGIC_NETLIST): rtl/output_logic.sv scripts/synth_logic.sh scripts/synth_spice_pins.py
 	bash scripts/synth_logic.sh
 
 # whole converter at tt on one part of the ramp: codes and latency
 demo: setup all
 	signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4
 
-unit: setup
+unit: setup $(COSIM)
+	mkdir -p build
 	$(PYTHON) scripts/make_ramp_levels.py build/ramp_levels.csv
 	cmp <(grep -v '^#' build/ramp_levels.csv) <(grep -v '^#' $(LEVELS))
+	ngspice -b tests/cosim_smoke.sp > build/cosim_smoke.log 2>&1 || (cat build/cosim_smoke.log; exit 1)
+	grep -q '^cosim_smoke failures = 0$$' build/cosim_smoke.log
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
 	signoff run signoff/ardent_pipe.toml
 
 test: unit signoff
+
+# datasheet plots from the last whole sign-off run
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/ardent_pipe/spec
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 COARSE_BITS = [f"xdut.r{bit}" for bit in range(5, -1, -1)]
 BACKEND_BITS = [f"xdut.b{bit}" for bit in range(5, -1, -1)]
 SAVED = (["clk", "valid"] + CODE_BITS + COARSE_BITS + BACKEND_BITS
-         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.ctp", "xdut.xcore.ctn"])
+         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.amp", "xdut.xcore.ctp", "xdut.xcore.ctn"])
 
 
 def short(name):
@@ -42,8 +42,9 @@ def main():
     vdd = float(cd.environment("SIGNOFF_VDD"))
     levels = part_levels(root, part)
 
-    # two more periods so that the last code is read, and a third for its handover margin
-    stop_ns = cd.sampling_edge_ns(SAMPLES + 2) + 3.0
+    # two more periods, so that the last code is read 2 ns after its edge; the next coarse
+    # done, which its handover margin needs, comes well before that
+    stop_ns = cd.sampling_edge_ns(SAMPLES + 1) + 3.0
     deck = os.path.join(workdir, "ramp.sp")
     data = os.path.join(workdir, "ramp.txt")
     names = [short(name) for name in SAVED]
@@ -55,7 +56,7 @@ def main():
     threshold = vdd / 2
     edges = rf.crossings(time, signals["clk"], threshold, rising=True)
     edges = edges[edges > cd.sampling_edge_ns(0) * 1e-9 - 2e-9]
-    if len(edges) < SAMPLES + 3:
+    if len(edges) < SAMPLES + 2:
         raise cd.BenchError(f"only {len(edges)} sampling edges after reset")
 
     # codes registered on the second rising edge after each sampling edge
@@ -68,12 +69,16 @@ def main():
     latency = rf.latencies(edges, backend_done, SAMPLES)
     margin = rf.handover_margins(edges, backend_done, coarse_done, SAMPLES)
 
-    finish = rf.pair_after(edges, coarse_done, SAMPLES)
-    coarse = rf.coarse_value(np.array([[rf.value_at(time, signals[short(name)], when) > threshold
-                                        for name in COARSE_BITS] for when in finish]).astype(int))
-    residue = rf.value_at(time, signals["ctp"], finish) - rf.value_at(time, signals["ctn"], finish)
-    backend = rf.bus_value(time, signals, [short(n) for n in BACKEND_BITS],
-                           rf.pair_after(edges, backend_done, SAMPLES) + 1e-9, threshold)
+    # raw bits once the backend is done, while the hold bank still holds them
+    strobe = rf.pair_after(edges, backend_done, SAMPLES) + 1e-9
+    coarse_bits = np.array([[rf.value_at(time, signals[short(name)], when) > threshold for name in COARSE_BITS]
+                            for when in strobe]).astype(int)
+    coarse = rf.coarse_value(coarse_bits)
+    backend = rf.bus_value(time, signals, [short(n) for n in BACKEND_BITS], strobe, threshold)
+
+    # residue on the coarse plates at handover, after the last trial has switched
+    handover = rf.pair_after(edges, rf.crossings(time, signals["amp"], threshold), SAMPLES)
+    residue = rf.value_at(time, signals["ctp"], handover) - rf.value_at(time, signals["ctn"], handover)
 
     print(f"ramp part {part} at {corner}: level, coarse R, backend B, code, valid, latency")
     for index in range(SAMPLES):
@@ -89,7 +94,7 @@ def main():
     print(f"local_inl_lsb = {inl:.3f}")
     print(f"latency_ns = {np.max(latency) * 1e9:.3f}")
     print(f"handover_margin_ns = {np.min(margin) * 1e9:.3f}")
-    print(f"coarse_step_mv = {rf.coarse_step(levels, coarse, residue) * 1000:.3f}")
+    print(f"coarse_step_mv = {rf.coarse_step(levels, coarse, residue, minimum_distance=2) * 1000:.3f}")
 
 
 if __name__ == "__main__":

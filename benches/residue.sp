@@ -1,6 +1,6 @@
 Residue amplifier with coarse array source and backend array load
 
-.param vd=0.01 swing=0
+.param vd=0.01 swing=0 amp_off=100e-9 amp_on2=200e-9 track2=300e-9
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -20,13 +20,14 @@ Xcoarsen cinn vrefp vrefn low low low low low low low low low low low low vdd vs
 * sampled residue, then a full-scale tracking swing after done
 Vinp inp 0 pwl(0 {vcm+vd/2} 15.2n {vcm+vd/2} 15.3n {vcm+vd/2+swing})
 Vinn inn 0 pwl(0 {vcm-vd/2} 15.2n {vcm-vd/2} 15.3n {vcm-vd/2-swing})
-Vtrack track 0 pwl(0 1 1n 1 1.05n 0 15n 0 15.05n 1)
+Vtrack track 0 pwl(0 1 1n 1 1.05n 0 15n 0 15.05n 1 {track2} 1 {track2+0.05e-9} 0)
 Strackp inp cinp track 0 bench_switch
 Strackn inn cinn track 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.05 ron=50 roff=1e13
 
 * handover at 1.5 ns, backend comparator held in precharge
-Vamp amp 0 pulse(0 {vdd} 1.5n 100p 100p 1u 2u)
+* The memory run resets at amp_off and hands over again at amp_on2.
+Vamp amp 0 pwl(0 0 1.5n 0 1.6n {vdd} {amp_off} {vdd} {amp_off+0.1e-9} 0 {amp_on2} 0 {amp_on2+0.1e-9} {vdd})
 Vbclk bclk 0 0
 
 Xcore cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss residue_core
@@ -67,5 +68,17 @@ foreach direction 0.4 -0.4
   wrdata residue_hold_{$&index}.txt vin vout v(amp) v(done)
   let index = index + 1
 end
+
+* memory run, a large residue and then a zero one in the same transient
+alterparam vd = 0.04
+alterparam swing = -0.02
+alterparam amp_off = 12e-9
+alterparam amp_on2 = 26.5e-9
+alterparam track2 = 25e-9
+reset
+tran 10p 38n
+let vin = v(cinp) - v(cinn)
+let vout = v(btp) - v(btn)
+wrdata residue_memory.txt vin vout v(amp) v(done)
 .endc
 .end

@@ -59,6 +59,9 @@ def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512,
 .include {netlist}
 {includes}
 .model ardent_output_logic d_cosim (simulation="{cosim}" delay=10p)
+* With an XSPICE device present ngspice lowers trtol to 1 for the whole circuit. We put back
+* the default of 7, which gave the same codes at a third less run time.
+.option xtrtol=7
 
 * supply, references and input through their source impedances
 Vdd vdd 0 {{vdd}}
@@ -87,6 +90,7 @@ save {' '.join(saved)}
 tran 0.1n {stop_ns}n
 {extra_control}
 wrdata {data_file} {' '.join(saved)}
+rusage all
 .endc
 .end
 """

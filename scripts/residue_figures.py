@@ -103,6 +103,7 @@ def sweep_figures(paths):
     gain, offset = best_fit(inputs, outputs)
     deviation = max(abs(y - (gain * x + offset)) for x, y in zip(inputs, outputs))
     return {
+        "offset": offset,
         "gain": gain,
         "inl_pct": 100 * deviation / OUTPUT_SPAN,
         "done_ns": 1e9 * max(delays),
@@ -121,11 +122,43 @@ def hold_disturbance(paths):
     return 1e3 * worst
 
 
+def falling_crossing(times, values, level, after):
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        if values[index - 1] >= level > values[index]:
+            return times[index]
+    return None
+
+
+def memory(path, offset):
+    """Share of a first amplified residue that shows up in a second, zero, residue."""
+    wave = read_waveform(path)
+    times = wave["time"]
+    first_amp, first_done, first_sample = handover(wave, path)
+    level = 0.5 * max(wave["v(amp)"])
+    reset = falling_crossing(times, wave["v(amp)"], level, after=first_done)
+    if reset is None:
+        raise BenchDataError(f"{path}: no reset after the first handover")
+    second_amp = rising_crossing(times, wave["v(amp)"], level, after=reset)
+    if second_amp is None:
+        raise BenchDataError(f"{path}: no second handover")
+    second_done = rising_crossing(times, wave["v(done)"], level, after=second_amp)
+    if second_done is None:
+        raise BenchDataError(f"{path}: done never rises after the second handover")
+    first = value_at(times, wave["vout"], first_sample) - offset
+    second = value_at(times, wave["vout"], second_done + SETTLE_AFTER_DONE) - offset
+    if abs(first) < 0.05:
+        raise BenchDataError(f"{path}: the first output is too small to measure memory against")
+    return 100 * abs(second) / abs(first)
+
+
 def figures(folder):
     sweep = sorted(glob.glob(os.path.join(folder, "residue_sweep_*.txt")))
     hold = sorted(glob.glob(os.path.join(folder, "residue_hold_*.txt")))
     result = sweep_figures(sweep)
     result["hold_disturbance_mv"] = hold_disturbance(hold)
+    result["memory_pct"] = memory(os.path.join(folder, "residue_memory.txt"), result["offset"])
     return result
 
 
@@ -143,6 +176,7 @@ def main(argv):
     print(f"inl_pct = {result['inl_pct']:.4f}")
     print(f"done_ns = {result['done_ns']:.3f}")
     print(f"hold_disturbance_mv = {result['hold_disturbance_mv']:.4f}")
+    print(f"memory_pct = {result['memory_pct']:.3f}")
     return 0
 
 

@@ -31,7 +31,31 @@ def write_run(path, vin, vout, done_delay, disturbance=0.0, stop=18e-9, vdd=1.8)
         handle.write("\n".join(lines) + "\n")
 
 
+def write_memory(path, first, second, offset=0.0, second_handover=True, vdd=1.8):
+    """Two handovers in one run: amp at 1.5 and 26.5 ns, reset at 12 ns, done 4 ns after each."""
+    lines = ["time vin vout v(amp) v(done)"]
+
+    def edge(time, at):
+        return min(max((time - at) / 0.1e-9 + 0.5, 0.0), 1.0)
+
+    for index in range(int(round(38e-9 / STEP)) + 1):
+        time = index * STEP
+        second_up = edge(time, 26.5e-9) if second_handover else 0.0
+        amp = vdd * max(edge(time, 1.5e-9) - edge(time, 12e-9), second_up)
+        done = vdd * max(edge(time, 5.5e-9) - edge(time, 12e-9), edge(time, 30.5e-9) if second_handover else 0.0)
+        if time < 12e-9:
+            output = offset + first * min(max((time - 1.5e-9) / 4e-9, 0.0), 1.0)
+        elif time < 26.5e-9 or not second_handover:
+            output = offset
+        else:
+            output = offset + second * min(max((time - 26.5e-9) / 4e-9, 0.0), 1.0)
+        lines.append(f"{time:.6e} 0.0 {output:.6e} {amp:.6e} {done:.6e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 def write_sweep(folder, gain, curvature=0.0, delays=None):
+    write_memory(folder / "residue_memory.txt", 0.32, 0.0)
     inputs = [-0.05 + 0.01 * index for index in range(11)]
     for index, vin in enumerate(inputs):
         delay = delays[index] if delays else 4e-9
@@ -80,13 +104,13 @@ def test_hold_takes_the_largest_change(tmp_path, first, second):
     assert residue_figures.figures(str(tmp_path))["hold_disturbance_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
-def test_prints_the_four_figures(tmp_path):
+def test_prints_the_five_figures(tmp_path):
     write_sweep(tmp_path, gain=8.0)
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9, disturbance=0.001)
     run = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 0
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["gain", "inl_pct", "done_ns", "hold_disturbance_mv"]
+    assert names == ["gain", "inl_pct", "done_ns", "hold_disturbance_mv", "memory_pct"]
     assert float(run.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(8.0, rel=1e-4)
 
 
@@ -142,4 +166,37 @@ def test_wrong_columns_fail(tmp_path):
 def test_done_that_never_rises_fails(tmp_path):
     write_sweep(tmp_path, gain=8.0)
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 40e-9)
+    assert run_script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("first, second", [(0.32, -0.0064), (-0.32, 0.0064)])
+def test_memory_is_the_share_of_the_first_output(tmp_path, first, second):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    write_memory(tmp_path / "residue_memory.txt", first, second)
+    assert residue_figures.figures(str(tmp_path))["memory_pct"] == pytest.approx(2.0, rel=1e-3)
+    write_memory(tmp_path / "residue_memory.txt", first, 2 * second)
+    assert residue_figures.figures(str(tmp_path))["memory_pct"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_memory_is_measured_from_the_sweep_offset(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    assert residue_figures.memory(str(tmp_path / "residue_memory.txt"), 0.0) == pytest.approx(0.0, abs=1e-9)
+    write_memory(tmp_path / "shifted.txt", 0.32, 0.0, offset=0.01)
+    assert residue_figures.memory(str(tmp_path / "shifted.txt"), 0.01) == pytest.approx(0.0, abs=1e-9)
+    assert residue_figures.memory(str(tmp_path / "shifted.txt"), 0.0) > 2.5
+
+
+def test_missing_memory_run_fails(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    os.remove(tmp_path / "residue_memory.txt")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_memory_without_a_second_handover_fails(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    write_memory(tmp_path / "residue_memory.txt", 0.32, 0.0, second_handover=False)
     assert run_script(tmp_path).returncode != 0

@@ -1,0 +1,61 @@
+# ardent-pipe
+
+ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V, made for the receive channels of a wearable ultrasound patch. A 5-bit coarse SAR with one redundant trial resolves the sampled input, a floating-inverter residue amplifier multiplies the residue by 8, and a 6-bit backend SAR with one bit of overrange resolves it. Nothing waits for a clock after the sampling edge: both stages step their bits on comparator-ready, the amplifier starts when the coarse stage is done, and the backend starts when the amplifier reports done. The output logic registers each corrected code on the second rising clock edge after its sampling edge, so the beamformer sees a fixed two-period delay.
+
+```
+ vinp,vinn ─► bootstrap ─► coarse CDAC ──► residue amp ──► backend CDAC ──► backend
+ (100 ohm)    switches     5 b + 1 red.    x8, reservoir   6 b, 1 b over    StrongARM
+                  ▲          ▲     │         │ done   ▲        ▲               │
+ clk ─► clock_gen ┘   coarse StrongARM       │        │        │               │
+             ▲               │               ▼        │        │               ▼
+             └── track ◄── coarse sequencer ──► handover      backend sequencer ─► done, raw
+                           (ready, trial latches, hold bank)                   │
+ vrefp,vrefn (10 ohm) ─► ref_network: decoupling, snubbers, vcm divider        ▼
+ test_mode, force_code ─► coarse trial latches         output logic (SystemVerilog, d_cosim)
+ trim, rst_n ────────────────────────────────────────► code[9:0], valid, raw[11:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the tools of this machine kind: ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with `read_slang`, Icarus Verilog, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 with NumPy, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run signoff/ardent_pipe.toml` means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all of the set-up and the work on a fresh machine:
+
+```
+make demo    # the whole converter at tt on one part of the ramp: codes and latency
+make test    # unit tests, then the whole sign-off run
+```
+
+`make demo` converts eight DC levels (part 4 of the ramp, -84 mV to +90 mV) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about ten minutes of one core. `make test` is what CI runs (`.ci/run`), and takes about MINUTES minutes on 8 cores.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | 1.6 Vpp differential full scale, common mode 0.9 V, 100 ohm per side |
+| vrefp, vrefn | in | 1.35 V and 0.45 V through 10 ohm, shared by both stages |
+| clk | in | 20 MHz, 100 ps edges, the rising edge samples |
+| rst_n | in | holds the converter idle with tracking on and resets the output logic, released through a synchroniser on a falling `clk` edge |
+| test_mode, force5..force0 | in | forced coarse trials, raw codes on `raw` |
+| trim9..trim0 | in | weight trim, W = 24 + trim/64 backend LSB per coarse step |
+| code9..code0, valid | out | registered on the second rising `clk` after sampling |
+| raw11..raw0 | out | test mode: coarse trial bits 11:6 (trial 1 first), backend code 5:0, registered with `code` |
+| vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
+
+The corrected code is D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded and clipped to 0..1023, where R is the sum of the coarse trial bits weighted 16, 8, 4, 2, 1, 1 and B is the backend code. At trim 512 the weight is 32, the value for a residue gain of exactly 8.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per block, with the reason for each size beside the device |
+| `rtl/` | the output logic and its single-vector wrapper for d_cosim |
+| `benches/` | the benches that `signoff` runs: ramp, residue, noise and power |
+| `scripts/` | deck writers, the figure code of the benches, the cosim build and synthesis |
+| `tests/` | unit tests of the figure code, the cosim smoke deck and the ramp levels (`tests/cases/`) |
+| `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
+| `doc/` | the datasheet, the design review and a note for every design failure met |

@@ -1,0 +1,47 @@
+# ardent-pipe datasheet
+
+ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 23 ns at the typical corner and the code waits only for the output register.
+
+Every figure here is from the transistor-level schematic with estimated wire loads, simulated in ngspice by `signoff`, unless it says otherwise. No block is drawn yet, so no figure is from an extracted layout.
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
+
+## Operation
+
+The rising edge of `clk` samples the input on the top plates of the coarse arrays through bootstrapped switches, and the coarse comparator fires as soon as the switches are off. Each trial switches one half of a split capacitor pair between `vrefp` and `vrefn`, so the top-plate common mode stays at the input's. The six trials move the residue by 16, 8, 4, 2, 1 and 1 units of 25 mV (differential). The last trial repeats the smallest step, which gives 25 mV of redundancy to the earlier trials.
+
+Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier then reports done, which opens series isolation switches between its outputs and the backend plates and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. 5 ns later the backend and the amplifier are reset, and only then may the next handover start.
+
+Tracking starts at the later of `clk` falling and amplifier done. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
+
+## Code
+
+R is the coarse value, the sum of the trial bits weighted 16, 8, 4, 2, 1 and 1 (0 to 32), and B is the backend code (0 to 63). The weight W = 24 + trim/64 is the size of one coarse step in backend LSB, 32 for a residue gain of exactly 8 (trim 512). The output logic computes
+
+D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded to nearest and clipped to 0..1023.
+
+2048/W comes from a radix-8 divider that runs on the falling clock edge from reset, and again after any change of `trim`. It needs four falling edges, so it is ready before the first code after reset is read. `valid` is high only for a code that came from a written buffer entry with the divider ready.
+
+## Weight trim
+
+The weight is measured in test mode. With `test_mode` high the six coarse trial latches take `force_code` instead of the comparator, and `raw` shows R's bits and B for every sample. The tester applies DC inputs spread across one output LSB near +25 mV, converts each with `force_code` set to R = 16 (010000) and then to R = 17 (010001), and averages the difference B(16) - B(17) over the inputs. That average is W, and trim = 64 (W - 24), rounded. At a residue gain of exactly 8 the difference is 32 and the trim is 512. The estimator that turns raw test-mode codes into a trim word is not built yet.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | 1.6 Vpp differential full scale, common mode 0.9 V, 100 ohm per side |
+| vrefp, vrefn | in | 1.35 V and 0.45 V, 10 ohm each |
+| clk | in | 20 MHz, 100 ps edges, the rising edge samples |
+| rst_n | in | active low; idles the converter with tracking on and resets the output logic; released through a synchroniser on a falling `clk` edge |
+| test_mode, force5..force0 | in | forced coarse trials (force5 is trial 1), raw codes on `raw` |
+| trim9..trim0 | in | weight trim |
+| code9..code0, valid | out | registered on the second rising `clk` after sampling |
+| raw11..raw0 | out | test mode: trial bits 11:6, backend code 5:0 |
+| vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
+
+## What is not characterised yet
+
+The residue core is not drawn, so every row that the specification holds on the extracted core is judged here on the schematic. The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. `signoff/pending` lists each of these with its reason.

@@ -1,0 +1,7 @@
+# Residue amplifier remembered the previous residue
+
+Part 7 of the ramp at tt failed local INL at 4.8 LSB in the first whole-converter sign-off run (`signoff sim signoff/ardent_pipe.toml ramp --corner tt`). One sample with a -1.3 mV residue came out of the amplifier at +52 mV, after a sample whose output had been -186 mV. The residue bench could not show it, because it resets the simulator between its sweep points.
+
+A scratch deck with two handovers in one transient (not kept) confirmed the memory: +326 mV out of the first amplification left -124 mV on a zero input in the next, 38 % of the previous output with the opposite sign. The idle reset of the degeneration capacitors (3.6 pF and 2.4 pF) went through 2 um and 4 um switches, a time constant of about 7 ns, so after a 14.5 ns idle about a third of their charge was still there at the next handover.
+
+The source-to-far-plate switches are now 20 um (nfet side) and 40 um (pfet side), the far plates return to vcm through 8 um switches, and the amp inverter that drives them is four times larger. The same deck then leaves -4 mV after +324 mV (1.2 %), and the converter has about 29 ns of idle time at tt, twice that of the deck.
