@@ -26,11 +26,20 @@ def main():
     vrefp = float(cd.environment("SIGNOFF_VREFP"))
     vrefn = float(cd.environment("SIGNOFF_VREFN"))
 
+    # the output logic's own gate-level transient, with the same clk and done edges, runs
+    # alongside the converter's
+    logic_run = subprocess.Popen([sys.executable, "scripts/logic_power.py", os.path.join(workdir, "logic")],
+                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+
     # analog part: whole periods after reset, the output logic running in d_cosim
-    stop_ns = cd.sampling_edge_ns(FIRST_PERIOD + PERIODS) + 1.0
-    deck = os.path.join(workdir, "power.sp")
-    cd.write_deck(deck, root, "power of the converter", LEVELS_V, stop_ns, SAVED, "power.txt")
-    cd.run_ngspice(deck, os.path.join(workdir, "power.log"), timeout_s=3000)
+    try:
+        stop_ns = cd.sampling_edge_ns(FIRST_PERIOD + PERIODS) + 1.0
+        deck = os.path.join(workdir, "power.sp")
+        cd.write_deck(deck, root, "power of the converter", LEVELS_V, stop_ns, SAVED, "power.txt")
+        cd.run_ngspice(deck, os.path.join(workdir, "power.log"), timeout_s=3000)
+    except BaseException:
+        logic_run.kill()
+        raise
     time, signals = rf.read_wrdata(os.path.join(workdir, "power.txt"), ["clk", "vdd", "vrefp", "vrefn"])
     edges = rf.crossings(time, signals["clk"], vdd / 2)
     edges = edges[edges > cd.sampling_edge_ns(0) * 1e-9 - 2e-9]
@@ -38,12 +47,10 @@ def main():
     analog = pf.supply_power(time, {"vdd": (vdd, signals["vdd"]), "vrefp": (vrefp, signals["vrefp"]),
                                     "vrefn": (vrefn, signals["vrefn"])}, start, stop)
 
-    # output logic: its own gate-level transient with the same clk and done edges
-    result = subprocess.run([sys.executable, "scripts/logic_power.py", os.path.join(workdir, "logic")],
-                            capture_output=True, text=True, timeout=3000)
-    if result.returncode != 0:
-        raise cd.BenchError(f"logic power failed: {result.stderr.strip()[-400:]}")
-    match = re.search(r"^logic_power_mw = ([-+0-9.eE]+)$", result.stdout, re.M)
+    stdout, stderr = logic_run.communicate(timeout=3000)
+    if logic_run.returncode != 0:
+        raise cd.BenchError(f"logic power failed: {stderr.strip()[-400:]}")
+    match = re.search(r"^logic_power_mw = ([-+0-9.eE]+)$", stdout, re.M)
     if not match:
         raise cd.BenchError("logic power printed no logic_power_mw")
     logic = float(match.group(1))

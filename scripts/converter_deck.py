@@ -62,6 +62,8 @@ def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512,
 * With an XSPICE device present ngspice lowers trtol to 1 for the whole circuit. We put back
 * the default of 7, which gave the same codes at a third less run time.
 .option xtrtol=7
+* KLU took 28 % less time than the default Sparse solver on the same run, with the same codes.
+.option klu
 
 * supply, references and input through their source impedances
 Vdd vdd 0 {{vdd}}

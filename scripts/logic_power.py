@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 SETTLE = 15e-9
 WINDOW = 2 * PERIOD
-STOP = 0.45e-6
+STOP = 0.35e-6
 
 PORTS_IN = (
     ["clk", "rst_n", "done"]
@@ -69,6 +69,8 @@ def write_deck(run_dir, netlist, process, vdd, temp, environ):
         "* output_logic supply power at 20 MS/s",
         *model_lines(process, environ),
         f".temp {temp:g}",
+        "* KLU cuts the time of this ten-thousand-transistor netlist well below Sparse's",
+        ".option klu",
         f".include {cells}",
         f".include {netlist}",
         "",
@@ -82,9 +84,9 @@ def write_deck(run_dir, netlist, process, vdd, temp, environ):
         "* r = 111111, b = 63 (code 1023, raw 4095), so every output bit toggles",
         "* on every read. Parity and all twelve data bits share one waveform.",
         f"vclk clk 0 pulse(0 {vdd:g} 25n 100p 100p 24.9n 50n)",
-        f"vrst rst_n 0 pwl(0 0 60n 0 60.1n {vdd:g})",
-        f"vdata data 0 pulse(0 {vdd:g} 245n 100p 100p 49.9n 100n)",
-        f"vdone done 0 pulse(0 {vdd:g} 205n 100p 100p 4.9n 50n)",
+        f"vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+        f"vdata data 0 pulse(0 {vdd:g} 195n 100p 100p 49.9n 100n)",
+        f"vdone done 0 pulse(0 {vdd:g} 155n 100p 100p 4.9n 50n)",
         "",
         "xlogic " + ports + " output_logic",
         "",

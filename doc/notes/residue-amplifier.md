@@ -22,13 +22,12 @@ would be a gain of 15.6. Done stops the amplifier at about half way, which gives
 8.2 at tt. Process, supply and temperature move the gain only through this
 settled fraction. They do not enter through gm/I as in a plain FIA, and the
 floating reservoir keeps the output common mode at vcm for any thresholds. The
-weak spot is ss, where only 0.2 V of headroom is left above Vtn + |Vtp| (see
-residue-ss-headroom.md).
+weak spot is ss, where only 0.2 V of headroom is left above Vtn + |Vtp| (see the note "gain at ss is 28 % low").
 
 The outputs swing eight times the input, so the drains of the short input
 devices are held by cascodes (gates at 2/3 and 1/3 of vdd from a 390 kohm
-high-po string, about 4.6 uA). Without them the gain stopped at about 4.8 (see
-residue-drain-shift.md). The degeneration capacitors are built from the 1 x 1 um
+high-po string, about 4.6 uA). Without them the gain stopped at about 4.8 (see the note "drain-induced threshold
+shift ate the gain"). The degeneration capacitors are built from the 1 x 1 um
 backend unit so that the ratio follows the MIM edge (dw) at the cap corners.
 
 The FIA inverts. The inverter on cinp drives btn through its isolation switch
