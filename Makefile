@@ -23,6 +23,7 @@ $(LOGIC_NETLIST): rtl/output_logic.sv scripts/synth_logic.sh scripts/synth_spice
 # whole converter at tt on one part of the ramp: codes and latency
 demo: setup all
 	signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4
+	cat build/signoff/ardent_pipe.sim.ramp/spec/ramp/tt_part_4/command.log
 
 unit: setup $(COSIM)
 	mkdir -p build
@@ -33,6 +34,8 @@ unit: setup $(COSIM)
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
+	@echo "Open items, signoff/pending:"
+	@cat signoff/pending
 	signoff run signoff/ardent_pipe.toml
 
 test: unit signoff

@@ -5,14 +5,12 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from scripts import converter_deck as cd  # noqa: E402
 from scripts import power_figures as pf  # noqa: E402
 from scripts import ramp_figures as rf  # noqa: E402
 
-# three mid-range levels and a near-full-scale one, so the arrays switch most of their units
+# mid-range levels and a near-full-scale one, so the arrays switch most of their units
 LEVELS_V = [0.31, -0.52, 0.07, -0.75, 0.44]
 FIRST_PERIOD = 1
 PERIODS = 3

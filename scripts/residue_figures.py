@@ -159,6 +159,8 @@ def figures(folder):
     result = sweep_figures(sweep)
     result["hold_disturbance_mv"] = hold_disturbance(hold)
     result["memory_pct"] = memory(os.path.join(folder, "residue_memory.txt"), result["offset"])
+    # output offset of the best-fit line, referred to the input through its slope
+    result["input_offset_mv"] = 1e3 * result["offset"] / result["gain"]
     return result
 
 
@@ -177,6 +179,7 @@ def main(argv):
     print(f"done_ns = {result['done_ns']:.3f}")
     print(f"hold_disturbance_mv = {result['hold_disturbance_mv']:.4f}")
     print(f"memory_pct = {result['memory_pct']:.3f}")
+    print(f"input_offset_mv = {result['input_offset_mv']:.3f}")
     return 0
 
 

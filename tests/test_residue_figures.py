@@ -54,12 +54,12 @@ def write_memory(path, first, second, offset=0.0, second_handover=True, vdd=1.8)
         handle.write("\n".join(lines) + "\n")
 
 
-def write_sweep(folder, gain, curvature=0.0, delays=None):
-    write_memory(folder / "residue_memory.txt", 0.32, 0.0)
+def write_sweep(folder, gain, curvature=0.0, delays=None, output_offset=0.0):
+    write_memory(folder / "residue_memory.txt", 0.32, 0.0, offset=output_offset)
     inputs = [-0.05 + 0.01 * index for index in range(11)]
     for index, vin in enumerate(inputs):
         delay = delays[index] if delays else 4e-9
-        vout = gain * vin + curvature * vin ** 3
+        vout = gain * vin + curvature * vin ** 3 + output_offset
         write_run(folder / f"residue_sweep_{index}.txt", vin, vout, delay)
     return inputs
 
@@ -104,13 +104,13 @@ def test_hold_takes_the_largest_change(tmp_path, first, second):
     assert residue_figures.figures(str(tmp_path))["hold_disturbance_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
-def test_prints_the_five_figures(tmp_path):
+def test_prints_the_six_figures(tmp_path):
     write_sweep(tmp_path, gain=8.0)
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9, disturbance=0.001)
     run = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 0
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["gain", "inl_pct", "done_ns", "hold_disturbance_mv", "memory_pct"]
+    assert names == ["gain", "inl_pct", "done_ns", "hold_disturbance_mv", "memory_pct", "input_offset_mv"]
     assert float(run.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(8.0, rel=1e-4)
 
 
@@ -200,3 +200,13 @@ def test_memory_without_a_second_handover_fails(tmp_path):
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
     write_memory(tmp_path / "residue_memory.txt", 0.32, 0.0, second_handover=False)
     assert run_script(tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("output_offset, expected_mv", [(0.04, 5.0), (-0.04, -5.0)])
+def test_input_offset_is_the_output_offset_over_the_gain(tmp_path, output_offset, expected_mv):
+    write_sweep(tmp_path, gain=8.0, output_offset=output_offset)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    result = residue_figures.figures(str(tmp_path))
+    assert result["input_offset_mv"] == pytest.approx(expected_mv, rel=1e-3)
+    write_sweep(tmp_path, gain=4.0, output_offset=output_offset)
+    assert residue_figures.figures(str(tmp_path))["input_offset_mv"] == pytest.approx(2 * expected_mv, rel=1e-3)

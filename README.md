@@ -17,7 +17,22 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor-level schematic with estimated wire loads, simulated in ngspice, and comes from one run: the whole sign-off run `signoff run signoff/ardent_pipe.toml` on this machine on 2026-12-20 (26 minutes on 8 cores), on the cells and benches of commit a592002. `.ci/run` on a clean clone of that commit gave the same figures to the last digit, SIGNOFF OPEN, in 25.5 minutes in all. Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted residue core are judged on its schematic. SIGNOFF was not PASS: the rows marked open stand in `signoff/pending` with their reasons.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.67 | 3.30 | 1.75 | met at tt, open at ss |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 25.5 | 32.4 | 20.8 | met |
+| Handover margin | at least 5 ns | 33.5 | 28.9 | 36.5 | met |
+| Residue gain | 7.04 to 8.96 | 8.09 | 5.69 | 7.40 | open at ss |
+| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.01 to 8.41 | 5.64 to 6.02 | 7.35 to 7.56 | open at ss |
+| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.26 | 0.36 | 0.68 | open at ff |
+| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 127.5 (25 C), 140.2 (85 C) | | | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.479 | | | met |
+| Coarse step (measured in the ramp, plan: 50 mV within 2 %) | | 50.5 mV | 51.2 mV | 49.7 mV | open at ss |
+| Model agreement, SNDR, logic bench and reset test, flow slack and violations | | | | | not built yet |
+
+Power is 0.321 mW from vdd, 0.029 mW from vrefp, 0.010 mW from vrefn, and 0.118 mW for the output logic as kit cells in its own transient.
 
 ## Getting started
 
@@ -30,7 +45,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes and late
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -84 mV to +90 mV) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about ten minutes of one core. `make test` is what CI runs (`.ci/run`), and takes about MINUTES minutes on 8 cores.
+`make demo` converts eight DC levels (part 4 of the ramp, -162 mV to +13 mV) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about five minutes of one core. `make test` is what CI runs (`.ci/run`), and took 25.5 minutes on 8 cores, almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
 
 ## Ports
 
@@ -58,4 +73,4 @@ The corrected code is D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded and clipped
 | `scripts/` | deck writers, the figure code of the benches, the cosim build and synthesis |
 | `tests/` | unit tests of the figure code, the cosim smoke deck and the ramp levels (`tests/cases/`) |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
-| `doc/` | the datasheet, the design review and a note for every design failure met |
+| `doc/` | the datasheet (`doc/datasheet.md`), the design review, and a note for every design failure met (`doc/notes/`) |

@@ -1,18 +1,46 @@
 # ardent-pipe datasheet
 
-ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 23 ns at the typical corner and the code waits only for the output register.
+ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 25 ns at the typical corner and the code waits only for the output register.
 
 Every figure here is from the transistor-level schematic with estimated wire loads, simulated in ngspice by `signoff`, unless it says otherwise. No block is drawn yet, so no figure is from an extracted layout.
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+From the whole sign-off run of 2026-12-20 on the cells of commit a592002 (schematic, ngspice). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+
+| Parameter | Condition | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| Resolution | | 10 | | | bit |
+| Sample rate | | 20 | | | MS/s |
+| Full scale | differential | 1.6 | | | Vpp |
+| Latency, sampling edge to backend done | worst of 64 levels | 25.5 | 32.4 | 20.8 | ns |
+| Code delay | | 2 | | | clk periods |
+| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 28.9 | 36.5 | ns |
+| Local INL over each 8-level part of the ramp | nominal trim | 1.67 | 3.30 | 1.75 | LSB |
+| Coarse step | from the ramp | 50.5 | 51.2 | 49.7 | mV |
+| Residue gain | +-50 mV sweep | 8.09 | 5.69 | 7.40 | V/V |
+| Residue INL | share of 800 mV | 0.26 | 0.36 | 0.68 | % |
+| Residue memory, zero input after +40 mV | | 1.3 | 16.1 | 0.8 | % |
+| Residue input offset | sample sigma of 8 mismatch samples | 4.2 | 4.3 | 4.0 | mV |
+| Amplifier handover to done | | 4.2 | 5.8 | 3.5 | ns |
+| Input-referred noise, estimate | 25 C / 85 C | 127.5 / 140.2 | | | uV rms |
+| Power, vdd and references and logic | 20 MS/s | 0.479 | | | mW |
+
+The residue input offset was added to the residue bench's figures after that run, and its row was computed from the run's own mismatch waveforms with that figure code.
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates (118 uV at 25 C), the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
+
+![Code error along the 64-step ramp](img/ramp_code_error.png)
+
+![Residue amplifier transfer](img/residue_transfer.png)
+
+Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`). The ramp plot shows the code against the ideal straight line, so full-scale error appears as a slope. At ss the slope is the 51.2 mV coarse step, and the scatter about it comes from the residue gain of 5.69 against a weight that assumes 8, which leaves a sawtooth across every coarse step.
 
 ## Operation
 
 The rising edge of `clk` samples the input on the top plates of the coarse arrays through bootstrapped switches, and the coarse comparator fires as soon as the switches are off. Each trial switches one half of a split capacitor pair between `vrefp` and `vrefn`, so the top-plate common mode stays at the input's. The six trials move the residue by 16, 8, 4, 2, 1 and 1 units of 25 mV (differential). The last trial repeats the smallest step, which gives 25 mV of redundancy to the earlier trials.
 
-Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier then reports done, which opens series isolation switches between its outputs and the backend plates and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. 5 ns later the backend and the amplifier are reset, and only then may the next handover start.
+Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier then reports done (in this first cut from a timer that follows the nfet corner, with a timeout behind it, rather than from a threshold on the reservoir), which opens series isolation switches between its outputs and the backend plates and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset, and only then may the next handover start.
 
 Tracking starts at the later of `clk` falling and amplifier done. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
 
