@@ -45,7 +45,11 @@ def main():
     analog = pf.supply_power(time, {"vdd": (vdd, signals["vdd"]), "vrefp": (vrefp, signals["vrefp"]),
                                     "vrefn": (vrefn, signals["vrefn"])}, start, stop)
 
-    stdout, stderr = logic_run.communicate(timeout=3000)
+    try:
+        stdout, stderr = logic_run.communicate(timeout=3000)
+    except subprocess.TimeoutExpired:
+        logic_run.kill()
+        raise
     if logic_run.returncode != 0:
         raise cd.BenchError(f"logic power failed: {stderr.strip()[-400:]}")
     match = re.search(r"^logic_power_mw = ([-+0-9.eE]+)$", stdout, re.M)

@@ -44,7 +44,7 @@ XMet pt enb rt vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 p
 XMeb nb en rb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same strength as XMet
 
 * idle reset of the degeneration capacitors to vcm
-XMsna sna ampb nb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ empties 3.6 pF to 1 % well inside the idle time, no memory of the last residue
+XMsna sna ampb nb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ empties 3.6 pF within the idle time, leaving about 1 % of the last residue at tt
 XMsnb snb ampb nb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMsna
 XMspa spa amp pt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ empties 2.4 pF to 1 % well inside the idle time
 XMspb spb amp pt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMspa

@@ -69,7 +69,7 @@ def write_deck(run_dir, netlist, process, vdd, temp, environ):
         "* output_logic supply power at 20 MS/s",
         *model_lines(process, environ),
         f".temp {temp:g}",
-        "* KLU cuts the time of this ten-thousand-transistor netlist well below Sparse's",
+        "* KLU: about 10 minutes for this netlist at tt, where Sparse took 33 on a longer run",
         ".option klu",
         f".include {cells}",
         f".include {netlist}",

@@ -5,3 +5,5 @@ In the charge-injection deck at tt (both coarse sides held for 35 ns with the co
 The cause was the StrongARM tail node. With clk low it floats, and it slowly charges up through the input pair in subthreshold. The changing channel charge of the input pair couples onto the top plates through the gates.
 
 We added a small PMOS (XMRT) that parks the tail at vdd while clk is low. The input pair is then fully off in precharge, the held top plates move by less than 1 uV over 20 ns, and the net kickback per decision dropped to well below 1 uV. The decision time at tt rose from 0.31 to 0.32 ns.
+
+The block decks behind these figures were scratch decks and are not in the repository.

@@ -19,7 +19,7 @@ and now floats.
 Every source then follows its gate, so the differential charge on the outputs
 heads for (Cdn + Cdp) x (cinp - cinn). With the backend top plate at 381 fF that
 would be a gain of 15.6. Done stops the amplifier at about half way, which gives
-8.2 at tt. Process, supply and temperature move the gain only through this
+8.09 at tt in the whole sign-off run of 2026-12-20 (schematic). Process, supply and temperature move the gain only through this
 settled fraction. They do not enter through gm/I as in a plain FIA, and the
 floating reservoir keeps the output common mode at vcm for any thresholds. The
 weak spot is ss, where only 0.2 V of headroom is left above Vtn + |Vtp| (see the note "gain at ss is 28 % low").
@@ -43,14 +43,15 @@ and the inverter on cinn drives btp, so btp - btn = +8 x (cinp - cinn).
 
 Done is a set latch that is cleared while amp is low. Two trips set it. The
 timer discharges a 262 fF MIM through an lvt nfet (0.42/1) and follows nfet
-strength (4.2 ns at tt, 5.8 ns at ss, 3.5 ns at ff). The timeout is an RC
+strength (4.2 ns at tt, 5.8 ns at ss, 3.5 ns at ff, residue bench of the
+whole sign-off run of 2026-12-20). The timeout is an RC
 (92 kohm high-po, 200 fF) of about 9 ns at tt, so a starved amplifier cannot hang
 the converter. The isolation switches (transmission gates) keep the next
 tracking phase on cinp, cinn from reaching the held residue through the input
 gate-drain overlap.
 
 Note that the input pair loads each coarse top plate with 24 fF while amplifying
-(22 fF idle), from an AC analysis of one inverter at tt with its sources at
+(22 fF idle), from an AC analysis of one inverter at tt (scratch deck, not kept) with its sources at
 0.3 / 1.6 V.
 
 ## Backend comparator

@@ -16,4 +16,5 @@ The timer now discharges a MIM capacitor from vdd through an lvt nfet
 (W = 0.42 um, L = 1 um) with its gate at vdd, and an inverter squares up the
 ramp before it reaches the latch. The current is near constant until the node
 is half way down, so the delay is set by C / I and follows nfet strength
-(4.2 ns at tt, 5.8 ns at ss, 3.5 ns at ff).
+(4.2 ns at tt, 5.8 ns at ss, 3.5 ns at ff in the residue bench of the whole sign-off run of
+2026-12-20).

@@ -1,6 +1,6 @@
 # Residue amplifier: drain-induced threshold shift ate the gain
 
-The first degenerated FIA had no cascodes. With ideal bench switches at tt, the
+The first degenerated FIA had no cascodes. In a scratch deck (not kept) with ideal bench switches at tt, the
 differential gain stopped at about 4.8 although the capacitor ratio
 (Cdn + Cdp) / C_backend was 7.9. The same circuit with a 38 pF load, where the
 outputs hardly move, delivered 92 % of the ideal charge, so the loss came from

@@ -2,13 +2,14 @@
 
 At ss (1.71 V, 0 C) the residue testbench gives a gain of 5.8 against 8.2 at tt and
 8.0 at ff, with done 5.8 ns after handover
-(`signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff --samples 0`).
+(`signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff --samples 0`, before the reset
+switches were widened; the sign-off run of 2026-12-20 gives 5.69, 8.09 and 7.40).
 
 The gain is the unit ratio (Cdn + Cdp) / C_backend = 15.6 times the fraction of
 the source-follower settling reached before done. At ss the lvt nfet and pfet
 thresholds add up to about 1.5 V, so only 0.2 V of the 1.71 V reservoir drives
 the input devices and they settle in weak inversion. With done held to 6 ns at
-ss the fraction settled is about 37 %, against 52 % at tt. In a scan with the
+ss the fraction settled is about 37 %, against 52 % at tt. In a scratch scan (not kept) with the
 timer disabled and 9 % larger degeneration capacitors, ss reached 8.8 only after
 10.5 ns.
 
