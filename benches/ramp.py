@@ -36,7 +36,7 @@ def part_levels(root, part):
 
 def main():
     root = os.getcwd()
-    part = int(cd.environment("SIGNOFF_PART"))
+    part = cd.whole_number("SIGNOFF_PART")
     workdir = cd.environment("SIGNOFF_DIR")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(cd.environment("SIGNOFF_VDD"))

@@ -27,6 +27,18 @@ def environment(name):
     return value
 
 
+def whole_number(name):
+    """An environment value that must be a whole number; signoff hands a swept one over as 4.0."""
+    text = environment(name)
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise BenchError(f"{name}={text!r} is not a number") from error
+    if not value.is_integer():
+        raise BenchError(f"{name}={text!r} is not a whole number")
+    return int(value)
+
+
 def sampling_edge_ns(index):
     return FIRST_SAMPLE_NS + index * PERIOD_NS
 
