@@ -7,7 +7,7 @@ COSIM := build/cosim/output_logic_cosim.so
 LOGIC_NETLIST := build/logic/output_logic.spice
 LEVELS := tests/cases/ramp_levels.csv
 
-.PHONY: all setup demo test unit signoff plots clean
+.PHONY: all setup demo test unit signoff plots crossings clean
 
 all: $(COSIM) $(LOGIC_NETLIST)
 
@@ -39,6 +39,15 @@ signoff: setup all
 	signoff run signoff/ardent_pipe.toml
 
 test: unit signoff
+
+# block benches and one ramp part at the corner crossings, outside CI
+CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low
+CROSSING_BENCHES := residue
+
+crossings: setup all
+	mkdir -p build
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 | tee build/crossings_blocks.log
+	set -o pipefail; signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --at part=4 | tee build/crossings_ramp.log
 
 # datasheet plots from the last whole sign-off run
 plots:
