@@ -1,7 +1,7 @@
 * ardent_core: the analog converter up to its raw code and done strobe
 .subckt ardent_core vinp vinn vrefp vrefn clk rst_n test_mode
 + force5 force4 force3 force2 force1 force0
-+ done rpar r5 r4 r3 r2 r1 r0 b5 b4 b3 b2 b1 b0 vdd vss
++ done rst_sync_n rpar r5 r4 r3 r2 r1 r0 b5 b4 b3 b2 b1 b0 vdd vss
 
 * references and common mode
 Xref vrefp vrefn vcm vdd vss ref_network
@@ -28,5 +28,5 @@ Xbseq boutp boutn bclk amp fdone bdp1 bdp2 bdp3 bdp4 bdp5 bdn1 bdn2 bdn3 bdn4 bd
 + b5 b4 b3 b2 b1 b0 bdone done vdd vss backend_sequencer
 
 * timing
-Xclk clk rst_n cdone fdone bdone track rst par amp vdd vss clock_gen
+Xclk clk rst_n cdone fdone bdone track rst rst_sync_n par amp vdd vss clock_gen
 .ends ardent_core

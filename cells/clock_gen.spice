@@ -1,5 +1,5 @@
 * clock_gen: reset synchroniser, sample parity, track gate and handover interlock
-.subckt clock_gen clk rst_n cdone fdone bdone track rst par amp vdd vss
+.subckt clock_gen clk rst_n cdone fdone bdone track rst rst_sync_n par amp vdd vss
 
 * clock buffer
 XC1N clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -16,6 +16,11 @@ XR1N rst q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XR1P rst q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XR2N rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XR2P rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* synchronised reset out to the output logic
+XR3N rst_sync_n rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; own buffer, so the wire and the logic's reset tree do not slow rstb
+XR3P rst_sync_n rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Cwrst_sync_n rst_sync_n vss 5f
 
 * sample parity, toggled by every sampling edge and set to 1 in reset
 * Set to 1 so that the first sample after reset carries parity 0, as the output logic expects.

@@ -6,10 +6,11 @@
 // the second rising clk edge after its sampling edge. The code is the coarse
 // value plus the backend residue scaled by 32/W, where the trim word sets W and
 // a small serial divider works out 2048/W once after reset and after each trim
-// change.
+// change. The reset comes already synchronised from clock_gen, so both sides
+// leave it on the same falling clk edge.
 module output_logic (
     input  logic        clk,
-    input  logic        rst_n,
+    input  logic        rst_sync_n,
     input  logic        done,
     input  logic        parity,
     input  logic [5:0]  r,
@@ -25,28 +26,14 @@ module output_logic (
     localparam int ScaleBits = 12;
     localparam int DivisorBits = 12;
 
-    // Reset synchroniser on the falling edge
-    logic [1:0] reset_sync;
-    logic       reset_n;
-
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_sync <= 2'b00;
-        end else begin
-            reset_sync <= {reset_sync[0], 1'b1};
-        end
-    end
-
-    assign reset_n = reset_sync[1];
-
     // Capture on done
     logic [11:0] entry_even;
     logic [11:0] entry_odd;
     logic [1:0]  written_toggle;
     logic [1:0]  read_toggle;
 
-    always_ff @(posedge done or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge done or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             entry_even     <= '0;
             entry_odd      <= '0;
             written_toggle <= 2'b00;
@@ -62,44 +49,49 @@ module output_logic (
 
     // Divider for 2048/W
     //
-    // Radix 8 on the falling edge, starting from its reset state. rst_n rising
-    // is followed by four falling edges before the edge that reads the first
-    // sample (two for the synchroniser, then one in each of the first two
-    // periods), so four steps of three quotient bits are ready in time for the
-    // first conversion after reset. The divisor is 64 W = 1536 + trim and the
-    // partial remainder starts at 1024, so the four steps give
-    // floor(2^22 / (64 W)), which is 2048/W in units of 1/32. Truncation costs
-    // at most 1/64 LSB of code.
+    // Every rising edge runs six restoring steps of one quotient bit each,
+    // starting from the reset state. The reset is released on a falling edge,
+    // and the edge that reads the first sample is the third rising edge after
+    // that, so the two rising edges before it give all twelve quotient bits.
+    // On the rising edge these flops are also half a period clear of the
+    // reset release. The divisor is 64 W = 1536 + trim and the partial remainder
+    // starts at 1024, so the twelve bits give floor(2^22 / (64 W)), which is
+    // 2048/W in units of 1/32. Truncation costs at most 1/64 LSB of code.
+    localparam int BitsPerStep = 6;
+
     logic [9:0]             trim_seen;
     logic                   trim_seen_valid;
-    logic [2:0]             divide_steps;
+    logic [1:0]             divide_steps;
     logic [DivisorBits-1:0] divisor;
     logic [DivisorBits-1:0] remainder;
+    logic [DivisorBits-1:0] remainder_next;
+    logic [BitsPerStep-1:0] quotient_bits;
     logic [ScaleBits-1:0]   scale;
     logic                   scale_ready;
-    logic [DivisorBits+2:0] remainder_shifted;
-    logic [2:0]             quotient_digit;
-    logic [DivisorBits+2:0] digit_product;
 
     assign divisor = 12'd1536 + {2'b00, trim};
-    assign remainder_shifted = {remainder, 3'b000};
 
+    // The partial remainder stays below the divisor, so twice it fits in 13 bits
     always_comb begin
-        quotient_digit = 3'd0;
-        for (int digit = 1; digit < 8; digit++) begin
-            if (remainder_shifted >= (DivisorBits + 3)'(digit) * {3'b000, divisor}) begin
-                quotient_digit = 3'(digit);
+        logic [DivisorBits:0] doubled;
+
+        remainder_next = remainder;
+        for (int step = BitsPerStep - 1; step >= 0; step--) begin
+            doubled = {remainder_next, 1'b0};
+            quotient_bits[step] = doubled >= {1'b0, divisor};
+            if (quotient_bits[step]) begin
+                doubled = doubled - {1'b0, divisor};
             end
+            remainder_next = doubled[DivisorBits-1:0];
         end
-        digit_product = (DivisorBits + 3)'(quotient_digit) * {3'b000, divisor};
     end
 
     // Trim is a static setting and is compared without a synchroniser. A word
     // caught while it changes differs from trim_seen on the next edge, which
     // starts the division again. The first edge after reset has no trim_seen
     // to compare, so the division that reset started goes on.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             trim_seen       <= '0;
             trim_seen_valid <= 1'b0;
         end else begin
@@ -108,21 +100,21 @@ module output_logic (
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            divide_steps <= 3'd4;
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            divide_steps <= 2'd2;
             remainder    <= 12'd1024;
             scale        <= '0;
             scale_ready  <= 1'b0;
         end else if (trim_seen_valid && trim != trim_seen) begin
-            divide_steps <= 3'd4;
+            divide_steps <= 2'd2;
             remainder    <= 12'd1024;
             scale_ready  <= 1'b0;
         end else if (divide_steps != 0) begin
-            remainder    <= DivisorBits'(remainder_shifted - digit_product);
-            scale        <= {scale[ScaleBits-4:0], quotient_digit};
-            divide_steps <= divide_steps - 3'd1;
-            scale_ready  <= divide_steps == 3'd1;
+            remainder    <= remainder_next;
+            scale        <= {scale[ScaleBits-BitsPerStep-1:0], quotient_bits};
+            divide_steps <= divide_steps - 2'd1;
+            scale_ready  <= divide_steps == 2'd1;
         end
     end
 
@@ -182,8 +174,8 @@ module output_logic (
     end
 
     // Output registers
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             parity_q    <= 1'b1;
             read_toggle <= 2'b00;
             code        <= '0;

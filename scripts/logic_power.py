@@ -15,7 +15,7 @@ WINDOW = 2 * PERIOD
 STOP = 0.35e-6
 
 PORTS_IN = (
-    ["clk", "rst_n", "done"]
+    ["clk", "rst_sync_n", "done"]
     + ["data"] * 13
     + ["test_mode"]
     + ["trim9"] + ["0"] * 9
@@ -84,7 +84,7 @@ def write_deck(run_dir, netlist, process, vdd, temp, environ):
         "* r = 111111, b = 63 (code 1023, raw 4095), so every output bit toggles",
         "* on every read. Parity and all twelve data bits share one waveform.",
         f"vclk clk 0 pulse(0 {vdd:g} 25n 100p 100p 24.9n 50n)",
-        f"vrst rst_n 0 pwl(0 0 10n 0 10.1n {vdd:g})",
+        f"vrst rst_sync_n 0 pwl(0 0 10n 0 10.1n {vdd:g})",
         f"vdata data 0 pulse(0 {vdd:g} 195n 100p 100p 49.9n 100n)",
         f"vdone done 0 pulse(0 {vdd:g} 155n 100p 100p 4.9n 50n)",
         "",

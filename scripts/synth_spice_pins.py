@@ -10,7 +10,7 @@ POWER_NETS = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
 
 # Port order of the output_logic subcircuit, the same as the d_cosim vectors
 PORTS = (
-    ["clk", "rst_n", "done", "parity"]
+    ["clk", "rst_sync_n", "done", "parity"]
     + [f"r.{i}" for i in range(5, -1, -1)]
     + [f"b.{i}" for i in range(5, -1, -1)]
     + ["test_mode"]

@@ -3,10 +3,12 @@
 .param cosim_so="build/cosim/output_logic_cosim.so"
 
 * Supply-level stimulus
-* Reset is released on the falling edge at 150 ns, so the first sampling edge
-* (k = 0) is the rising edge at 175 ns and edge k is at 175 + 50 k ns.
+* The synchronised reset is released 0.3 ns after the falling edge at 150 ns, as
+* clock_gen releases it, so the first sampling edge (k = 0) is the rising edge at
+* 175 ns and edge k is at 175 + 50 k ns. It starts high because Verilator starts
+* at zero and resets only on a falling edge.
 vclk clk 0 pulse(0 1.8 25n 100p 100p 24.9n 50n)
-vrst rst_n 0 pwl(0 0 60n 0 60.1n 1.8)
+vrst rst_sync_n 0 pwl(0 1.8 1n 1.8 1.1n 0 150.3n 0 150.4n 1.8)
 vtest test_mode 0 dc 1.8
 vtrim9 trim9 0 dc 1.8
 vtrim8 trim8 0 dc 0
@@ -19,39 +21,39 @@ vtrim2 trim2 0 dc 0
 vtrim1 trim1 0 dc 0
 vtrim0 trim0 0 dc 0
 
-* Samples k = 10 to 17
-* Data change 20 ns after edge k and done pulses 30 ns after it. Sample 18 has
+* Samples k = 0 to 7, the first conversions after reset
+* Data change 20 ns after edge k and done pulses 30 ns after it. Sample 8 has
 * no done, so its read must come out invalid.
 *   k   r       b   expected
-*   10  100000  32  512
-*   11  100000  40  520
-*   12  100000  32  512
-*   13  100001   0  512
-*   14  000000   0  0 (clipped from -32)
-*   15  111111  63  1023 (clipped from 1055)
-*   16  001111  45  269
-*   17  101010   7  647
-vparity parity 0 pwl(0 0 745n 0 745.1n 1.8 795n 1.8 795.1n 0 845n 0 845.1n 1.8 895n 1.8 895.1n 0 945n 0 945.1n 1.8 995n 1.8 995.1n 0 1045n 0 1045.1n 1.8)
-vr5 r5 0 pwl(0 0 695n 0 695.1n 1.8 895n 1.8 895.1n 0 945n 0 945.1n 1.8 995n 1.8 995.1n 0 1045n 0 1045.1n 1.8)
-vr4 r4 0 pwl(0 0 945n 0 945.1n 1.8 995n 1.8 995.1n 0)
-vr3 r3 0 pwl(0 0 945n 0 945.1n 1.8)
-vr2 r2 0 pwl(0 0 945n 0 945.1n 1.8 1045n 1.8 1045.1n 0)
-vr1 r1 0 pwl(0 0 945n 0 945.1n 1.8)
-vr0 r0 0 pwl(0 0 845n 0 845.1n 1.8 895n 1.8 895.1n 0 945n 0 945.1n 1.8 1045n 1.8 1045.1n 0)
-vb5 b5 0 pwl(0 0 695n 0 695.1n 1.8 845n 1.8 845.1n 0 945n 0 945.1n 1.8 1045n 1.8 1045.1n 0)
-vb4 b4 0 pwl(0 0 945n 0 945.1n 1.8 995n 1.8 995.1n 0)
-vb3 b3 0 pwl(0 0 745n 0 745.1n 1.8 795n 1.8 795.1n 0 945n 0 945.1n 1.8 1045n 1.8 1045.1n 0)
-vb2 b2 0 pwl(0 0 945n 0 945.1n 1.8)
-vb1 b1 0 pwl(0 0 945n 0 945.1n 1.8 995n 1.8 995.1n 0 1045n 0 1045.1n 1.8)
-vb0 b0 0 pwl(0 0 945n 0 945.1n 1.8)
-vdone done 0 pwl(0 0 705n 0 705.1n 1.8 710n 1.8 710.1n 0 755n 0 755.1n 1.8 760n 1.8 760.1n 0 805n 0 805.1n 1.8 810n 1.8 810.1n 0 855n 0 855.1n 1.8 860n 1.8 860.1n 0 905n 0 905.1n 1.8 910n 1.8 910.1n 0 955n 0 955.1n 1.8 960n 1.8 960.1n 0 1005n 0 1005.1n 1.8 1010n 1.8 1010.1n 0 1055n 0 1055.1n 1.8 1060n 1.8 1060.1n 0)
+*   0   100000  32  512
+*   1   100000  40  520
+*   2   100000  32  512
+*   3   100001   0  512
+*   4   000000   0  0 (clipped from -32)
+*   5   111111  63  1023 (clipped from 1055)
+*   6   001111  45  269
+*   7   101010   7  647
+vparity parity 0 pwl(0 0 245n 0 245.1n 1.8 295n 1.8 295.1n 0 345n 0 345.1n 1.8 395n 1.8 395.1n 0 445n 0 445.1n 1.8 495n 1.8 495.1n 0 545n 0 545.1n 1.8)
+vr5 r5 0 pwl(0 0 195n 0 195.1n 1.8 395n 1.8 395.1n 0 445n 0 445.1n 1.8 495n 1.8 495.1n 0 545n 0 545.1n 1.8)
+vr4 r4 0 pwl(0 0 445n 0 445.1n 1.8 495n 1.8 495.1n 0)
+vr3 r3 0 pwl(0 0 445n 0 445.1n 1.8)
+vr2 r2 0 pwl(0 0 445n 0 445.1n 1.8 545n 1.8 545.1n 0)
+vr1 r1 0 pwl(0 0 445n 0 445.1n 1.8)
+vr0 r0 0 pwl(0 0 345n 0 345.1n 1.8 395n 1.8 395.1n 0 445n 0 445.1n 1.8 545n 1.8 545.1n 0)
+vb5 b5 0 pwl(0 0 195n 0 195.1n 1.8 345n 1.8 345.1n 0 445n 0 445.1n 1.8 545n 1.8 545.1n 0)
+vb4 b4 0 pwl(0 0 445n 0 445.1n 1.8 495n 1.8 495.1n 0)
+vb3 b3 0 pwl(0 0 245n 0 245.1n 1.8 295n 1.8 295.1n 0 445n 0 445.1n 1.8 545n 1.8 545.1n 0)
+vb2 b2 0 pwl(0 0 445n 0 445.1n 1.8)
+vb1 b1 0 pwl(0 0 445n 0 445.1n 1.8 495n 1.8 495.1n 0 545n 0 545.1n 1.8)
+vb0 b0 0 pwl(0 0 445n 0 445.1n 1.8)
+vdone done 0 pwl(0 0 205n 0 205.1n 1.8 210n 1.8 210.1n 0 255n 0 255.1n 1.8 260n 1.8 260.1n 0 305n 0 305.1n 1.8 310n 1.8 310.1n 0 355n 0 355.1n 1.8 360n 1.8 360.1n 0 405n 0 405.1n 1.8 410n 1.8 410.1n 0 455n 0 455.1n 1.8 460n 1.8 460.1n 0 505n 0 505.1n 1.8 510n 1.8 510.1n 0 555n 0 555.1n 1.8 560n 1.8 560.1n 0)
 
 * Output logic
-abridge_in [clk rst_n done parity r5 r4 r3 r2 r1 r0 b5 b4 b3 b2 b1 b0 test_mode
+abridge_in [clk rst_sync_n done parity r5 r4 r3 r2 r1 r0 b5 b4 b3 b2 b1 b0 test_mode
 + trim9 trim8 trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0]
-+ [d_clk d_rst_n d_done d_parity d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_test_mode
++ [d_clk d_rst_sync_n d_done d_parity d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_test_mode
 + d_trim9 d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] logic_in
-alogic [d_clk d_rst_n d_done d_parity d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_test_mode
+alogic [d_clk d_rst_sync_n d_done d_parity d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_test_mode
 + d_trim9 d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0]
 + [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid
 + d_raw11 d_raw10 d_raw9 d_raw8 d_raw7 d_raw6 d_raw5 d_raw4 d_raw3 d_raw2 d_raw1 d_raw0] output_logic
@@ -77,13 +79,13 @@ rraw raw_value 0 1meg
 
 .control
 set num_threads=1
-tran 0.1n 1200n
+tran 0.1n 700n
 
 * Read 5 ns after each read edge k + 2
 * Every measure starts from -1, because a failed meas keeps its old value.
 * Rows are counted as they pass, since a control-language error makes an if
 * false and would hide a failure count.
-let when = vector(9) * 50n + 780n
+let when = vector(9) * 50n + 280n
 compose want_valid values 1 1 1 1 1 1 1 1 0
 compose want_code values 512 520 512 512 0 1023 269 647 0
 compose want_raw values 2080 2088 2080 2112 0 4095 1005 2695 0
@@ -99,7 +101,7 @@ while i < 9
   meas tran got_code find v(code_value) at=$&t
   meas tran got_raw find v(raw_value) at=$&t
 
-  let sample = i + 10
+  let sample = i
   let t_ns = t * 1e9
   let valid_bit = got_valid gt 0.9
   let expect_valid = want_valid[i]

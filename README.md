@@ -54,7 +54,7 @@ make test    # unit tests, then the whole sign-off run
 | vinp, vinn | in | 1.6 Vpp differential full scale, common mode 0.9 V, 100 ohm per side |
 | vrefp, vrefn | in | 1.35 V and 0.45 V through 10 ohm, shared by both stages |
 | clk | in | 20 MHz, 100 ps edges, the rising edge samples |
-| rst_n | in | holds the converter idle with tracking on and resets the output logic, released through a synchroniser on a falling `clk` edge |
+| rst_n | in | may be released at any time; holds the converter idle with tracking on and resets the output logic through one synchroniser in clock_gen, which releases both on the same falling `clk` edge |
 | test_mode, force5..force0 | in | forced coarse trials, raw codes on `raw` |
 | trim9..trim0 | in | weight trim, W = 24 + trim/64 backend LSB per coarse step |
 | code9..code0, valid | out | registered on the second rising `clk` after sampling |

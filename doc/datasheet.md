@@ -42,7 +42,7 @@ The rising edge of `clk` samples the input on the top plates of the coarse array
 
 Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier then reports done (in this first cut from a timer that follows the nfet corner, with a timeout behind it, rather than from a threshold on the reservoir), which opens series isolation switches between its outputs and the backend plates and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset, and only then may the next handover start.
 
-Tracking starts at the later of `clk` falling and amplifier done. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
+Tracking starts at the later of `clk` falling and amplifier done. `rst_n` may be released at any time. One synchroniser in clock_gen releases it on the second falling `clk` edge after it rises, and that one signal resets both the analog control and the output logic, so the first sampling edge is the rising edge that follows and its code is read two periods later. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
 
 ## Code
 
@@ -50,7 +50,7 @@ R is the coarse value, the sum of the trial bits weighted 16, 8, 4, 2, 1 and 1 (
 
 D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded to nearest and clipped to 0..1023.
 
-2048/W comes from a radix-8 divider that runs on the falling clock edge from reset, and again after any change of `trim`. It needs four falling edges, so it is ready before the first code after reset is read. `valid` is high only for a code that came from a written buffer entry with the divider ready.
+2048/W comes from a divider that finds six quotient bits on each rising clock edge after reset, and again after any change of `trim`. Reset is released on a falling edge, so the two rising edges before the first read give all twelve bits, and the first code after reset is valid. `valid` is high only for a code that came from a written buffer entry with the divider ready.
 
 ## Weight trim
 
@@ -63,7 +63,7 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 | vinp, vinn | in | 1.6 Vpp differential full scale, common mode 0.9 V, 100 ohm per side |
 | vrefp, vrefn | in | 1.35 V and 0.45 V, 10 ohm each |
 | clk | in | 20 MHz, 100 ps edges, the rising edge samples |
-| rst_n | in | active low; idles the converter with tracking on and resets the output logic; released through a synchroniser on a falling `clk` edge |
+| rst_n | in | active low, may be released at any time; idles the converter with tracking on and resets the output logic; one synchroniser in clock_gen releases both sides on the same falling `clk` edge |
 | test_mode, force5..force0 | in | forced coarse trials (force5 is trial 1), raw codes on `raw` |
 | trim9..trim0 | in | weight trim |
 | code9..code0, valid | out | registered on the second rising `clk` after sampling |
