@@ -12,11 +12,16 @@ from scripts import ramp_figures as rf  # noqa: E402
 
 LEVELS_FILE = "tests/cases/ramp_levels.csv"
 SAMPLES = 8
+# This part releases rst_n on the rising clk edge at 30 ns instead of 2 ns, so the synchroniser
+# takes one more period and the first sampling edge is at 130 ns.
+RISING_EDGE_RESET_PART = 8
+RISING_EDGE_RESET_NS = cd.FIRST_FALL_NS + cd.PERIOD_NS / 2
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 COARSE_BITS = [f"xdut.r{bit}" for bit in range(5, -1, -1)]
 BACKEND_BITS = [f"xdut.b{bit}" for bit in range(5, -1, -1)]
 SAVED = (["clk", "valid"] + CODE_BITS + COARSE_BITS + BACKEND_BITS
-         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.amp", "xdut.xcore.ctp", "xdut.xcore.ctn"])
+         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.amp", "xdut.xcore.ctp", "xdut.xcore.ctn",
+            "xdut.rst_sync_n", "xdut.xcore.vcm"])
 
 
 def short(name):
@@ -41,23 +46,28 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = float(cd.environment("SIGNOFF_VDD"))
     levels = part_levels(root, part)
+    release_ns = RISING_EDGE_RESET_NS if part == RISING_EDGE_RESET_PART else cd.RESET_RELEASE_NS
+    first_ns = cd.first_sample_ns(release_ns)
 
     # two more periods, so that the last code is read 2 ns after its edge; the next coarse
     # done, which its handover margin needs, comes well before that
-    stop_ns = cd.sampling_edge_ns(SAMPLES + 1) + 3.0
+    stop_ns = cd.sampling_edge_ns(SAMPLES + 1, first_ns) + 3.0
     deck = os.path.join(workdir, "ramp.sp")
     data = os.path.join(workdir, "ramp.txt")
     names = [short(name) for name in SAVED]
     cd.write_deck(deck, root, f"ramp part {part} at {corner}", levels, stop_ns,
-                  [f"v({name})" for name in SAVED], "ramp.txt")
+                  [f"v({name})" for name in SAVED], "ramp.txt", reset_release_ns=release_ns)
     cd.run_ngspice(deck, os.path.join(workdir, "ramp.log"), timeout_s=3000)
 
     time, signals = rf.read_wrdata(data, names)
     threshold = vdd / 2
-    edges = rf.crossings(time, signals["clk"], threshold, rising=True)
-    edges = edges[edges > cd.sampling_edge_ns(0) * 1e-9 - 2e-9]
+
+    # sampling edges from the synchronised reset, checked against the schedule that placed the levels
+    edges = rf.sampling_edges(time, signals["clk"], signals["rst_sync_n"], threshold)
     if len(edges) < SAMPLES + 2:
         raise cd.BenchError(f"only {len(edges)} sampling edges after reset")
+    if abs(edges[0] - first_ns * 1e-9) > 1e-9:
+        raise cd.BenchError(f"first sampling edge at {edges[0] * 1e9:.2f} ns, the levels assume {first_ns:.2f} ns")
 
     # codes registered on the second rising edge after each sampling edge
     read_times = edges[2:SAMPLES + 2] + 2e-9
@@ -77,13 +87,21 @@ def main():
     backend = rf.bus_value(time, signals, [short(n) for n in BACKEND_BITS], strobe, threshold)
 
     # residue on the coarse plates at handover, after the last trial has switched
-    handover = rf.pair_after(edges, rf.crossings(time, signals["amp"], threshold), SAMPLES)
+    amp_rises = rf.crossings(time, signals["amp"], threshold, rising=True)
+    amp_falls = rf.crossings(time, signals["amp"], threshold, rising=False)
+    handover = rf.pair_after(edges, amp_rises, SAMPLES)
     residue = rf.value_at(time, signals["ctp"], handover) - rf.value_at(time, signals["ctn"], handover)
 
-    print(f"ramp part {part} at {corner}: level, coarse R, backend B, code, valid, latency")
+    # amplifier idle from each sample's amp falling to the next handover
+    idle = rf.idle_times(amp_falls[amp_falls > edges[0]], amp_rises, SAMPLES)
+
+    print(f"ramp part {part} at {corner}: rst_n released at {release_ns:g} ns, first sampling edge at "
+          f"{edges[0] * 1e9:.2f} ns")
+    print("  level, coarse R, backend B, code, valid, latency, idle after")
     for index in range(SAMPLES):
         print(f"  {levels[index] * 1000:9.3f} mV  R {coarse[index]:2d}  B {backend[index]:2d}  "
-              f"code {codes[index]:4d}  valid {int(valid[index])}  latency {latency[index] * 1e9:6.2f} ns")
+              f"code {codes[index]:4d}  valid {int(valid[index])}  latency {latency[index] * 1e9:6.2f} ns  "
+              f"idle {idle[index] * 1e9:6.2f} ns")
 
     if np.all(valid):
         inl = rf.local_inl(levels, codes)
@@ -94,6 +112,7 @@ def main():
     print(f"local_inl_lsb = {inl:.3f}")
     print(f"latency_ns = {np.max(latency) * 1e9:.3f}")
     print(f"handover_margin_ns = {np.min(margin) * 1e9:.3f}")
+    print(f"idle_ns = {np.min(idle) * 1e9:.3f}")
     print(f"coarse_step_mv = {rf.coarse_step(levels, coarse, residue, minimum_distance=2) * 1000:.3f}")
 
 

@@ -8,8 +8,20 @@ RESET_FALL_NS = 0.5
 RESET_RELEASE_NS = 2.0
 # rst_n pulses low from 0.5 to 2 ns, so the synchroniser releases on the falling edge at 55 ns
 # and the first sampling edge is the rising edge at 80 ns. The pulse starts high because
-# the output logic in Verilator starts at zero and only sees a reset on a falling rst_n.
-FIRST_SAMPLE_NS = FIRST_FALL_NS + PERIOD_NS + PERIOD_NS / 2
+# the output logic in Verilator starts at zero and only sees a reset on a falling edge.
+SYNCHRONISER_SETUP_NS = 1.0
+
+
+def first_sample_ns(release_ns):
+    """First sampling edge after rst_n rises at release_ns: the synchroniser's first flop takes
+    the next falling edge, its second flop the one after, and the rising edge after that samples."""
+    falls = 0
+    while FIRST_FALL_NS + falls * PERIOD_NS <= release_ns + SYNCHRONISER_SETUP_NS:
+        falls += 1
+    return FIRST_FALL_NS + (falls + 1) * PERIOD_NS + PERIOD_NS / 2
+
+
+FIRST_SAMPLE_NS = first_sample_ns(RESET_RELEASE_NS)
 
 LEVELS_ABOVE = ["cells/coarse_sequencer.spice", "cells/backend_sequencer.spice",
                 "cells/ardent_core.spice", "cells/ardent_pipe.spice"]
@@ -39,22 +51,22 @@ def whole_number(name):
     return int(value)
 
 
-def sampling_edge_ns(index):
-    return FIRST_SAMPLE_NS + index * PERIOD_NS
+def sampling_edge_ns(index, first_ns=FIRST_SAMPLE_NS):
+    return first_ns + index * PERIOD_NS
 
 
-def input_pwl(levels_v, common_mode, sign):
+def input_pwl(levels_v, common_mode, sign, first_ns=FIRST_SAMPLE_NS):
     """Each level is applied 2 ns after the sampling edge before its own, while the switch is off."""
     points = [(0.0, common_mode + sign * levels_v[0] / 2)]
     for index in range(1, len(levels_v)):
-        change = sampling_edge_ns(index - 1) + 2.0
+        change = sampling_edge_ns(index - 1, first_ns) + 2.0
         points.append((change, common_mode + sign * levels_v[index - 1] / 2))
         points.append((change + 1.0, common_mode + sign * levels_v[index] / 2))
     return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
 
 
 def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512, test_mode=0,
-               force_code=0, extra_control=""):
+               force_code=0, extra_control="", reset_release_ns=RESET_RELEASE_NS):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
@@ -66,6 +78,9 @@ def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512,
     trim_bits = " ".join(("vdd" if (trim >> bit) & 1 else "0") for bit in range(9, -1, -1))
     force_bits = " ".join(("vdd" if (force_code >> bit) & 1 else "0") for bit in range(5, -1, -1))
     mode = "vdd" if test_mode else "0"
+    if not RESET_FALL_NS + 0.1 < reset_release_ns:
+        raise BenchError(f"reset release at {reset_release_ns} ns comes before rst_n falls")
+    first_ns = first_sample_ns(reset_release_ns)
     deck = f"""{title}
 .include {header}
 .include {netlist}
@@ -83,15 +98,15 @@ Vrefp refp_source 0 {{vrefp}}
 Rrefp refp_source vrefp 10
 Vrefn refn_source 0 {{vrefn}}
 Rrefn refn_source vrefn 10
-Vinp inp_source 0 PWL({input_pwl(levels_v, common_mode, +1)})
+Vinp inp_source 0 PWL({input_pwl(levels_v, common_mode, +1, first_ns)})
 Rinp inp_source vinp 100
-Vinn inn_source 0 PWL({input_pwl(levels_v, common_mode, -1)})
+Vinn inn_source 0 PWL({input_pwl(levels_v, common_mode, -1, first_ns)})
 Rinn inn_source vinn 100
 
-* 20 MHz clock with 100 ps edges, reset released before the first falling edge
+* 20 MHz clock with 100 ps edges, reset released at {reset_release_ns:g} ns
 Vclk clk_source 0 PULSE({vdd} 0 {FIRST_FALL_NS}n 100p 100p {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)
 Rclk clk_source clk 50
-Vrst rst_source 0 PWL(0 {vdd} {RESET_FALL_NS}n {vdd} {RESET_FALL_NS + 0.1}n 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {vdd})
+Vrst rst_source 0 PWL(0 {vdd} {RESET_FALL_NS}n {vdd} {RESET_FALL_NS + 0.1}n 0 {reset_release_ns}n 0 {reset_release_ns + 0.1}n {vdd})
 Rrst rst_source rst_n 50
 
 Xdut vinp vinn vrefp vrefn clk rst_n {mode} {force_bits} {trim_bits}

@@ -3,22 +3,33 @@
 import sys
 
 PITCH_MV = 24.9
-PART_PITCH_MV = 8 * PITCH_MV
+BLOCK_PITCH_MV = 8 * PITCH_MV
 SHIFT_MV = 6.25
-# part shifts in units of 6.25 mV: distinct, and every offset within a 25 mV half step used twice
+# block shifts in units of 6.25 mV: distinct, and every offset within a 25 mV half step used twice
 SHIFTS = [1, 2, 3, 4, -3, -2, -1, -4]
+# Blocks in the order a part visits them. Neighbours are three or four blocks apart, so
+# successive samples step by at least 0.55 V and a slow sampling switch shows in the codes.
+BLOCK_ORDER = [1, 5, 2, 6, 3, 7, 4, 8]
 LIMIT_MV = 784.0
+MIN_STEP_MV = 500.0
 
 
 def levels():
+    """Part p takes the p-th level of every 199.2 mV block, so it spans the whole input range and
+    lands on eight different places within the coarse step, one for each block shift."""
     rows = []
     for part in range(1, 9):
-        centre = (part - 4.5) * PART_PITCH_MV + SHIFTS[part - 1] * SHIFT_MV
-        for index in range(8):
-            level = centre + (index - 3.5) * PITCH_MV
+        previous = None
+        for index, block in enumerate(BLOCK_ORDER):
+            centre = (block - 4.5) * BLOCK_PITCH_MV + SHIFTS[block - 1] * SHIFT_MV
+            level = centre + (part - 4.5) * PITCH_MV
             if abs(level) > LIMIT_MV:
                 raise ValueError(f"level {level:.3f} mV of part {part} is outside +-{LIMIT_MV} mV")
+            if previous is not None and abs(level - previous) < MIN_STEP_MV:
+                raise ValueError(f"part {part} steps by {abs(level - previous):.1f} mV at index {index}, "
+                                 f"less than {MIN_STEP_MV} mV")
             rows.append((part, index, level / 1000.0))
+            previous = level
     return rows
 
 

@@ -1,4 +1,4 @@
-"""Figures of the ramp bench: codes, local INL, latency, handover margin and coarse step."""
+"""Figures of the ramp bench: codes, local INL, latency, handover margin, idle time and coarse step."""
 import numpy as np
 
 LSB_V = 1.6 / 1024
@@ -59,8 +59,23 @@ def local_inl(levels_v, codes):
     return float(np.max(np.abs(codes - (slope * levels_v + offset))))
 
 
+def sampling_edges(time, clk, reset_n, threshold):
+    """Rising clk edges after the synchronised reset is released for good."""
+    releases = crossings(time, reset_n, threshold, rising=True)
+    if len(releases) == 0:
+        raise FigureError("the synchronised reset never rises")
+    release = releases[-1]
+    later_falls = crossings(time, reset_n, threshold, rising=False)
+    if np.any(later_falls > release) or reset_n[-1] < threshold:
+        raise FigureError("the synchronised reset does not stay high after its release")
+    edges = crossings(time, clk, threshold, rising=True)
+    return edges[edges > release]
+
+
 def pair_after(starts, events, count):
     """For each of the first count starts, the first event after it that no earlier start took."""
+    if len(starts) < count:
+        raise FigureError(f"{len(starts)} starts for {count} pairs")
     events = np.sort(np.asarray(events, dtype=float))
     paired = []
     position = 0
@@ -77,6 +92,15 @@ def pair_after(starts, events, count):
 def latencies(sampling_edges, backend_done, count):
     done = pair_after(sampling_edges, backend_done, count)
     return done - np.asarray(sampling_edges[:count])
+
+
+def idle_times(amp_falls, amp_rises, count):
+    """Amplifier idle from each of the first count amp falls to the next amp rise."""
+    falls = np.sort(np.asarray(amp_falls, dtype=float))
+    if np.any(~np.isfinite(falls)) or np.any(~np.isfinite(np.asarray(amp_rises, dtype=float))):
+        raise FigureError("amp edges are not finite")
+    rises = pair_after(falls, amp_rises, count)
+    return rises - falls[:count]
 
 
 def handover_margins(sampling_edges, backend_done, coarse_done, count):

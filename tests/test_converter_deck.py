@@ -20,3 +20,16 @@ def test_missing_part_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_PART", raising=False)
     with pytest.raises(cd.BenchError):
         cd.whole_number("SIGNOFF_PART")
+
+
+@pytest.mark.parametrize("release_ns, first_ns", [(2.0, 80.0), (30.0, 130.0), (4.5, 130.0), (54.0, 180.0)])
+def test_first_sampling_edge_follows_two_falling_edges(release_ns, first_ns):
+    assert cd.first_sample_ns(release_ns) == pytest.approx(first_ns)
+
+
+def test_levels_change_after_the_sampling_edge_of_the_level_before():
+    pwl = cd.input_pwl([0.2, -0.4, 0.6], 0.9, +1, first_ns=130.0).split()
+    times = [float(text.rstrip("n")) for text in pwl[0::2]]
+    values = [float(text) for text in pwl[1::2]]
+    assert times == pytest.approx([0.0, 132.0, 133.0, 182.0, 183.0])
+    assert values == pytest.approx([1.0, 1.0, 0.7, 0.7, 1.2])

@@ -106,3 +106,70 @@ def test_read_wrdata_round_trip_and_garbage(tmp_path):
         rf.read_wrdata(tmp_path / "bad.txt", ["a"])
     with pytest.raises(rf.FigureError):
         rf.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_idle_is_fall_to_next_rise_and_the_shortest_wins_in_either_order():
+    falls = np.array([30e-9, 80e-9, 130e-9])
+    rises = np.array([10e-9, 52e-9, 95e-9, 160e-9])
+    assert rf.idle_times(falls, rises, 3) == pytest.approx([22e-9, 15e-9, 30e-9])
+    assert min(rf.idle_times(falls, rises, 3)) == pytest.approx(15e-9)
+    swapped = np.array([10e-9, 60e-9, 95e-9, 145e-9])
+    assert rf.idle_times(falls, swapped, 3) == pytest.approx([30e-9, 15e-9, 15e-9])
+    late_first = np.array([10e-9, 45e-9, 110e-9, 160e-9])
+    assert min(rf.idle_times(falls, late_first, 3)) == pytest.approx(15e-9)
+    assert rf.idle_times(falls, late_first, 3)[1] == pytest.approx(30e-9)
+
+
+def test_idle_does_not_take_a_rise_before_its_fall():
+    falls = np.array([30e-9])
+    assert rf.idle_times(falls, np.array([29e-9, 44e-9]), 1) == pytest.approx([14e-9])
+
+
+@pytest.mark.parametrize("falls, rises", [
+    (np.array([30e-9, 80e-9]), np.array([50e-9])),
+    (np.array([30e-9]), np.array([50e-9, 90e-9])),
+    (np.array([30e-9, np.nan]), np.array([50e-9, 90e-9])),
+    (np.array([30e-9, 80e-9]), np.array([50e-9, np.nan])),
+])
+def test_idle_with_a_missing_or_garbled_edge_fails(falls, rises):
+    with pytest.raises(rf.FigureError):
+        rf.idle_times(falls, rises, 2)
+
+
+def test_sampling_edges_start_after_the_synchronised_reset():
+    time = np.linspace(0, 190e-9, 1901)
+    clk = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    reset = np.where(time > 55.3e-9, 1.8, 0.0)
+    reset[:5] = 1.8
+    edges = rf.sampling_edges(time, clk, reset, 0.9)
+    assert edges == pytest.approx([100e-9, 150e-9], abs=0.2e-9)
+    later = np.where(time > 105.3e-9, 1.8, 0.0)
+    assert rf.sampling_edges(time, clk, later, 0.9) == pytest.approx([150e-9], abs=0.2e-9)
+
+
+@pytest.mark.parametrize("reset", [
+    np.zeros(2001),
+    np.where(np.linspace(0, 200e-9, 2001) > 55e-9, 1.8, 0.0) * (np.linspace(0, 200e-9, 2001) < 120e-9),
+])
+def test_sampling_edges_fail_without_a_clean_release(reset):
+    time = np.linspace(0, 200e-9, 2001)
+    clk = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    with pytest.raises(rf.FigureError):
+        rf.sampling_edges(time, clk, reset, 0.9)
+
+
+def test_pair_after_fails_on_too_few_starts():
+    with pytest.raises(rf.FigureError):
+        rf.pair_after(np.array([0.0]), np.array([1.0, 2.0]), 2)
+
+
+def test_local_inl_and_coarse_step_do_not_depend_on_the_order():
+    order = [0, 4, 1, 5, 2, 6, 3, 7]
+    levels = np.linspace(-0.7, 0.7, 8)
+    codes = np.round(512 + levels / rf.LSB_V) + np.array([0, 0, 3, 0, 0, -1, 0, 0])
+    assert rf.local_inl(levels[order], codes[order]) == pytest.approx(rf.local_inl(levels, codes))
+    step = 0.05
+    coarse = np.array([2, 6, 10, 14, 18, 22, 26, 30])
+    residue = np.linspace(-0.02, 0.02, 8)
+    ramp = (coarse - 16) * step + residue
+    assert rf.coarse_step(ramp[order], coarse[order], residue[order], minimum_distance=2) == pytest.approx(step)
