@@ -23,7 +23,7 @@ $(LOGIC_NETLIST): rtl/output_logic.sv scripts/synth_logic.sh scripts/synth_spice
 # whole converter at tt on one part of the ramp: codes and latency
 demo: setup all
 	signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4
-	cat build/signoff/ardent_pipe.sim.ramp/spec/ramp/tt_part_4/command.log
+	cat build/signoff/ardent_pipe.sim.ramp/spec/ramp/tt_part_4*/command.log
 
 unit: setup $(COSIM)
 	mkdir -p build
