@@ -13,4 +13,4 @@ The divider needed a new schedule. It stepped three quotient bits on every falli
 | Cosim smoke deck, reset released 0.3 ns after a falling edge, first eight samples after reset | `ngspice -b tests/cosim_smoke.sp` | 9 of 9 rows, sample 0 valid with code 512 |
 | Whole converter, old levels of part 4 | `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1`, schematic | first code after reset valid (409), local INL 0.583 LSB, latency 25.2 ns, 297 s |
 
-Synthesis (`scripts/synth_logic.sh`) gives 1097 cells and 8728 um2, against 1019 cells and 8622 um2 for the radix-8 divider.
+Synthesis (`scripts/synth_logic.sh`) gives 1097 cells and 8728 um2, against 1019 cells and 8622 um2 for the radix-8 divider. The power bench (`signoff sim signoff/ardent_pipe.toml power --corner tt -j 2`, schematic, about 13 minutes, most of it in the gate-level transient) gives 0.4792 mW in all, 0.3643 mW for the converter and 0.1149 mW for the synthesised logic, against 0.118 mW for the logic before.

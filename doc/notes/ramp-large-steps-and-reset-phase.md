@@ -4,9 +4,9 @@ Each part of the ramp used to convert eight neighbouring levels 24.9 mV apart, s
 
 ## Level order
 
-The 64 levels are the same as before. They form eight blocks of 199.2 mV, each shifted by its own multiple of 6.25 mV, and part p now takes the p-th level of every block. A part therefore spans the whole input range and lands on eight places within the coarse step, 6.25 mV apart. The blocks are visited in the order 1, 5, 2, 6, 3, 7, 4, 8, so successive samples in a part are 566 mV apart or more. `scripts/make_ramp_levels.py` refuses a level beyond +-784 mV and a step below 0.5 V.
+The 64 levels are the same as before. They form eight blocks of 199.2 mV, each shifted by its own multiple of 6.25 mV, and part p now takes the p-th level of every block. A part therefore spans the whole input range and lands on eight different places within the coarse step, one for each block shift. The blocks are visited in the order 1, 5, 2, 6, 3, 7, 4, 8, so successive samples in a part are 566 mV apart or more. `scripts/make_ramp_levels.py` refuses a level beyond +-784 mV and a step below 0.5 V.
 
-The local INL still fits a line to the part's codes against its levels, so the order within a part does not change it, and the coarse-step figure averages over conversions without assuming any order (both are tested on shuffled levels). Because a part now spans the full scale, its line also takes in the coarse array's curvature, which the old parts of 174 mV did not see. Part 4 at tt went from 0.583 LSB to 2.068 LSB, and in both parts that we ran the largest deviation is the first level, the one nearest negative full scale.
+The local INL still fits a line to the part's codes against its levels, so the order within a part does not change it, and the coarse-step figure averages over conversions without assuming any order (both are tested on shuffled levels). Because a part now spans the full scale, its line also takes in errors that change across the full scale, which the old parts of 174 mV did not see. Part 4 at tt went from 0.583 LSB to 2.068 LSB.
 
 ## Reset on a rising edge
 
@@ -18,11 +18,21 @@ The ramp prints `idle_ns`, the shortest time in the part from `amp` falling (abo
 
 ## Results
 
-All from `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4,8 -j 2`, schematic, with one reset synchroniser in clock_gen.
+Parts 4 and 8 come from `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4,8 -j 2`, the other tt parts from the same command with `--at part=1,2,3,5,6,7`, and the ss and ff rows from `--corner ss --at part=4 -j 1` and `--corner ff --at part=4 -j 1`. All are schematic runs with one reset synchroniser in clock_gen, and every code was valid at its read edge.
 
-| Part | Reset released | First sampling edge | Codes, in order | Local INL | Latency | Handover margin | Idle | Coarse step | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| 4 | 2 ns | 80.05 ns | 68 555 195 686 325 816 456 930 | 2.068 LSB | 25.169 ns | 33.653 ns | 26.562 ns | 50.570 mV | 290 s |
-| 8 | 30 ns, on a rising edge | 130.05 ns | 131 619 258 750 389 878 520 993 | 1.674 LSB | 25.258 ns | 33.485 ns | 26.450 ns | 50.575 mV | 300 s |
+| Corner, part | Reset released | First sampling edge | Local INL | Latency | Handover margin | Idle | Coarse step | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1 | 2 ns | 80.05 ns | 1.169 LSB | 25.280 ns | 33.630 ns | 26.610 ns | 50.549 mV | 263 s |
+| tt, 2 | 2 ns | 80.05 ns | 1.653 LSB | 25.257 ns | 33.478 ns | 26.412 ns | 50.529 mV | 259 s |
+| tt, 3 | 2 ns | 80.05 ns | 1.585 LSB | 25.331 ns | 33.625 ns | 26.587 ns | 50.545 mV | 285 s |
+| tt, 4 | 2 ns | 80.05 ns | 2.068 LSB | 25.169 ns | 33.653 ns | 26.562 ns | 50.570 mV | 290 s |
+| tt, 5 | 2 ns | 80.05 ns | 1.584 LSB | 25.222 ns | 33.686 ns | 26.620 ns | 50.551 mV | 284 s |
+| tt, 6 | 2 ns | 80.05 ns | 1.331 LSB | 25.264 ns | 33.603 ns | 26.557 ns | 50.634 mV | 273 s |
+| tt, 7 | 2 ns | 80.05 ns | 2.000 LSB | 25.282 ns | 33.672 ns | 26.619 ns | 50.546 mV | 289 s |
+| tt, 8 | 30 ns, on a rising edge | 130.05 ns | 1.674 LSB | 25.258 ns | 33.485 ns | 26.450 ns | 50.575 mV | 300 s |
+| ss, 4 | 2 ns | 80.05 ns | 3.371 LSB | 32.208 ns | 29.127 ns | 18.098 ns | 51.269 mV | 183 s |
+| ff, 4 | 2 ns | 80.05 ns | 2.012 LSB | 20.768 ns | 36.585 ns | 31.682 ns | 49.716 mV | 192 s |
 
-Every code was valid at its read edge. The other parts and corners have not been run with the new order.
+Part 4 at tt gave the codes 68 555 195 686 325 816 456 930, and part 8 gave 131 619 258 750 389 878 520 993. The shortest idle is 18.1 ns at ss, 26.4 ns at tt and 31.7 ns at ff, and the residue bench's memory case should use these. The ss miss has the cause already listed in `signoff/pending` (residue gain 5.69 against the weight of 32). Only part 4 has been run at ss and ff with the new order.
+
+In seven of the eight tt parts the largest deviation from the line is the first conversion, which is also the level nearest negative full scale. Repeating -703.4 mV eight times from reset (see ref_network-vcm-drift.md) gave 68 or 67 for the first conversion and 65 for most later ones, so part of this is an effect of the conversion history in the coarse stage and not of the level alone.
