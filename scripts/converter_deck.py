@@ -4,11 +4,13 @@ import subprocess
 
 PERIOD_NS = 50.0
 FIRST_FALL_NS = 5.0
+# rst_n pulses low from 0.5 to 2 ns, so the synchroniser releases on the falling edge at 55 ns
+# and the first sampling edge is the rising edge at 80 ns. The synchroniser can come out of
+# the operating point with rst_sync_n already low (it does at tt), and the output logic in
+# Verilator then never sees it fall. Its clk flops still take the reset branch on the rising
+# edge at 30 ns, and its done flops keep Verilator's zeros, which equal their reset values.
 RESET_FALL_NS = 0.5
 RESET_RELEASE_NS = 2.0
-# rst_n pulses low from 0.5 to 2 ns, so the synchroniser releases on the falling edge at 55 ns
-# and the first sampling edge is the rising edge at 80 ns. The pulse starts high because
-# the output logic in Verilator starts at zero and only sees a reset on a falling edge.
 SYNCHRONISER_SETUP_NS = 1.0
 
 

@@ -5,8 +5,8 @@
 * Supply-level stimulus
 * The synchronised reset is released 0.3 ns after the falling edge at 150 ns, as
 * clock_gen releases it, so the first sampling edge (k = 0) is the rising edge at
-* 175 ns and edge k is at 175 + 50 k ns. It starts high because Verilator starts
-* at zero and resets only on a falling edge.
+* 175 ns and edge k is at 175 + 50 k ns. It starts high so that the logic, which
+* Verilator starts at zero, sees it fall.
 vclk clk 0 pulse(0 1.8 25n 100p 100p 24.9n 50n)
 vrst rst_sync_n 0 pwl(0 1.8 1n 1.8 1.1n 0 150.3n 0 150.4n 1.8)
 vtest test_mode 0 dc 1.8

@@ -6,6 +6,8 @@ We now keep the synchroniser in clock_gen only. Its output is buffered onto a ne
 
 The divider needed a new schedule. It stepped three quotient bits on every falling edge and relied on four falling edges between `rst_n` rising and the first read, two of them in its own synchroniser. With the shared reset it leaves reset on the same falling edge as the analog side, and only two falling edges remain before the first read. It now runs six restoring steps on each rising edge and needs two of them. The first sampling edge and the one after it are exactly those two, so the quotient is ready at the edge that reads the first sample. Stepping on the rising edge also keeps the divider's flops half a period away from the reset release, which comes a flop delay after a falling edge. The result is unchanged, floor(2^22 / (1536 + trim)).
 
+In the converter decks at tt the synchroniser comes out of the operating point with `rst_sync_n` already low, so the logic in Verilator never sees a falling reset. Its clk flops still take the reset branch on the rising edge during reset, and its done flops keep Verilator's zeros, which are their reset values. In silicon the reset is a level and this does not arise.
+
 | Check | Command | Result |
 |---|---|---|
 | Divider over all 1024 trim words, ready after two rising edges and not after one, and restart on a trim change | `python3 -m pytest tests/test_logic_divider.py` (Icarus, tests/divider_tb.sv) | 0 failures |
