@@ -18,7 +18,7 @@ The ramp prints `idle_ns`, the shortest time in the part from `amp` falling (abo
 
 ## Results
 
-Parts 4 and 8 come from `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4,8 -j 2`, the other tt parts from the same command with `--at part=1,2,3,5,6,7`, and the ss and ff rows from `--corner ss --at part=4 -j 1` and `--corner ff --at part=4 -j 1`. All are schematic runs with one reset synchroniser in clock_gen, and every code was valid at its read edge.
+Parts 4 and 8 come from `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4,8 -j 2`, the other tt parts from the same command with `--at part=1,2,3,5,6,7`, and the ss and ff rows from `--corner ss --at part=4 -j 1`, `--corner ss --at part=8 -j 1` and `--corner ff --at part=4 -j 1`. All are schematic runs with one reset synchroniser in clock_gen, and every code was valid at its read edge.
 
 | Corner, part | Reset released | First sampling edge | Local INL | Latency | Handover margin | Idle | Coarse step | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -31,8 +31,9 @@ Parts 4 and 8 come from `signoff sim signoff/ardent_pipe.toml ramp --corner tt -
 | tt, 7 | 2 ns | 80.05 ns | 2.000 LSB | 25.282 ns | 33.672 ns | 26.619 ns | 50.546 mV | 289 s |
 | tt, 8 | 30 ns, on a rising edge | 130.05 ns | 1.674 LSB | 25.258 ns | 33.485 ns | 26.450 ns | 50.575 mV | 300 s |
 | ss, 4 | 2 ns | 80.05 ns | 3.371 LSB | 32.208 ns | 29.127 ns | 18.098 ns | 51.269 mV | 183 s |
+| ss, 8 | 30 ns, on a rising edge | 130.05 ns | 2.285 LSB | 31.927 ns | 29.311 ns | 18.269 ns | 51.206 mV | 275 s |
 | ff, 4 | 2 ns | 80.05 ns | 2.012 LSB | 20.768 ns | 36.585 ns | 31.682 ns | 49.716 mV | 192 s |
 
-Part 4 at tt gave the codes 68 555 195 686 325 816 456 930, and part 8 gave 131 619 258 750 389 878 520 993. The shortest idle is 18.1 ns at ss, 26.4 ns at tt and 31.7 ns at ff, and the residue bench's memory case should use these. The ss miss has the cause already listed in `signoff/pending` (residue gain 5.69 against the weight of 32). Only part 4 has been run at ss and ff with the new order.
+Part 4 at tt gave the codes 68 555 195 686 325 816 456 930, and part 8 gave 131 619 258 750 389 878 520 993. The shortest idle is 18.1 ns at ss, 26.4 ns at tt and 31.7 ns at ff, and the residue bench's memory case should use these. The ss miss in part 4 is most likely the one already listed in `signoff/pending` (residue gain 5.69 against the weight of 32), which we did not check further. Only parts 4 and 8 have been run at ss, and only part 4 at ff, with the new order.
 
 In seven of the eight tt parts the largest deviation from the line is the first conversion, which is also the level nearest negative full scale. Repeating -703.4 mV eight times from reset (see ref_network-vcm-drift.md) gave 68 or 67 for the first conversion and 65 for most later ones, so part of this is an effect of the conversion history in the coarse stage and not of the level alone.
