@@ -7,3 +7,5 @@ The divider is now radix 8, steps on the falling edge, and starts from its async
 An Icarus run over all 1024 trim words (scratch testbench, not kept) gave floor(2^22 / (1536 + trim)) after four falling edges with no error, and the restart after a trim change. The cosim smoke test now expects sample 10, the first it strobes, to be valid with code 512.
 
 A second cause showed up once the divider was fixed: `valid` still never rose in the whole-converter deck. Verilator starts every signal at zero, and the deck's `rst_n` started low, so the logic never saw a falling `rst_n` and its asynchronous reset (which now also starts the division) never ran. In silicon the reset is a level. The converter decks now pulse `rst_n` low from 0.5 to 2 ns, which gives the same release edge as before.
+
+The falling-edge schedule above no longer holds. With one synchroniser for both sides the divider steps on the rising edge, as described in logic-one-reset-synchroniser.md.
