@@ -45,7 +45,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes and late
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -162 mV to +13 mV) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about five minutes of one core. `make test` is what CI runs (`.ci/run`), and took 25.5 and 28.3 minutes on 8 cores in two clean-clone runs, almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about five minutes of one core. `make test` is what CI runs (`.ci/run`), and took 25.5 and 28.3 minutes on 8 cores in two clean-clone runs, almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
 
 ## Ports
 
@@ -54,7 +54,7 @@ make test    # unit tests, then the whole sign-off run
 | vinp, vinn | in | 1.6 Vpp differential full scale, common mode 0.9 V, 100 ohm per side |
 | vrefp, vrefn | in | 1.35 V and 0.45 V through 10 ohm, shared by both stages |
 | clk | in | 20 MHz, 100 ps edges, the rising edge samples |
-| rst_n | in | holds the converter idle with tracking on and resets the output logic, released through a synchroniser on a falling `clk` edge |
+| rst_n | in | may be released at any time; holds the converter idle with tracking on and resets the output logic through one synchroniser in clock_gen, which releases both on the same falling `clk` edge |
 | test_mode, force5..force0 | in | forced coarse trials, raw codes on `raw` |
 | trim9..trim0 | in | weight trim, W = 24 + trim/64 backend LSB per coarse step |
 | code9..code0, valid | out | registered on the second rising `clk` after sampling |
