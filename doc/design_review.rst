@@ -69,3 +69,73 @@ The plan was reviewed by reading and calculation before any circuit was drawn. E
      - ``tests/cases/ramp_levels.csv`` and its generator ``scripts/make_ramp_levels.py``.
 
 The review also recomputed, and found sound: the code arithmetic and clipping beyond full scale, the trim span, the forced-code values (B16 - B17 = 32 at a gain of 8), the coarse redundancy on trials 1 to 5, the coarse common mode under split switching, latency and handover margin at ss, tracking settling, kT/C and total noise, power, reference recovery through 10 ohm, and the capture window of the two-entry buffer for latencies from 15 to 90 ns.
+
+Second round
+------------
+
+The first cut was measured and the plan for closing the corners was reviewed again by reading, against the requirements, the plan and the cells as built. These rows continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The overrange margin was only printed. A coarse comparator at 20 mV (3 sigma) and an amplifier offset of 5 mV of the same sign at a gain of 8.96 put the residue at 50 mV against the backend's 44.6 mV, so codes beside coarse transitions are 3.5 LSB off, while every row passes because the ramp has no mismatch.
+     - Hides a true overrange failure
+     - The overrange bench measures the coarse comparator's trip, the amplifier's offset and the gain together in each fixed-seed mismatch sample and prints the margin left at each end of the backend range. Rows of our own hold both margins at 0 mV or more at 3 sigma over eight samples at every corner.
+     - ``overrange_high`` and ``overrange_low`` rows.
+   * - 13
+     - Ramp levels 24.9 mV apart hide a slow sampling switch. A switch at 15 kohm leaves 5 % of each step, 1.3 mV on the ramp but 25 mV on a full-scale 2 MHz input.
+     - Hides a broken switch
+     - The ramp's levels are reordered so that successive samples within a part are at least 0.5 V apart (566 mV at least as built), and each part still lands at its own offset within the coarse step.
+     - Ramp rows; the level generator refuses a smaller step, and ``make unit`` compares the committed levels with it.
+   * - 14
+     - The SNDR budget left out the output rounding. At a gain of 7.04 the backend step is 0.51 mV rms and rounding to 10 bits adds 0.45 mV rms, so 5 % of gain drift gives 54.4 dB.
+     - Blocks the SNDR row
+     - Gain drift at most 3 % over supply and temperature at each process corner, which leaves about 55.7 dB.
+     - ``make drift`` (recorded in the residue notes); the SNDR row of the model, which is not built yet.
+   * - 15
+     - Separate reset synchronisers for the analog control and the output logic may leave reset on different falling edges. The logic then reads the other parity's entry and every code comes one period early with ``valid`` high.
+     - Breaks the two-period delay
+     - One synchroniser in ``clock_gen``, whose output resets both the analog control and the output logic. ``rst_n`` may be released at any time.
+     - Ramp part 8, which releases ``rst_n`` on a rising ``clk`` edge and counts its first conversion; the cosim smoke deck checks the first eight samples after reset. Logic bench cases at every phase come with the logic bench.
+   * - 16
+     - The residue gain was a point on three different curves picked by a timer. With done held off, tt settled at 11.3, ss still rose at 38 ns and ff peaked at 8.2 and fell to 7.6, so the timer gave 8.09, 5.69 and 7.40.
+     - Blocks the residue gain and corner rows
+     - The degeneration capacitors now match the backend plate for a gain near 8, the sources idle at the rails, and done follows the loop current rather than a timer.
+     - Residue rows; ``make plateau`` (recorded in the residue notes).
+   * - 17
+     - Memory was measured at a fixed 14.5 ns idle. The reset starts only after the delayed backend done, so the idle is the handover margin less that delay, and a reset that meets 0.5 % in 14.5 ns leaves 16 % in 5 ns.
+     - Blocks the corner rows once the amplifier takes longer
+     - The memory case runs at an idle no longer than the shortest one the converter shows, and the ramp prints that idle (``idle_ns``).
+     - ``residue_memory`` row of our own; ramp ``idle_ns``.
+   * - 18
+     - Wider amplifier inputs move the coarse step. The step is A/(A + Att + P), the MIM cell moves by +22 % and -19 % between the cap corners while P (about 45 fF of gates and wiring) does not, which gave 51.2 mV at ss and 49.7 mV at ff.
+     - Blocks the 2 % coarse step and the full scale
+     - Larger coarse cells (2.3 um), so the fixed load is a smaller share of the top plate, with the attenuation capacitor reset for 50 mV.
+     - ``coarse_step`` row of our own on the ramp's figure at every corner.
+   * - 19
+     - A locked row without samples runs without mismatch, so the model's characterisation would find zero offsets and equal units and print a margin of +19 mV where the sampled row reads about 0.
+     - Hides array and offset errors from the SNDR row
+     - A row of our own on the model's SNDR with eight samples at every corner.
+     - Comes with the model, which is not built yet (listed in ``signoff/pending``).
+   * - 20
+     - A flow report's power uses Liberty tables and another activity than the converter's.
+     - Would misstate power
+     - The power bench keeps the gate-level transient of the synthesised logic with the converter's clock and ``done``.
+     - ``power`` row.
+   * - 21
+     - A characterisation in each of 24 ramp parts, sampled model runs, extracted netlists and four planted faults would take CI past 30 minutes.
+     - Slows CI
+     - Plateau, drift and crossings are make targets outside CI, and the CPU time of each bench is recorded.
+     - CI log and the note on bench times.
+   * - 22
+     - ``make demo`` ran ``--at part=4``, which reaches the bench as ``SIGNOFF_PART=4.0``, and ``int()`` refused it, so a new user's first command failed.
+     - First command fails
+     - The bench reads its part as a whole number and refuses anything else.
+     - Unit tests of the part parsing; ``make demo`` on a clean clone.
