@@ -1,6 +1,6 @@
 Residue amplifier with coarse array source and backend array load
 
-.param vd=0.01 swing=0 amp_off=100e-9 amp_on2=200e-9 track2=300e-9
+.param vd=0.01 swing=0 retrack=22e-9 amp_off=100e-9 amp_on2=200e-9 track2=300e-9
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -18,15 +18,16 @@ Xcoarsep cinp vrefp vrefn low low low low low low low low low low low low vdd vs
 Xcoarsen cinn vrefp vrefn low low low low low low low low low low low low vdd vss coarse_cdac
 
 * sampled residue, then a full-scale tracking swing after done
-Vinp inp 0 pwl(0 {vcm+vd/2} 15.2n {vcm+vd/2} 15.3n {vcm+vd/2+swing})
-Vinn inn 0 pwl(0 {vcm-vd/2} 15.2n {vcm-vd/2} 15.3n {vcm-vd/2-swing})
-Vtrack track 0 pwl(0 1 1n 1 1.05n 0 15n 0 15.05n 1 {track2} 1 {track2+0.05e-9} 0)
+Vinp inp 0 pwl(0 {vcm+vd/2} {retrack+0.2e-9} {vcm+vd/2} {retrack+0.3e-9} {vcm+vd/2+swing})
+Vinn inn 0 pwl(0 {vcm-vd/2} {retrack+0.2e-9} {vcm-vd/2} {retrack+0.3e-9} {vcm-vd/2-swing})
+Vtrack track 0 pwl(0 1 1n 1 1.05n 0 {retrack} 0 {retrack+0.05e-9} 1 {track2} 1 {track2+0.05e-9} 0)
 Strackp inp cinp track 0 bench_switch
 Strackn inn cinn track 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.05 ron=50 roff=1e13
 
 * handover at 1.5 ns, backend comparator held in precharge
-* The memory run resets at amp_off and hands over again at amp_on2.
+* The memory run resets at amp_off and hands over again 5 ns later, the shortest idle
+* that a 10 ns handover margin leaves, so it covers every corner.
 Vamp amp 0 pwl(0 0 1.5n 0 1.6n {vdd} {amp_off} {vdd} {amp_off+0.1e-9} 0 {amp_on2} 0 {amp_on2+0.1e-9} {vdd})
 Vbclk bclk 0 0
 
@@ -50,10 +51,10 @@ foreach input -0.05 -0.04 -0.03 -0.02 -0.01 0 0.01 0.02 0.03 0.04 0.05
   alterparam vd = $input
   alterparam swing = 0
   reset
-  tran 10p 13n
+  tran 10p 22n
   let vin = v(cinp) - v(cinn)
   let vout = v(btp) - v(btn)
-  wrdata residue_sweep_{$&index}.txt vin vout v(amp) v(done)
+  wrdata residue_sweep_{$&index}.txt vin vout v(amp) v(done) v(xcore.trd)
   let index = index + 1
 end
 
@@ -62,23 +63,23 @@ foreach direction 0.4 -0.4
   alterparam vd = 0.03
   alterparam swing = $direction
   reset
-  tran 10p 18n
+  tran 10p 27n
   let vin = v(cinp) - v(cinn)
   let vout = v(btp) - v(btn)
-  wrdata residue_hold_{$&index}.txt vin vout v(amp) v(done)
+  wrdata residue_hold_{$&index}.txt vin vout v(amp) v(done) v(xcore.trd)
   let index = index + 1
 end
 
 * memory run, a large residue and then a zero one in the same transient
 alterparam vd = 0.04
 alterparam swing = -0.02
-alterparam amp_off = 12e-9
-alterparam amp_on2 = 26.5e-9
-alterparam track2 = 25e-9
+alterparam amp_off = 24e-9
+alterparam amp_on2 = 29e-9
+alterparam track2 = 28.5e-9
 reset
-tran 10p 38n
+tran 10p 50n
 let vin = v(cinp) - v(cinn)
 let vout = v(btp) - v(btn)
-wrdata residue_memory.txt vin vout v(amp) v(done)
+wrdata residue_memory.txt vin vout v(amp) v(done) v(xcore.trd)
 .endc
 .end

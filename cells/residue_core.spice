@@ -1,90 +1,97 @@
 * residue_core: floating-inverter residue amplifier (x8) and backend comparator
 *
-* Each inverter source sits on its own degeneration capacitor, and the capacitors
-* of each rail meet at one floating reservoir. As the sources follow their gates,
-* the differential charge on btp/btn approaches (Cdn + Cdp) x (cinp - cinn), so the
-* gain is a MIM unit ratio (15.6 here) times the fraction settled when done comes.
-* That fraction, about one half at tt, is what process, supply and temperature
-* move. It falls at ss, where vdd is only 0.2 V above Vtn + |Vtp|.
-* Temperature enters through the same settling and not through gm/I, and the
-* floating reservoir holds the output common mode at vcm whatever the thresholds.
-* Cascodes keep the input drains still because the outputs swing 8x the input.
+* Each inverter source sits on a degeneration capacitor, and the far plates meet at a
+* floating 5 pF reservoir, so the same charge passes the nfet and the pfet and the output
+* common mode stays near vcm. The differential charge on btp/btn heads for
+* (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 805-unit capacitors
+* against the 144-unit backend plate) times the share settled when done comes, and the
+* capacitor corner cancels. Done waits for the inverter current, seen through a replica,
+* to fall below a reference, so a slow corner amplifies for longer. What still moves the
+* gain is the settled share at ss and the drain-induced threshold shift at ff and 85 C.
+* The sources idle at the rails with the cascodes off, because mid-rail switches cannot
+* clear the degeneration capacitors at ss.
 .subckt residue_core cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss
 
 * input inverters, bodies tied to their own sources
-XMna dna cinp sna sna sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ with XMpa about 24 fF of gate, short for gm per fF
-XMpa dpa cinp spa spa sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 3x the nfet to match its drive
-XMnb dnb cinn snb snb sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ matches XMna
+XMna dna cinp sna sna sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ twice the first cut, the nfet limits the loop current at tt
+XMpa dpa cinp spa spa sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ with XMna about 40 fF on the plate while idle
+XMnb dnb cinn snb snb sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matches XMna
 XMpb dpb cinn spb spb sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ matches XMpa
 
 * cascodes
-XMcna oa gcn dna vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ wider than the input so it adds little headroom
-XMcpa oa gcp dpa vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ same width as the input pfet
-XMcnb ob gcn dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matches XMcna
-XMcpb ob gcp dpb vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ matches XMcpa
-
-* cascode bias, thirds of the supply
-XRb1 vdd gcn vss sky130_fd_pr__res_high_po_0p35 l=120 $ about 130 kohm a third, 4.6 uA total
-XRb2 gcn gcp vss sky130_fd_pr__res_high_po_0p35 l=120 $ same as XRb1
-XRb3 gcp vss vss sky130_fd_pr__res_high_po_0p35 l=120 $ same as XRb1
-XCgcn gcn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF holds the gate against drain kick
-XCgcp gcp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ same as XCgcn
-
-* degeneration capacitors, built from the backend unit so the ratio tracks the MIM edge
-XCdna sna nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1351 mult=1351 $ 3.57 pF sets most of the gain
-XCdnb snb nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1351 mult=1351 $ matches XCdna
-XCdpa spa pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=902 mult=902 $ 2.39 pF, lighter so the slower pfet settles
-XCdpb spb pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=902 mult=902 $ matches XCdpa
-
-* reservoir
-XCres rt rb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, a 2 pF reservoir cost 8 % of gain
-XMrt rt en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ recharges the reservoir within the idle time
-XMrb rb enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same strength as XMrt
-XMet pt enb rt vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the whole common-mode current
-XMeb nb en rb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same strength as XMet
-
-* idle reset of the degeneration capacitors to vcm
-XMsna sna ampb nb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ empties 3.6 pF within the idle time, leaving about 1 % of the last residue at tt
-XMsnb snb ampb nb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMsna
-XMspa spa amp pt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ empties 2.4 pF to 1 % well inside the idle time
-XMspb spb amp pt vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMspa
-XMvnb nb ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ returns nb to vcm with the same speed
-XMvpt pt ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ returns pt to vcm with the same speed
-
-* output reset and isolation
-XMzp btp ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets 380 fF within the idle time
-XMzn btn ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMzp
-XMina btn doneb oa vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm, small against the ns integration
-XMipa btn done oa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers the upper output range
-XMinb btp doneb ob vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMina
-XMipb btp done ob vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMipa
-Cwoa oa vss 2f $ wire estimate
-Cwob ob vss 2f $ wire estimate
+* The gates are pulled to the rails outside amplification, which stops the idle current
+* through the clamped inverters and isolates the held outputs from the next tracking.
+XMcna btn gcn dna vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ wider than the input pair would cost headroom at ff
+XMcpa btn gcp dpa vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ same width as the input pfet
+XMcnb btp gcn dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matches XMcna
+XMcpb btp gcp dpb vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ matches XMcpa
+Cwdna dna vss 1f $ wire estimate
+Cwdnb dnb vss 1f $ wire estimate
+Cwdpa dpa vss 1f $ wire estimate
+Cwdpb dpb vss 1f $ wire estimate
 Cwbtp btp vss 4f $ wire estimate
 Cwbtn btn vss 4f $ wire estimate
 
-* control
-XMa1n ampb amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wide reset switches
-XMa1p ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the wide reset switches
-XMe1n en ampb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the reservoir switches
-XMe2n en done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMe1n
-XMe1p en1 ampb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, twice the width
-XMe2p en done en1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMe1p
-XMe3n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the reservoir switches
-XMe3p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMe3n
-Cwen en vss 2f $ wire estimate
-Cwenb enb vss 2f $ wire estimate
+* cascode bias
+XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=70 $ gbn at about 0.6 vdd, 10 uA in the string
+XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=60 $ gbp at about 0.28 vdd, low enough for the pfet at ff
+XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ sets gbp
+XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the bias within 30 mV when the gates are switched on
+XCgbp gbp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as XCgbn
+XMgn gcn enb gbn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the upper bias
+XMgnn gcn en gbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XMgn a transmission gate, fast at ss
+XMgno gcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the nfet cascodes off
+XMgp gcp en gbp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the lower bias
+XMgpo gcp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the pfet cascodes off
+Cwgcn gcn vss 2f $ wire estimate
+Cwgcp gcp vss 2f $ wire estimate
 
-* process-tracking timer, an lvt pull-down discharging a MIM
-XMtr tr amp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long so a small MIM gives ns
-XCtr tr vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 $ sets done at tt
-XMtrp tr amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, recharges while idle
-XMt1n trd tr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, squares up the slow ramp
-XMt1p trd tr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+* degeneration capacitors, built from the backend unit
+XCdna sna nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ 2.1 pF, sets the gain with the other three
+XCdnb snb nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ matches XCdna
+XCdpa spa pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ equal to XCdna, so both halves settle alike
+XCdpb spb pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ matches XCdpa
 
-* timeout, about 9 ns at tt
+* balance for the pfet side parasitics
+XCbna sna vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF balances the pfet side junctions and gate charge, else the outputs drift up 0.1 V
+XCbnb snb vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matches XCbna
+
+* reservoir
+XCres pt nb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.2 pF, large against the degeneration caps so the tail keeps settling
+
+* idle clamps to the rails
+XMclsa sna ampb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clears 2.1 pF to 0.1 % within a 5 ns idle
+XMclsb snb ampb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMclsa
+XMclnb nb ampb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries both nfet capacitors and the reservoir
+XMclpa spa ampd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same strength as XMclsa
+XMclpb spb ampd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMclpa
+XMclpt pt ampd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ carries both pfet capacitors and the reservoir
+Cwnb nb vss 3f $ wire estimate
+Cwpt pt vss 3f $ wire estimate
+
+* output reset
+XMzpn btp ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ resets 390 fF within 5 ns with XMzpp
+XMzpp btp ampd vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers the upper half of the output range
+XMznn btn ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMzpn
+XMznp btn ampd vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMzpp
+XMzeq btp ampb btn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equalizes the plates, which sets the memory at ss
+
+* reservoir current sense
+* The replicas pull sense low while the loop current is above the reference, so done
+* comes when the settling tail is small. Their charge never reaches the outputs and
+* costs about 2 % of gain, the same at every corner.
+XMra sense cinp sna sna sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a 1/30 slice of XMna, gate and source shared
+XMrb sense cinn snb snb sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMra
+XMsr sense gbp en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, slower at ss so done waits longer there
+Cwsense sense vss 1f $ wire estimate
+XMs1n sensb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMs1p sensb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMs2n trd sensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMs2p trd sensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+
+* timeout, set only if the sense never trips
 XMtop tor ampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XRto tor to vss sky130_fd_pr__res_high_po_0p35 l=85 $ about 92 kohm
+XRto tor to vss sky130_fd_pr__res_high_po_0p35 l=300 $ guard only, about 30 ns at tt
 XCto to vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
 XMtor to ampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -95,11 +102,25 @@ XMxa x amp y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XMxt y trd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMxo y to vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMxl y done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x low once set
-XMdn done x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the isolation pfets and control
+XMdn done x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the enable gate
 XMdp done x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMdn
-XMbn doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the isolation nfets
-XMbp doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMbn
 Cwdone done vss 3f $ wire estimate
+
+* control
+XMa1n ampb amp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the nfet clamps
+XMa1p ampb amp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XMa1n
+XMa2n ampd ampb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the pfet clamps
+XMa2p ampd ampb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XMa2n
+XMe1n en ampb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enable is amp and not done
+XMe2n en done vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMe1n
+XMe1p en1 ampb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, twice the width
+XMe2p en done en1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMe1p
+XMe3n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the cascode gate switches
+XMe3p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMe3n
+Cwen en vss 2f $ wire estimate
+Cwenb enb vss 2f $ wire estimate
+Cwampb ampb vss 3f $ wire estimate
+Cwampd ampd vss 3f $ wire estimate
 
 * backend StrongARM comparator, boutn falls when btp > btn
 XMc1 pn btp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 3.5 um2 for offset

@@ -9,7 +9,7 @@ import sys
 SETTLE_AFTER_DONE = 0.5e-9
 OUTPUT_SPAN = 0.8
 MIN_SWEEP_POINTS = 5
-COLUMNS = ["time", "vin", "vout", "v(amp)", "v(done)"]
+COLUMNS = ["time", "vin", "vout", "v(amp)", "v(done)", "v(xcore.trd)"]
 
 
 class BenchDataError(Exception):
@@ -64,6 +64,13 @@ def rising_crossing(times, values, level, after=None):
     return None
 
 
+def set_by_timeout(wave, path, amp_time, done_time):
+    """True when the reservoir threshold had not tripped by the time done rose."""
+    level = 0.5 * max(wave["v(amp)"])
+    trip = rising_crossing(wave["time"], wave["v(xcore.trd)"], level, after=amp_time)
+    return trip is None or trip > done_time
+
+
 def handover(wave, path):
     """Times of the amp edge and of done, and the output once done has settled."""
     times = wave["time"]
@@ -93,13 +100,14 @@ def best_fit(inputs, outputs):
 def sweep_figures(paths):
     if len(paths) < MIN_SWEEP_POINTS:
         raise BenchDataError(f"{len(paths)} sweep points, at least {MIN_SWEEP_POINTS} needed")
-    inputs, outputs, delays = [], [], []
+    inputs, outputs, delays, timeouts = [], [], [], 0
     for path in paths:
         wave = read_waveform(path)
         amp_time, done_time, sample_time = handover(wave, path)
         inputs.append(value_at(wave["time"], wave["vin"], amp_time))
         outputs.append(value_at(wave["time"], wave["vout"], sample_time))
         delays.append(done_time - amp_time)
+        timeouts += set_by_timeout(wave, path, amp_time, done_time)
     gain, offset = best_fit(inputs, outputs)
     deviation = max(abs(y - (gain * x + offset)) for x, y in zip(inputs, outputs))
     return {
@@ -107,6 +115,7 @@ def sweep_figures(paths):
         "gain": gain,
         "inl_pct": 100 * deviation / OUTPUT_SPAN,
         "done_ns": 1e9 * max(delays),
+        "done_by_timeout": timeouts,
     }
 
 
@@ -177,6 +186,7 @@ def main(argv):
     print(f"gain = {result['gain']:.4f}")
     print(f"inl_pct = {result['inl_pct']:.4f}")
     print(f"done_ns = {result['done_ns']:.3f}")
+    print(f"done_by_timeout = {result['done_by_timeout']}")
     print(f"hold_disturbance_mv = {result['hold_disturbance_mv']:.4f}")
     print(f"memory_pct = {result['memory_pct']:.3f}")
     print(f"input_offset_mv = {result['input_offset_mv']:.3f}")

@@ -14,26 +14,28 @@ STEP = 0.05e-9
 AMP_TIME = 1.5e-9
 
 
-def write_run(path, vin, vout, done_delay, disturbance=0.0, stop=18e-9, vdd=1.8):
-    """A waveform as wrdata writes it: amp at 1.5 ns, done after done_delay."""
+def write_run(path, vin, vout, done_delay, disturbance=0.0, stop=18e-9, vdd=1.8, trip_delay=None):
+    """A waveform as wrdata writes it: amp at 1.5 ns, done after done_delay, the threshold trip just before."""
     done_time = AMP_TIME + done_delay
-    lines = ["time vin vout v(amp) v(done)"]
+    trip_time = AMP_TIME + (done_delay - 0.1e-9 if trip_delay is None else trip_delay)
+    lines = ["time vin vout v(amp) v(done) v(xcore.trd)"]
     count = int(round(stop / STEP))
     for index in range(count + 1):
         time = index * STEP
         amp = vdd * min(max((time - AMP_TIME) / 0.1e-9 + 0.5, 0.0), 1.0)
         done = vdd * min(max((time - done_time) / 0.1e-9 + 0.5, 0.0), 1.0)
         output = vout * min(max((time - AMP_TIME) / done_delay, 0.0), 1.0)
+        trip = vdd * min(max((time - trip_time) / 0.1e-9 + 0.5, 0.0), 1.0)
         if time > 15e-9:
             output += disturbance
-        lines.append(f"{time:.6e} {vin:.6e} {output:.6e} {amp:.6e} {done:.6e}")
+        lines.append(f"{time:.6e} {vin:.6e} {output:.6e} {amp:.6e} {done:.6e} {trip:.6e}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def write_memory(path, first, second, offset=0.0, second_handover=True, vdd=1.8):
     """Two handovers in one run: amp at 1.5 and 26.5 ns, reset at 12 ns, done 4 ns after each."""
-    lines = ["time vin vout v(amp) v(done)"]
+    lines = ["time vin vout v(amp) v(done) v(xcore.trd)"]
 
     def edge(time, at):
         return min(max((time - at) / 0.1e-9 + 0.5, 0.0), 1.0)
@@ -49,18 +51,19 @@ def write_memory(path, first, second, offset=0.0, second_handover=True, vdd=1.8)
             output = offset
         else:
             output = offset + second * min(max((time - 26.5e-9) / 4e-9, 0.0), 1.0)
-        lines.append(f"{time:.6e} 0.0 {output:.6e} {amp:.6e} {done:.6e}")
+        lines.append(f"{time:.6e} 0.0 {output:.6e} {amp:.6e} {done:.6e} {done:.6e}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def write_sweep(folder, gain, curvature=0.0, delays=None, output_offset=0.0):
+def write_sweep(folder, gain, curvature=0.0, delays=None, output_offset=0.0, trips=None):
     write_memory(folder / "residue_memory.txt", 0.32, 0.0, offset=output_offset)
     inputs = [-0.05 + 0.01 * index for index in range(11)]
     for index, vin in enumerate(inputs):
         delay = delays[index] if delays else 4e-9
+        trip = trips[index] if trips else None
         vout = gain * vin + curvature * vin ** 3 + output_offset
-        write_run(folder / f"residue_sweep_{index}.txt", vin, vout, delay)
+        write_run(folder / f"residue_sweep_{index}.txt", vin, vout, delay, trip_delay=trip)
     return inputs
 
 
@@ -96,6 +99,27 @@ def test_done_is_the_slowest_point(tmp_path, slow_index):
     assert residue_figures.figures(str(tmp_path))["done_ns"] == pytest.approx(5.5, abs=0.01)
 
 
+def test_threshold_sets_done(tmp_path):
+    write_sweep(tmp_path, gain=8.0)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    assert residue_figures.figures(str(tmp_path))["done_by_timeout"] == 0
+
+
+@pytest.mark.parametrize("late_index", [0, 10])
+def test_a_late_trip_counts_as_timeout(tmp_path, late_index):
+    trips = [3.9e-9] * 11
+    trips[late_index] = 4.5e-9
+    write_sweep(tmp_path, gain=8.0, trips=trips)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    assert residue_figures.figures(str(tmp_path))["done_by_timeout"] == 1
+
+
+def test_a_missing_trip_counts_as_timeout(tmp_path):
+    write_sweep(tmp_path, gain=8.0, trips=[30e-9] * 11)
+    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
+    assert residue_figures.figures(str(tmp_path))["done_by_timeout"] == 11
+
+
 @pytest.mark.parametrize("first, second", [(0.001, -0.003), (-0.003, 0.001)])
 def test_hold_takes_the_largest_change(tmp_path, first, second):
     write_sweep(tmp_path, gain=8.0)
@@ -110,7 +134,8 @@ def test_prints_the_six_figures(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert run.returncode == 0
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
-    assert names == ["gain", "inl_pct", "done_ns", "hold_disturbance_mv", "memory_pct", "input_offset_mv"]
+    assert names == ["gain", "inl_pct", "done_ns", "done_by_timeout", "hold_disturbance_mv", "memory_pct",
+                     "input_offset_mv"]
     assert float(run.stdout.splitlines()[0].split(" = ")[1]) == pytest.approx(8.0, rel=1e-4)
 
 
