@@ -7,7 +7,7 @@ COSIM := build/cosim/output_logic_cosim.so
 LOGIC_NETLIST := build/logic/output_logic.spice
 LEVELS := tests/cases/ramp_levels.csv
 
-.PHONY: all setup demo test unit signoff plots clean
+.PHONY: all setup demo test unit signoff plots plateau drift clean
 
 all: $(COSIM) $(LOGIC_NETLIST)
 
@@ -43,6 +43,14 @@ test: unit signoff
 # datasheet plots from the last whole sign-off run
 plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/ardent_pipe/spec
+
+# residue gain against time with done held low, and its drift; both outside CI
+# The windows span the done times seen at each corner, in ns after handover.
+plateau:
+	$(PYTHON) scripts/residue_plateau.py --window tt:10:14,ss:13:18,ff:7:10
+
+drift:
+	$(PYTHON) scripts/residue_drift.py
 
 clean:
 	rm -rf build

@@ -18,8 +18,6 @@ CORNERS = {
     "tt": {"fet": "tt", "rescap": "res_typical__cap_typical", "res": "nom", "cap": "nom", "vdd": 1.8, "temp": 25},
     "ss": {"fet": "ss", "rescap": "res_high__cap_high", "res": "high", "cap": "high", "vdd": 1.71, "temp": 0},
     "ff": {"fet": "ff", "rescap": "res_low__cap_low", "res": "low", "cap": "low", "vdd": 1.89, "temp": 85},
-    "ffnom": {"fet": "ff", "rescap": "res_typical__cap_typical", "res": "nom", "cap": "nom", "vdd": 1.89, "temp": 85},
-    "ffcold": {"fet": "ff", "rescap": "res_low__cap_low", "res": "low", "cap": "low", "vdd": 1.89, "temp": 25},
 }
 
 # devices whose gates set the done latch
@@ -145,9 +143,11 @@ def gain_curve(positive, negative, times_ns):
     return curve
 
 
-def flatness(curve, start_ns, stop_ns):
+def flatness(positive, negative, start_ns, stop_ns, step_ns=0.25):
     """Half the spread of the gain over a window, as a share of its middle."""
-    gains = [gain for delay, gain, _ in curve if start_ns <= delay <= stop_ns]
+    count = int(round((stop_ns - start_ns) / step_ns))
+    times = [start_ns + index * step_ns for index in range(count + 1)]
+    gains = [gain for _, gain, _ in gain_curve(positive, negative, times)]
     if not gains:
         raise PlateauError(f"no point between {start_ns} and {stop_ns} ns")
     middle = 0.5 * (max(gains) + min(gains))
@@ -216,7 +216,7 @@ def main(argv):
             cells += [f"{gain:.3f}", f"{common:.3f}"]
         print(f"| {delay:g} | " + " | ".join(cells) + " |")
     for name, (start, stop) in windows.items():
-        print(f"plateau_flatness_pct_{name} = {flatness(curves[name], start, stop):.3f} over {start:g} to {stop:g} ns")
+        print(f"plateau_flatness_pct_{name} = {flatness(*results[name], start, stop):.3f} over {start:g} to {stop:g} ns")
     return 0
 
 
