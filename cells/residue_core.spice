@@ -53,8 +53,8 @@ XCdpa spa pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ equal to XCdna,
 XCdpb spb pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ matches XCdpa
 
 * balance for the pfet side parasitics
-XCbna sna vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF balances the pfet side junctions and gate charge, else the outputs drift up 0.1 V
-XCbnb snb vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ matches XCbna
+XCbna sna vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF balances the pfet side junctions, gate charge and replicas, else the outputs drift 0.05 V
+XCbnb snb vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ matches XCbna
 
 * reservoir
 XCres pt nb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.2 pF, large against the degeneration caps so the tail keeps settling
@@ -77,17 +77,16 @@ XMznp btn ampd vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMzeq btp ampb btn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equalizes the plates, which sets the memory at ss
 
 * reservoir current sense
-* The replicas pull sense low while the loop current is above the reference, so done
+* The replicas hold sense high while the loop current is above the reference, so done
 * comes when the settling tail is small. Their charge never reaches the outputs and
 * costs about 2 % of gain, the same at every corner.
-XMra sense cinp sna sna sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a 1/30 slice of XMna, gate and source shared
-XMrb sense cinn snb snb sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMra
-XMsr sense gbp en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, slower at ss so done waits longer there
+XMra sense cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a 1/23 slice of XMpa, gate and source shared
+XMrb sense cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
+XMsr sense gcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, weaker at ss so done waits longer there
+XMsp sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
 Cwsense sense vss 1f $ wire estimate
-XMs1n sensb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMs1p sensb sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XMs2n trd sensb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMs2p trd sensb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XMs1n trd sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMs1p trd sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 
 * timeout, set only if the sense never trips
 XMtop tor ampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
