@@ -235,3 +235,72 @@ def test_input_offset_is_the_output_offset_over_the_gain(tmp_path, output_offset
     assert result["input_offset_mv"] == pytest.approx(expected_mv, rel=1e-3)
     write_sweep(tmp_path, gain=4.0, output_offset=output_offset)
     assert residue_figures.figures(str(tmp_path))["input_offset_mv"] == pytest.approx(2 * expected_mv, rel=1e-3)
+
+
+import residue_drift  # noqa: E402
+import residue_plateau  # noqa: E402
+
+
+def plateau_wave(vin, gain, done_at=None, stop=30e-9, settle=2e-9):
+    """Waveform columns as the plateau deck writes them: output settles to gain x vin."""
+    times = [index * 0.1e-9 for index in range(int(round(stop / 0.1e-9)) + 1)]
+    wave = {"time": times, "vin": [vin] * len(times), "vcmout": [0.9] * len(times)}
+    wave["vout"] = [gain * vin * min(max((time - 1.5e-9) / settle, 0.0), 1.0) for time in times]
+    if done_at is not None:
+        wave["v(done)"] = [1.8 if time > done_at else 0.0 for time in times]
+    return wave
+
+
+def test_plateau_gain_curve_has_the_gain_and_sign():
+    curve = residue_plateau.gain_curve(plateau_wave(0.01, 8.0), plateau_wave(-0.01, 8.0), [1, 5, 10])
+    assert curve[0][1] == pytest.approx(4.0, rel=1e-3)
+    assert curve[2][1] == pytest.approx(8.0, rel=1e-6)
+    inverted = residue_plateau.gain_curve(plateau_wave(-0.01, 8.0), plateau_wave(0.01, 8.0), [10])
+    assert inverted[0][1] == pytest.approx(8.0, rel=1e-6)
+    assert residue_plateau.gain_curve(plateau_wave(0.01, -8.0), plateau_wave(-0.01, -8.0), [10])[0][1] < 0
+
+
+def test_plateau_flatness_is_half_the_spread():
+    positive, negative = plateau_wave(0.01, 8.0, settle=20e-9), plateau_wave(-0.01, 8.0, settle=20e-9)
+    # the gain ramps from 4.0 at 10 ns to 6.0 at 15 ns after handover
+    assert residue_plateau.flatness(positive, negative, 10, 15) == pytest.approx(20.0, rel=1e-3)
+    assert residue_plateau.flatness(plateau_wave(0.01, 8.0), plateau_wave(-0.01, 8.0), 5, 15) == pytest.approx(0.0)
+
+
+def test_plateau_cuts_both_trips():
+    core = "XMxt y trd vss vss model w=1\nXMxo y to vss vss model w=1\nXMxa x amp y vss model w=1\n"
+    cut = residue_plateau.cut_trips(core).splitlines()
+    assert cut[0].split()[2] == "vss" and cut[1].split()[2] == "vss"
+    assert cut[2].split()[2] == "amp"
+    with pytest.raises(residue_plateau.PlateauError):
+        residue_plateau.cut_trips("XMxt y trd vss vss model w=1\n")
+
+
+def test_plateau_rejects_a_garbled_file(tmp_path):
+    path = tmp_path / "plateau_0.txt"
+    path.write_text("time vin vout vcmout\n0 0 0\n")
+    with pytest.raises(residue_plateau.PlateauError):
+        residue_plateau.read_columns(str(path))
+    path.write_text("time vin vout vcmout\n0 0 0 x\n1 0 0 0\n")
+    with pytest.raises(ValueError):
+        residue_plateau.read_columns(str(path))
+
+
+def test_drift_reads_each_output_after_its_own_done():
+    # outputs settle within 2 ns, done at 5 and 8 ns, so both are read on the plateau
+    positive = plateau_wave(0.01, 8.0, done_at=5e-9)
+    negative = plateau_wave(-0.01, 8.0, done_at=8e-9)
+    assert residue_drift.gain_at_done(positive, negative) == pytest.approx(8.0, rel=1e-6)
+    early = plateau_wave(0.01, 8.0, done_at=2.45e-9)
+    assert residue_drift.gain_at_done(early, negative) == pytest.approx(7.0, rel=1e-3)
+
+
+def test_drift_without_done_fails():
+    with pytest.raises(residue_plateau.PlateauError):
+        residue_drift.gain_at_done(plateau_wave(0.01, 8.0, done_at=1.0), plateau_wave(-0.01, 8.0, done_at=5e-9))
+
+
+@pytest.mark.parametrize("low, high", [(7.6, 8.2), (8.2, 7.6)])
+def test_drift_takes_the_largest_departure(low, high):
+    gains = {residue_drift.REFERENCE: 8.0, (1.71, 25): low, (1.89, 25): high, (1.8, 0): 8.0, (1.8, 85): 8.0}
+    assert residue_drift.drift_pct(gains) == pytest.approx(5.0, rel=1e-6)
