@@ -3,11 +3,12 @@
 * Each inverter source sits on a degeneration capacitor, and the far plates meet at a
 * floating 5 pF reservoir, so the same charge passes the nfet and the pfet and the output
 * common mode stays near vcm. The differential charge on btp/btn heads for
-* (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 805-unit capacitors
-* against the 144-unit backend plate) times the share settled when done comes, and the
-* capacitor corner cancels. Done waits for the inverter current, seen through a replica,
-* to fall below a reference, so a slow corner amplifies for longer. What still moves the
-* gain is the settled share at ss and the drain-induced threshold shift at ff and 85 C.
+* (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 835-unit capacitors
+* against the 144-unit backend plate) times the share settled when done comes. The
+* capacitor corner cancels in the ratio, and temperature moves the gain by 2 to 3 %.
+* Done waits until the loop current, seen through two replicas, falls below a reference
+* that is weaker at ss and at low supply, so a slow corner amplifies for longer. It does
+* not wait long enough at 1.71 V, where the gain is 6 to 9 % below its 1.80 V value.
 * The sources idle at the rails with the cascodes off, because mid-rail switches cannot
 * clear the degeneration capacitors at ss.
 .subckt residue_core cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss
@@ -36,7 +37,7 @@ Cwbtn btn vss 4f $ wire estimate
 XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=70 $ gbn at about 0.6 vdd, 10 uA in the string
 XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=60 $ gbp at about 0.28 vdd, low enough for the pfet at ff
 XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ sets gbp
-XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the bias within 30 mV when the gates are switched on
+XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, the switched gates pull it by about 30 mV
 XCgbp gbp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as XCgbn
 XMgn gcn enb gbn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the upper bias
 XMgnn gcn en gbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XMgn a transmission gate, fast at ss
@@ -47,10 +48,10 @@ Cwgcn gcn vss 2f $ wire estimate
 Cwgcp gcp vss 2f $ wire estimate
 
 * degeneration capacitors, built from the backend unit
-XCdna sna nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ 2.1 pF, sets the gain with the other three
-XCdnb snb nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ matches XCdna
-XCdpa spa pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ equal to XCdna, so both halves settle alike
-XCdpb spb pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=805 mult=805 $ matches XCdpa
+XCdna sna nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=835 mult=835 $ 2.2 pF, sets the gain with the other three
+XCdnb snb nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=835 mult=835 $ matches XCdna
+XCdpa spa pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=835 mult=835 $ equal to XCdna, so both halves settle alike
+XCdpb spb pt sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=835 mult=835 $ matches XCdpa
 
 * balance for the pfet side parasitics
 XCbna sna vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF balances the pfet side junctions, gate charge and replicas, else the outputs drift 0.05 V
@@ -60,7 +61,7 @@ XCbnb snb vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ matches XCbna
 XCres pt nb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.2 pF, large against the degeneration caps so the tail keeps settling
 
 * idle clamps to the rails
-XMclsa sna ampb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clears 2.1 pF to 0.1 % within a 5 ns idle
+XMclsa sna ampb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clears 2.2 pF well within a 5 ns idle
 XMclsb snb ampb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMclsa
 XMclnb nb ampb vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries both nfet capacitors and the reservoir
 XMclpa spa ampd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same strength as XMclsa
@@ -82,7 +83,7 @@ XMzeq btp ampb btn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 * costs about 2 % of gain, the same at every corner.
 XMra sense cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a 1/23 slice of XMpa, gate and source shared
 XMrb sense cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
-XMsr sense gcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, weaker at ss so done waits longer there
+XMsr sense gcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, weaker at ss so done waits longer there
 XMsp sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
 Cwsense sense vss 1f $ wire estimate
 XMs1n trd sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

@@ -18,3 +18,7 @@ ramp before it reaches the latch. The current is near constant until the node
 is half way down, so the delay is set by C / I and follows nfet strength
 (4.2 ns at tt, 5.8 ns at ss, 3.5 ns at ff in the residue bench of the whole sign-off run of
 2026-12-20).
+
+The timer is gone in the redesigned core. Done now comes from the loop current,
+sensed by pfet replicas against an nfet reference (see the note on the residue
+amplifier), and only the RC timeout is left, as a guard that no corner reaches.

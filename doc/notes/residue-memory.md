@@ -5,3 +5,11 @@ Part 7 of the ramp at tt failed local INL at 4.8 LSB in the first whole-converte
 A scratch deck with two handovers in one transient (not kept) confirmed the memory: +326 mV out of the first amplification left -124 mV on a zero input in the next, 38 % of the previous output with the opposite sign. The idle reset of the degeneration capacitors (3.6 pF and 2.4 pF) went through 2 um and 4 um switches, a time constant of about 7 ns, so after a 14.5 ns idle about a third of their charge was still there at the next handover.
 
 The source-to-far-plate switches are now 20 um (nfet side) and 40 um (pfet side), the far plates return to vcm through 8 um switches, and the amp inverter that drives them is four times larger. The same deck then leaves -4 mV after +324 mV (1.2 %), and the converter has about 29 ns of idle time at tt, twice that of the deck.
+
+The wide mid-rail switches still left 16 % at ss, where an nfet with its gate at
+1.71 V and its channel near 0.9 V hardly conducts. The redesigned core clamps the
+sources and far plates to the rails instead, where every switch sees the full supply,
+and adds an equalizer between btp and btn. The bench now hands over again 5 ns after
+amp falls, the shortest idle that a 10 ns handover margin allows, and the memory is
+0.012 % at ss and below 0.1 % on every tt mismatch sample (residue bench,
+`signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff`, schematic).
