@@ -47,7 +47,7 @@ plots:
 # residue gain against time with done held low, and its drift; both outside CI
 # The windows span the done times seen at each corner, in ns after handover.
 plateau:
-	$(PYTHON) scripts/residue_plateau.py --window tt:10:14,ss:13:18,ff:7:10
+	$(PYTHON) scripts/residue_plateau.py --window tt:8:12,ss:11.4:18.4,ff:5.2:7
 
 drift:
 	$(PYTHON) scripts/residue_drift.py

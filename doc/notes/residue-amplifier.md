@@ -10,7 +10,7 @@ once per side.
 ## How the gain is made
 
 Each input inverter (lvt nfet 12.8/0.15, pfet 19/0.15, bodies on their own sources)
-has a degeneration capacitor under each source, 805 backend units (2.1 pF) on every
+has a degeneration capacitor under each source, 835 backend units (2.2 pF) on every
 source. The far plates of the two nfet capacitors meet at nb, those of the pfet
 capacitors at pt, and a 5.2 pF reservoir sits between pt and nb. While amp is low,
 clamps hold the nfet sources and nb at vss and the pfet sources and pt at vdd, so
@@ -23,20 +23,21 @@ source, pfet capacitor, reservoir, nfet capacitor, nfet source and the two chann
 floats, so the nfet and the pfet carry the same current and the outputs keep their
 common mode. Each source then follows its gate, and the differential charge on the
 outputs heads for (Cdn + Cdp) x (cinp - cinn). Against the 144-unit backend plate and
-about 30 fF of junctions and wiring this is a ratio of about 9.2. Done stops the
-amplifier when about 90 % of it is settled, which gives 8.31 at tt.
+about 30 fF of junctions and wiring this is a ratio of about 10.7. The drain-induced
+threshold shift of the short input devices and the replica current (see below) take
+part of it, and the rest is approached slowly, so the gain at done is 8.45 at tt.
 
 The degeneration capacitors and the backend plate are the same 1 x 1 um MIM unit, so
 the capacitor corner cancels in the ratio. What process, supply and temperature still
 move is the share settled at done. The current of a floating loop decays as 1/t once
 the inverters reach weak inversion, so the remaining error falls only as a power of
 time (see the note "looking for a plateau"). At ss the inverters start with only
-0.17 V above Vtn + |Vtp|, which is why ss reaches 7.58 when tt reaches 8.31.
+0.17 V above Vtn + |Vtp|, which is why ss reaches 7.60 when tt reaches 8.45.
 
 Any capacitance from the loop to a fixed node passes charge to the outputs when the
 sources move. The pfet sides carry more of it (wider gates, wider clamps), so a 12 fF
 MIM from each nfet source to vss balances them, and the output common mode stays
-between 0.83 and 0.92 V at every corner.
+between 0.84 and 0.92 V up to done at every corner.
 
 The FIA inverts. The inverter on cinp drives btn and the inverter on cinn drives btp,
 so btp - btn = +G x (cinp - cinn).
@@ -45,15 +46,16 @@ so btp - btn = +G x (cinp - cinn).
 
 Two 0.84 um pfet replicas share the gates and sources of the input pfets, so each
 carries 1/23 of its inverter current. Their drains meet at sense, which is precharged
-high while amp is low and pulled down by a 0.42/3 nfet whose gate is the switched
+high while amp is low and pulled down by a 0.42/2.6 nfet whose gate is the switched
 nfet cascode gate. While the loop current is larger than the reference, sense stays
 high. Once the tail has decayed below it, sense falls, and an inverter sets the done
 latch. The reference is weaker at ss and at low supply, so done comes later there,
 which is what the slower curves need. The replica charge never reaches the outputs
 and costs about 2 % of gain at every corner.
 
-A 300 um high-po resistor charging 200 fF sets done if sense never trips (about 30 ns
-at tt). No corner and no mismatch sample reached it, and the bench prints
+A 300 um high-po resistor charging 200 fF sets done if sense never trips. In the scans
+its node is near 0.34 V when the threshold sets done, well below the trip device's
+threshold. No corner and no mismatch sample reached it, and the bench prints
 `done_by_timeout`, the number of sweep points whose done came without the threshold.
 
 ## Sequence
@@ -64,33 +66,36 @@ at tt). No corner and no mismatch sample reached it, and the bench prints
 | amplify | high | low | clamps open, cascodes biased, the loop floats |
 | hold | high | high | cascodes off, which isolates btp and btn and stops the loop |
 
-The cascode bias comes from a 180-unit high-po string (about 10 uA) with 0.8 pF on
-each tap, through transmission gates so that the gates settle within about 0.3 ns at
-ss. The outputs are reset by an lvt nfet and a pfet to vcm and by an lvt equalizer
+The cascode bias comes from a 180 um high-po string (about 10 uA) with 0.8 pF on each
+tap. The gates are switched through transmission gates, because a single pfet passing
+1.1 V took about 2 ns to settle at ss in an early scan. The outputs are reset by an lvt nfet and a pfet to vcm and by an lvt equalizer
 between them. The memory case of the bench hands over again 5 ns after amp falls, the
 shortest idle that a 10 ns handover margin allows.
 
 ## Noise
 
 The project noise bench (`signoff sim signoff/ardent_pipe.toml noise --corner tt --at temp=85 -j 2`,
-schematic estimate from .noise and kT/C) gives 29.6 uV rms for the amplifier over its
-10.7 ns window, against a budget of 150 uV, and 136.7 uV rms in total.
+schematic estimate from .noise and kT/C) gives 29.4 uV rms for the amplifier over its
+9.6 ns window, against a budget of 150 uV, and 136.6 uV rms in total. The bench reads
+done from a 17 ns transient, so done at tt and 85 C must stay below 13 ns for it to run.
 
 ## Converter check
 
 One ramp part was run through the whole converter at tt and ss with this core
 (`signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1`, and the same
 at ss, schematic with the output logic in d_cosim). The eight codes rise by 15 to 18
-codes for each 24.9 mV step at both corners (404 to 520 at tt, 407 to 520 at ss).
+codes for each 24.9 mV step at both corners (404 to 521 at tt, 407 to 520 at ss).
 
 | figure | tt | ss |
 |---|---|---|
-| local INL | 0.893 LSB | 0.810 LSB |
-| latency | 30.2 ns | 41.8 ns |
-| handover margin | 28.8 ns | 19.4 ns |
+| local INL | 0.929 LSB | 0.655 LSB |
+| latency | 29.0 ns | 40.0 ns |
+| handover margin | 29.7 ns | 21.4 ns |
+| coarse step | 48.67 mV | 50.03 mV |
 
-At ss the idle before the next handover is therefore about 14 ns, longer than the 5 ns
-of the memory case.
+At ss the idle before the next handover is therefore about 16 ns, longer than the 5 ns
+of the memory case. The coarse step at tt is 2.7 % short of 50 mV, because the
+attenuation capacitor of the coarse array is still sized for 25 fF of amplifier gates.
 
 ## Backend comparator
 
@@ -133,49 +138,57 @@ the backend arrays as load).
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
-| gain | 8.31 | 7.58 | 7.45 | 7.04 to 8.96 |
-| gain, 8 mismatch samples | 8.09 to 8.40 | MM_SS_GAIN | MM_FF_GAIN | 7.04 to 8.96 |
-| INL, share of 800 mV | 0.10 % | 0.22 % | 0.10 % | 0.4 % |
-| INL, mismatch samples, worst | 0.20 % | MM_SS_INL | MM_FF_INL | 0.4 % |
-| handover to done | 11.3 ns | 16.9 ns | 6.8 ns | 20 ns at ss |
-| handover to done, mismatch samples | 9.0 to 13.4 ns | MM_SS_DONE | MM_FF_DONE | |
+| gain | 8.45 | 7.60 | 7.58 | 7.04 to 8.96 |
+| gain, 8 mismatch samples | 8.21 to 8.56 | 7.08 to 7.84 | 7.45 to 7.64 | 7.04 to 8.96 |
+| INL, share of 800 mV | 0.10 % | 0.23 % | 0.10 % | 0.4 % |
+| INL, mismatch samples, worst | 0.22 % | 0.50 % | 0.21 % | 0.4 % |
+| handover to done | 10.1 ns | 14.9 ns | 6.1 ns | 20 ns at ss |
+| handover to done, mismatch samples | 8.0 to 11.9 ns | 11.4 to 18.4 ns | 5.2 to 7.0 ns | |
 | sweep points set by the timeout | 0 | 0 | 0 | 0 |
-| hold disturbance | 0.015 mV | 0.014 mV | 0.042 mV | |
-| memory after a 5 ns idle | 0.000 % | 0.012 % | 0.000 % | 0.5 % |
-| memory, mismatch samples, worst | 0.095 % | MM_SS_MEM | MM_FF_MEM | 0.5 % |
-| input offset, sample sigma | 3.9 mV | MM_SS_OFF | MM_FF_OFF | 6 mV |
+| hold disturbance | 0.016 mV | 0.016 mV | 0.042 mV | |
+| memory after a 5 ns idle | 0.000 % | 0.010 % | 0.000 % | 0.5 % |
+| memory, mismatch samples, worst | 0.11 % | 0.34 % | 0.14 % | 0.5 % |
+| input offset, sample sigma | 3.9 mV | 4.0 mV | 3.7 mV | 6 mV |
 
 The offset is the intercept of the best-fit line divided by the gain. It is mostly the
 threshold mismatch of the input pair, because each source settles to its gate minus its
 own threshold, and a little of it is the mismatch of the replica currents. The
 overrange needs 400 mV/G - 25 mV - 3 sigma >= 0, with sigma the root sum square of the
-coarse comparator (2.4 mV) and the amplifier offset. OFFSET_SENTENCE
+coarse comparator (2.4 mV) and the amplifier offset. With 4.0 mV of amplifier offset
+sigma the three-sigma term is 14.0 mV, so the overrange holds up to a gain of
+400 / 39.0 = 10.3, above the 8.96 limit.
+
+Two of the eight ss mismatch samples exceed 0.4 % of INL (0.50 and 0.45 %), so the
+linearity target on mismatch samples is missed at ss, while the ss and ff corner rows
+hold. The lowest ss sample gain, 7.08, is close to the 7.04 limit.
 
 The input load on each coarse top plate was taken from a scratch deck (not kept) with
 the core alone between ideal sources and the backend arrays as load. While idle the
 plate sees 41.3 fF at tt (36.3 fF at ss, 44.2 fF at ff), because the inverters are on with their sources at the rails.
-During amplification a further 32 fF at tt (25 fF at ss, 31 fF at ff) of differential charge per volt of input flows
+During amplification a further 32 fF at tt (21 fF at ss, 31 fF at ff) of differential charge per volt of input flows
 from the plate, which the gain figures above already include.
 
 ## Plateau and drift
 
 `make plateau` scans the gain against time with the done trips cut out of a copy of
 the cell (written under build/plateau), and prints the half spread of the gain over
-the window in which done falls at each corner (the nominal done time and the tt
-mismatch samples, 9 to 13.5 ns at tt, 13 to 19 ns at ss and 5.5 to 8 ns at ff).
+the window in which done falls at each corner (the done times of the eight mismatch
+samples, 8 to 12 ns at tt, 11.4 to 18.4 ns at ss and 5.2 to 7 ns at ff).
 `make drift` runs the cell with done at each process corner, 1.80 V 25 C against
 1.71 and 1.89 V at 25 C and 0 and 85 C at 1.80 V, and prints a two-point gain (±20 mV)
 read 0.5 ns after done. Both are schematic runs outside CI.
 
 | process | 1.80 V 25 C | 1.71 V 25 C | 1.89 V 25 C | 1.80 V 0 C | 1.80 V 85 C | drift |
 |---|---|---|---|---|---|---|
-| tt | 8.338 | 7.718 | 8.571 | 8.346 | 8.157 | 7.43 % |
-| ss | 8.553 | 7.795 | 8.877 | 8.441 | 8.542 | 8.86 % |
-| ff | 7.512 | 7.048 | 7.678 | 7.553 | 7.285 | 6.18 % |
+| tt | 8.484 | 7.823 | 8.737 | 8.490 | 8.292 | 7.79 % |
+| ss | 8.672 | 7.860 | 9.024 | 8.537 | 8.676 | 9.36 % |
+| ff | 7.658 | 7.163 | 7.836 | 7.706 | 7.408 | 6.47 % |
 
 The plateau curves are in the note "looking for a plateau".
 
-Neither target is met. The plateau is within ±1.6 % at tt, ±3.2 % at ss and ±1.3 % at
-ff over its done window, against ±1 %. The drift is 7.4 % (tt), 8.9 % (ss) and 6.2 %
-(ff) against 3 %, and it comes from the supply. Both follow from the slow settling tail
-described above, and the note "looking for a plateau" keeps the attempts.
+Neither target is met. The plateau is within ±1.85 % at tt, ±4.5 % at ss and ±1.16 %
+at ff over its done window, against ±1 %. The drift is 7.8 % (tt), 9.4 % (ss) and 6.5 %
+(ff) against 3 %, and it comes from the supply. Note that the ss process at 1.89 V
+gives 9.02 in this two-point measure, above the 8.96 limit. Both misses follow from
+the slow settling tail described above, and the note "looking for a plateau" keeps
+the attempts.

@@ -10,6 +10,6 @@ The wide mid-rail switches still left 16 % at ss, where an nfet with its gate at
 1.71 V and its channel near 0.9 V hardly conducts. The redesigned core clamps the
 sources and far plates to the rails instead, where every switch sees the full supply,
 and adds an equalizer between btp and btn. The bench now hands over again 5 ns after
-amp falls, the shortest idle that a 10 ns handover margin allows, and the memory is
-0.012 % at ss and below 0.1 % on every tt mismatch sample (residue bench,
-`signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff`, schematic).
+amp falls, the shortest idle that a 10 ns handover margin allows. The memory is then
+0.010 % at ss and at most 0.34 % over the eight ss mismatch samples (residue bench,
+`signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 2`, schematic).

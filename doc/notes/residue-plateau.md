@@ -49,26 +49,25 @@ not the capacitor corner.
 
 ## Where done falls
 
-The design that was kept (attempt I with 805 units a side, replicas on the pfet
-sources and an nfet reference) gives these curves with done held low (`make plateau`,
+The design that was kept (attempt I with 835 units a side, replicas on the pfet
+sources and an nfet reference 0.42/2.6) gives these curves with done held low (`make plateau`,
 schematic). The output common mode falls slowly after the first nanoseconds because
 the replica current leaves the loop on the pfet side.
 
 | ns after handover | tt gain | tt output CM (V) | ss gain | ss output CM (V) | ff gain | ff output CM (V) |
 |---|---|---|---|---|---|---|
-| 4 | 7.188 | 0.885 | 4.808 | 0.876 | 7.071 | 0.916 |
-| 6 | 7.767 | 0.879 | 5.833 | 0.873 | 7.378 | 0.906 |
-| 8 | 8.063 | 0.872 | 6.449 | 0.869 | 7.518 | 0.895 |
-| 10 | 8.242 | 0.865 | 6.862 | 0.865 | 7.594 | 0.883 |
-| 12 | 8.361 | 0.857 | 7.160 | 0.861 | 7.638 | 0.870 |
-| 14 | 8.447 | 0.849 | 7.386 | 0.857 | 7.664 | 0.859 |
-| 16 | 8.510 | 0.841 | 7.563 | 0.853 | 7.679 | 0.847 |
-| 20 | 8.597 | 0.825 | 7.824 | 0.844 | 7.688 | 0.827 |
+| 4 | 7.362 | 0.882 | 4.894 | 0.875 | 7.246 | 0.912 |
+| 6 | 7.967 | 0.875 | 5.952 | 0.871 | 7.565 | 0.900 |
+| 8 | 8.276 | 0.867 | 6.590 | 0.866 | 7.709 | 0.886 |
+| 10 | 8.463 | 0.858 | 7.019 | 0.862 | 7.787 | 0.872 |
+| 12 | 8.588 | 0.849 | 7.329 | 0.857 | 7.831 | 0.858 |
+| 14 | 8.676 | 0.840 | 7.563 | 0.852 | 7.856 | 0.845 |
+| 16 | 8.742 | 0.831 | 7.748 | 0.847 | 7.869 | 0.833 |
+| 20 | 8.831 | 0.813 | 8.019 | 0.837 | 7.871 | 0.812 |
 
-The done windows span the nominal done time and the tt mismatch samples (9.0 to
-13.4 ns at tt, 16.9 ns nominal at ss, 6.8 ns nominal at ff, the latter two widened by
-the same ±18 %). Over them the gain moves by ±1.60 % at tt (9 to 13.5 ns), ±3.24 % at
-ss (13 to 19 ns) and ±1.30 % at ff (5.5 to 8 ns).
+The done windows span the done times of the eight mismatch samples at each corner
+(8.0 to 11.9 ns at tt, 11.4 to 18.4 ns at ss, 5.2 to 7.0 ns at ff). Over them the gain
+moves by ±1.85 % at tt, ±4.47 % at ss and ±1.16 % at ff.
 
 The plateau target (±1 % over the window in which done can fall) is not met at any
 corner. A larger reservoir (attempt J) or wider inputs (attempt B) flatten it a little,
@@ -79,11 +78,13 @@ it, and the backend array was left as it is.
 
 ## Done from the reservoir current
 
-A threshold on the reservoir voltage alone does not track. Its drop at done is
-0.15 V at tt, 0.07 V at ss and 0.24 V at ff, because the first nanoseconds at tt and
-ff are spent in strong inversion, where each volt buys fewer time constants. A fixed
-threshold on the loop current trips early at ss, where the current is lower all along
-(done at about 6 ns against 10 ns at tt with a resistor reference).
+A threshold on the reservoir voltage alone does not track. In the scan of the 805-unit
+cut its drop from vdd at 10 ns is 0.14 V at tt, 0.07 V at ss and 0.23 V at ff, and a
+fixed drop would stop ss far too late and ff too early, because the first nanoseconds
+at tt and ff are spent in strong inversion, where each volt buys fewer time constants.
+A fixed threshold on the loop current trips early at ss, where the current is lower all
+along. The replica currents of attempt G fall to the same value at about 10 ns at tt
+and about 7 ns at ss, so a resistor reference set for tt would stop ss near 6.3 in gain.
 
 The kept design compares the current of two pfet replicas (0.84 um slices of the
 input pfets, sharing their gates and sources) with an nfet reference whose gate is the
@@ -92,3 +93,11 @@ later there. A first version with 0.42 um lvt nfet replicas on the nfet sources 
 done from 10.5 to 15.3 ns over seven tt mismatch samples, and the eighth never tripped
 within 20.5 ns, because a replica in weak inversion turns a 24 mV threshold mismatch
 into a 50 % current error.
+
+The cut before the present one (805 units a side, reference 0.42/3) spread done from
+9.0 to 13.4 ns over eight tt mismatch samples, with offsets of sigma 3.9 mV. At ss
+one of the first six samples had no done within 20.5 ns, and the others gave gains of
+7.17 to 7.79, INL up to 0.43 % and done between 13.4 and 18.2 ns
+(`signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 2`, stopped
+after six samples, schematic). We shortened the reference to 0.42/2.6, which moves done about
+2 ns earlier at ss, and grew the degeneration capacitors to 835 units to hold the gain.

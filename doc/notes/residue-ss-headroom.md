@@ -29,7 +29,7 @@ clean kick sequence, checked for forward-biased wells), a done timer that waits
 longer only at ss, or trimming the gain against the backend.
 
 The redesigned core starts its sources at the rails, so the whole supply is across the
-loop at handover, and smaller degeneration capacitors (2.1 pF on each source) settle
-faster. The gain at ss is now 7.58 against 8.31 at tt, with done 16.9 ns after
-handover. The gain curve at ss still rises about 3 % per 2 ns at done, which is the
+loop at handover, and smaller degeneration capacitors (2.2 pF on each source) settle
+faster. The gain at ss is now 7.60 against 8.45 at tt, with done 14.9 ns after
+handover. The gain curve at ss still rises about 2.5 % per 2 ns at done, which is the
 remaining cost of the 0.17 V of headroom (see the note "looking for a plateau").
