@@ -7,7 +7,7 @@ COSIM := build/cosim/output_logic_cosim.so
 LOGIC_NETLIST := build/logic/output_logic.spice
 LEVELS := tests/cases/ramp_levels.csv
 
-.PHONY: all setup demo test unit signoff plots crossings clean
+.PHONY: all setup demo test unit signoff plots crossings plateau drift clean
 
 all: $(COSIM) $(LOGIC_NETLIST)
 
@@ -52,6 +52,14 @@ crossings: setup all
 # datasheet plots from the last whole sign-off run
 plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/ardent_pipe/spec
+
+# residue gain against time with done held low, and its drift; both outside CI
+# The windows span the done times seen at each corner, in ns after handover.
+plateau:
+	$(PYTHON) scripts/residue_plateau.py --window tt:8:12,ss:11.4:18.4,ff:5.2:7
+
+drift:
+	$(PYTHON) scripts/residue_drift.py
 
 clean:
 	rm -rf build
