@@ -7,3 +7,5 @@ The cause is the edge term of the MIM model. The effective size is (w + dw)(l + 
 We rebuilt the whole array from a single 1.89 x 1.89 um cell (8.4 fF), two per unit, so all trial ratios hold at every cap corner. The smallest step is now within 1.9 % at those extreme cap corners, and the remainder comes from the non-MIM part of the top-plate load (residue amplifier gates, comparator and switch).
 
 The block decks behind these figures were scratch decks and are not in the repository.
+
+The cells were later grown to 2.3 um to shrink that non-MIM share (see the note on the coarse step at the capacitor corners).
