@@ -27,6 +27,8 @@ The drivers grew with the cells (1.45 um PMOS and 0.72 um NMOS per cell). Trials
 | 40 fF | 4.03 um | scratch deck, 16 fF added per side | 50.08 | 50.73 | 49.26 mV |
 | 40 fF | 4.9 um, not retuned | scratch deck | 49.17 | 49.84 | 48.32 mV |
 
+In the whole converter, part 1 of the ramp (`signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss,ff --at part=1 -j 2`, schematic) gives a coarse step of 49.98, 50.53 and 49.33 mV at tt, ss and ff, against 50.5, 51.2 and 49.7 mV from the whole ramp with the old array. One part holds only eight conversions, so these are rougher than the bench's figures. The same runs gave a local INL of 0.98, 2.63 and 1.83 LSB. Part 1 at ss was 3.30 LSB with the old array in the last whole sign-off run.
+
 Trial 5 alone gives a step about 0.3 % smaller at ff (49.23 mV) than trial 1 / 8, because the amplifier's gate capacitance depends on the top-plate voltage. The ramp's coarse step averages over the whole range and should land between the two.
 
 The overrange bench prints `coarse_step_mv` from trial 1 with the same loads, so the step is checked at every corner without the whole converter. The third row comes from `signoff sim` with that bench added to the configuration, `--corner tt,ss,ff --samples 0 -j 2`. Over eight mismatch samples the step moves by only 0.015 mV sigma at each corner.
@@ -50,3 +52,5 @@ Trial 1 settles to the redundancy (25 mV differential) within these times, measu
 ## Side effects
 
 The sampling switch (at most 150 ohm) and the 100 ohm source see 864 fF instead of 592 fF, a time constant of about 0.22 ns against at least 15 ns of tracking. kT/C on each side falls from 83 to 69 uV rms at 25 C. The reference charge for each conversion grows by the same 46 %, so we expect the arrays' share of power to rise from about 0.1 to about 0.15 mW. The power bench has not been rerun.
+
+The residue gain rises slightly with the larger source. The residue bench (`signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff --samples 0 -j 2`, schematic) gives 8.106, 5.706 and 7.429, against 5.691 at ss with the old array in the same bench.

@@ -4,7 +4,7 @@ The backend resolves +-400 mV at the amplifier output, so at a residue gain G it
 
 ## How the offsets combine
 
-The coarse loop compares the top-plate difference x = v(cinp) - v(cinn) with the comparator's trip point Vc, so the whole loop behaves as an ideal one on x - Vc. The residue it hands over therefore lies in Vc +- 25 mV rather than +-25 mV. The amplifier's output is G (x - Va), where Va is the input that gives zero output. The backend sees G (x - Va) within +-G (25 mV) shifted by G (Vc - Va), and the margins left at the two ends, referred to the top plates, are
+The coarse loop compares the top-plate difference x = v(cinp) - v(cinn) with the comparator's trip point Vc, so the whole loop behaves as an ideal one on x - Vc. The residue it hands over therefore lies in Vc +- 25 mV rather than +-25 mV. The amplifier's output is G (x - Va), where Va is the input that gives zero output. The amplifier output then spans G (Vc - Va) +- 25 G mV, and the margins left at the two ends of the backend, referred to the top plates, are
 
     overrange_high_mv = 400/G - 25 - (Vc - Va)
     overrange_low_mv  = 400/G - 25 + (Vc - Va)
@@ -23,7 +23,7 @@ The cells are instantiated by name with the residue bench's references (10 ohm) 
 
 The margins use the fixed 25 mV, not half of the measured coarse step. The ramp moves 0.4 mV for each decision, so the trip point is known to about 0.2 mV. A comparator that does not trip inside +-20 mV, decisions that run against the input or change sign more than three times, a missing done and a gain that is not positive all stop the figure code with an error. Each amplifier run lasts 22.5 ns after the handover, so a done that comes up to 20 ns late is still seen. The bench reads only the residue core's ports.
 
-The comparator is measured with its inputs driven through the switches. In the converter the plates float while it decides, and the kickback of one decision is well below 1 uV (see the note on the comparator tail), so the two trip points should agree.
+The comparator is measured with its inputs driven through the switches. In the converter the plates float while it decides, and the kickback of one decision is well below 1 uV (see the note on the comparator tail), so we expect the two trip points to agree. We have not compared them.
 
 ## Judging the margin at 3 sigma
 
