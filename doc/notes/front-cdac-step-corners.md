@@ -35,7 +35,7 @@ The overrange bench prints `coarse_step_mv` from trial 1 with the same loads, so
 
 ## Retuning Catt
 
-When the amplifier's input changes by x fF, change Catt by -x fF. One fF is 0.05 um on the side of the square (dC/dw = 4 (w + 0.15) fF/um at 2 fF/um2). For a 40 fF input, Catt is 35 fF (4.03 um square) and P is 6.9 % of the top plate at tt and 8.3 % at ff, which still holds the step within 1.5 %. An input beyond about 50 fF needs larger cells again, because P then takes more than 7.5 % of the top plate at tt.
+When the amplifier's input changes by x fF, change Catt by -x fF. One fF is 0.05 um on the side of the square (dC/dw = 4 (w + 0.15) fF/um at 2 fF/um2). For a 40 fF input, Catt is 35 fF (4.03 um square) and P is 6.9 % of the top plate at tt and 8.3 % at ff, which still holds the step within 1.5 %. P passes 7.5 % of the top plate at tt for an input of about 45 fF, and by the formula the ff step leaves the 2 % window at about 55 fF, so a wider amplifier than that needs larger cells again.
 
 ## Settling
 

@@ -48,4 +48,6 @@ Eight fixed-seed samples at each corner, schematic, with the 2.3 um coarse array
 
 Both margins hold at 3 sigma at every corner, but only by 3.6 mV at the top end at tt. The amplifier's offset (about 5 mV sigma, 15 mV at 3 sigma) is three times the 5 mV at 3 sigma in the budget, and it sets most of the spread. The same eight draws are used at every corner, which is why the means agree so closely. The ss margins are large only because the gain at ss is 5.9. With the gain brought to 8 they would look like tt, and at the highest gain the specification allows (8.96) the reach falls from about 25 to 19.6 mV. Three sigma of Vc - Va is about 17 mV with today's amplifier, which leaves about 3 mV if the offsets average zero, and nothing with the 4.4 mV mean shift of these eight draws.
 
+A scratch configuration holding the kit's three corners, this bench and rows of `min = 0` with `samples = 8` and `statistic = "3sigma"` on each margin (`signoff run ... -j 2 --only spec`) judged 3.558 mV for the top margin and 9.576 mV for the bottom one, both at tt, which are the mean - 3 sigma figures above.
+
 A sample takes 45 to 54 s of one core (eight samples in 182 to 216 s of wall time with two at once).
