@@ -27,7 +27,16 @@ The drivers grew with the cells (1.45 um PMOS and 0.72 um NMOS per cell). Trials
 | 40 fF | 4.03 um | scratch deck, 16 fF added per side | 50.08 | 50.73 | 49.26 mV |
 | 40 fF | 4.9 um, not retuned | scratch deck | 49.17 | 49.84 | 48.32 mV |
 
-In the whole converter, part 1 of the ramp (`signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss,ff --at part=1 -j 2`, schematic) gives a coarse step of 49.98, 50.53 and 49.33 mV at tt, ss and ff, against 50.5, 51.2 and 49.7 mV from the whole ramp with the old array. One part holds only eight conversions, so these are rougher than the bench's figures. The same runs gave a local INL of 0.98, 2.63 and 1.83 LSB. Part 1 at ss was 3.30 LSB with the old array in the last whole sign-off run.
+In the whole converter (`signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss,ff --at part=N -j 2` for all eight parts, schematic) the coarse step now stays within 2 % at every corner. The old array gave 50.5, 51.2 and 49.7 mV in the last whole sign-off run.
+
+| Ramp, eight parts | tt | ss | ff |
+|---|---|---|---|
+| Coarse step, least to greatest | 49.93 to 50.08 | 50.45 to 50.53 | 49.31 to 49.43 mV |
+| Local INL, worst part | 1.18 | 4.83 | 1.83 LSB |
+| Latency, worst part | 25.35 | 32.27 | 20.69 ns |
+| Handover margin, least | 33.47 | 28.93 | 36.60 ns |
+
+At ss the local INL still misses in parts 6, 7 and 8 (3.31, 4.83 and 3.63 LSB), where it missed in parts 1, 5 and 7 before. That is the residue gain of 5.7 against the weight of 32 that nominal trim assumes. It leaves a sawtooth of up to 32 (1 - 5.7/8), about 4.6 LSB, at each coarse transition. With the new step, the second level of part 7 (429.5 mV) lands 24.7 mV below a coarse transition, right at the peak of that sawtooth, and its code (B = 22) is what a gain of 5.7 predicts.
 
 Trial 5 alone gives a step about 0.3 % smaller at ff (49.23 mV) than trial 1 / 8, because the amplifier's gate capacitance depends on the top-plate voltage. The ramp's coarse step averages over the whole range and should land between the two.
 
