@@ -36,7 +36,7 @@ In the whole converter (`signoff sim signoff/ardent_pipe.toml ramp --corner tt,s
 | Latency, worst part | 25.35 | 32.27 | 20.69 ns |
 | Handover margin, least | 33.47 | 28.93 | 36.60 ns |
 
-At ss the local INL still misses in parts 6, 7 and 8 (3.31, 4.83 and 3.63 LSB), where it missed in parts 1, 5 and 7 before. That is the residue gain of 5.7 against the weight of 32 that nominal trim assumes. It leaves a sawtooth of up to 32 (1 - 5.7/8), about 4.6 LSB, at each coarse transition. With the new step, the second level of part 7 (429.5 mV) lands 24.7 mV below a coarse transition, right at the peak of that sawtooth, and its code (B = 22) is what a gain of 5.7 predicts.
+At ss the local INL still misses in parts 6, 7 and 8 (3.31, 4.83 and 3.63 LSB), where it missed in parts 1, 5 and 7 before. That is the residue gain of 5.7 against the weight of 32 that nominal trim assumes. It leaves a sawtooth of 32 (1 - 5.7/8) = 9.2 LSB across each coarse step, up to about 4.6 LSB either side of the line. With the new step, the second level of part 7 (429.5 mV) lands 24.7 mV below a coarse transition, right at the peak of that sawtooth, and its code (B = 22) is what a gain of 5.7 predicts.
 
 Trial 5 alone gives a step about 0.3 % smaller at ff (49.23 mV) than trial 1 / 8, because the amplifier's gate capacitance depends on the top-plate voltage. The ramp's coarse step averages over the whole range and should land between the two.
 
