@@ -63,3 +63,9 @@ Trial 1 settles to the redundancy (25 mV differential) within these times, measu
 The sampling switch (at most 150 ohm) and the 100 ohm source see 864 fF instead of 592 fF, a time constant of about 0.22 ns against at least 15 ns of tracking. kT/C on each side falls from 83 to 69 uV rms at 25 C. The reference charge for each conversion grows by the same 46 %, so we expect the arrays' share of power to rise from about 0.1 to about 0.15 mW. The power bench has not been rerun.
 
 The residue gain rises slightly with the larger source. The residue bench (`signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff --samples 0 -j 2`, schematic) gives 8.106, 5.706 and 7.429, against 5.691 at ss with the old array in the same bench.
+
+## Cells grown again for the redesigned amplifier
+
+The redesigned residue amplifier keeps its inverters on while idle, with their sources clamped to the rails, so its gates load each coarse plate with 41 fF at tt (36 fF at ss, 44 fF at ff) instead of 22 fF. With the 2.3 um cells and Catt retuned to 3.96 um, the overrange bench (`signoff sim signoff/ardent_pipe.toml overrange --corner tt,ss,ff --samples 0 -j 3`, schematic) gave 49.73, 50.64 and 48.69 mV, so ff left the 2 % window. The gate load also moves the wrong way with the corner (lower at ss, higher at ff), which widens the spread.
+
+The cells are now 2.6 um (15.1 fF, 968 fF per side, 1089 fF on the top plate at tt), every reference driver and the buffers in front of them are 1.26 times wider, so the trial settling per farad is unchanged, and Catt is 54 fF (5.05 um square). The same bench then gives 50.00, 50.74 and 49.17 mV at tt, ss and ff. P is about 6 % of the top plate, and the retune rule becomes 0.03 um on the side of Catt for each fF of amplifier input.
