@@ -8,6 +8,18 @@ Every figure below comes from a scratch deck (tt unless stated, schematic, not k
 
 The switch is still on 0.2 ns after the edge. `track` crosses mid-supply 0.35 ns after `clk`, and the gates are down about 0.15 ns later, so the -703.40 mV read at 0.2 ns is the input being tracked.
 
+## What does not move the sample
+
+We checked each candidate against the same runs.
+
+| Candidate | Measured |
+|---|---|
+| Bootstrap recharge | boot to base 1800.0 mV in the hold before every edge, on both sides |
+| Tracking time | track rises 24.6 ns before every edge, in even and odd conversions alike |
+| Bottom plates at the edge | A halves 1349.6 to 1349.9 mV, B halves 450.0 to 450.1 mV (vrefp 1349.7 mV), every trial bit low |
+| Switch turn-off | each plate drops by about 16 mV and the differential moves by +0.6 mV (tight tolerances, see below) |
+| Residue core gates | `amp` low, sources held, plates still within 0.05 mV from 0.3 ns after the turn-off to the first `clkc` |
+
 ## Cause of the 33 mV
 
 The held differential is stable from the end of the turn-off until `clkc` rises. Within 0.1 ns of that rise it moves by about 30 mV toward zero, and it comes back when the comparator resets.
@@ -50,11 +62,26 @@ We first suspected the input dip itself and grounded the cap bottom only after a
 
 ## Ramp part 4 with the 2.3 um array
 
-The circuit is unchanged from main with the 2.3 um coarse array. The runs were `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1` and the same with `--corner ss`, both schematic.
+The circuit is unchanged from main with the 2.3 um coarse array. The ramp runs were `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1` and the same with `--corner ss`, both schematic. We also converted the eight levels of part 4 in the scratch deck with the tight tolerances above, at tt and at ss (0 C, 1.71 V), and read the codes from the raw bits (code = 32 (R - 1) + B with the nominal trim).
 
-| Corner | Local INL | Worst level | First conversion | Latency | Handover margin | Idle | Coarse step | CPU |
+| Corner, run | Local INL | Worst level | First conversion | Latency | Handover margin | Idle | Coarse step | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.306 LSB | -292.5 mV (-1.306) | +1.165 LSB | 25.238 ns | 33.502 ns | 26.444 ns | 49.973 mV | 313 s |
-| ss | 2.931 LSB | -703.4 mV, the first (+2.931) | +2.931 LSB | 32.259 ns | 28.912 ns | 17.912 ns | 50.529 mV | 293 s |
+| tt, ramp | 1.306 LSB | -292.5 mV | +1.165 LSB | 25.238 ns | 33.502 ns | 26.444 ns | 49.973 mV | 313 s |
+| tt, tight scratch | 0.935 LSB | +273.85 mV | +0.659 LSB | | | | | 925 s |
+| ss, ramp | 2.931 LSB | -703.4 mV, the first | +2.931 LSB | 32.259 ns | 28.912 ns | 17.912 ns | 50.529 mV | 293 s |
+| ss, tight scratch | 2.741 LSB | +659.75 mV, the last | +2.346 LSB | | | | | 907 s |
 
-The tt codes were 62 556 192 688 323 819 456 935, and the first code equals the ideal code for -703.4 mV (61.8). The ss codes were 66 551 192 680 321 809 451 927. At ss the last level (+659.75 mV) deviates by +2.665 LSB as well, which is the bow that a low residue gain gives across a full-scale part.
+| Corner, run | Codes |
+|---|---|
+| tt, ramp | 62 556 192 688 323 819 456 935 |
+| tt, tight scratch | 62 556 192 688 324 818 456 934 |
+| ss, ramp | 66 551 192 680 321 809 451 927 |
+| ss, tight scratch | 66 551 193 680 322 809 451 927 |
+
+At tt the first conversion is not the worst point in either run, and its code (62) is the ideal code for -703.4 mV (61.8). In the tight scratch run the held sample differs from the input by +0.57 mV at -703.4 mV and -0.62 mV at +659.75 mV, in proportion to the level (a 0.09 % smaller sample), so no conversion is special.
+
+At ss the first code is 66 in both runs, so it is not simulator error. The largest deviations sit at the two ends of the range (+2.35 LSB at -703.4 mV and +2.74 LSB at +659.75 mV in the tight run), and the first conversion is the worst in the ramp only because it holds the negative end. We did not analyse this further. The residue gain at ss (5.69 against 8, in `signoff/pending`) is the known error that scales with the residue and is being fixed in the residue core.
+
+## What remains
+
+With the ramp's own tolerances a single conversion can carry up to about 2 LSB of simulator error (1.306 against 0.935 LSB in part 4 at tt). Tightening the tolerances in `scripts/converter_deck.py` as in our scratch runs costs about three times the CPU per simulated nanosecond (925 s for 466 ns against 313 s for 533 ns). The sample is this sensitive to the time step because the bootstrap cap drags the inputs down while the gates are still falling. Keeping the cap off the input during turn-off would need XMG turned off before the gate discharge starts, and we did not find a clean way to do that in the time.
