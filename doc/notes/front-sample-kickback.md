@@ -54,7 +54,7 @@ We ran the same deck with three conversions and tighter tolerances (`.option xtr
 | deck (`xtrtol=7`) | -702.28, -704.72, -704.22 mV | -1.95, -4.33, -3.79 mV | 30, 28, 28 | 1551, 1563, 1565 mV | 281 s for eight |
 | tight | -702.83, -702.73, -702.74 mV | -2.34, -2.36, -2.39 mV | 30, 29 (third not read) | 1573, 1571, 1571 mV | 467 s for three |
 
-With tight tolerances the sample is 0.6 mV from the input, and the first conversion is no different from the later ones. Note that `xtrtol=7` was chosen on a run whose codes did not change (ramp-cpu-time.md). Here it moved the backend code by up to 2 LSB, so a single ramp conversion can carry that much simulator error.
+With tight tolerances the sample is 0.6 mV from the input, and the first conversion is no different from the later ones. Either change alone was enough. With only `xtrtol=1` the three held differentials were -702.80, -702.62 and -702.82 mV (151 s of CPU), and with only `reltol=1e-4` they were -702.81, -702.73 and -702.76 mV (175 s). Note that `xtrtol=7` was chosen on a run whose codes did not change (ramp-cpu-time.md). Here it moved the backend code by up to 2 LSB, so a single ramp conversion can carry that much simulator error.
 
 ## Attempt that missed
 
@@ -84,4 +84,4 @@ At ss the first code is 66 in both runs, so it is not simulator error. The large
 
 ## What remains
 
-With the ramp's own tolerances a single conversion can carry up to about 2 LSB of simulator error (1.306 against 0.935 LSB in part 4 at tt). Tightening the tolerances in `scripts/converter_deck.py` as in our scratch runs costs about three times the CPU per simulated nanosecond (925 s for 466 ns against 313 s for 533 ns). The sample is this sensitive to the time step because the bootstrap cap drags the inputs down while the gates are still falling. Keeping the cap off the input during turn-off would need XMG turned off before the gate discharge starts, and we did not find a clean way to do that in the time.
+With the ramp's own tolerances a single conversion can carry up to about 2 LSB of simulator error (1.306 against 0.935 LSB in part 4 at tt here). The cheapest cure we found is `xtrtol=1` in `scripts/converter_deck.py`, which is ngspice's own choice with an XSPICE device present. Its CPU cost on a whole ramp part has not been measured. The sample is this sensitive to the time step because the bootstrap cap drags the inputs down while the gates are still falling. Keeping the cap off the input during turn-off would need XMG turned off before the gate discharge starts, and we did not find a clean way to do that in the time.
