@@ -62,26 +62,30 @@ We first suspected the input dip itself and grounded the cap bottom only after a
 
 ## Ramp part 4 with the 2.3 um array
 
-The circuit is unchanged from main with the 2.3 um coarse array. The ramp runs were `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1` and the same with `--corner ss`, both schematic. We also converted the eight levels of part 4 in the scratch deck with the tight tolerances above, at tt and at ss (0 C, 1.71 V), and read the codes from the raw bits (code = 32 (R - 1) + B with the nominal trim).
+The circuit is unchanged from main with the 2.3 um coarse array. The ramp runs were `signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1` and the same with `--corner ss`, both schematic. We also converted the eight levels of part 4 in the scratch deck with the tight tolerances above and with `xtrtol=1` alone, at tt and at ss (0 C, 1.71 V), and read the codes from the raw bits (code = 32 (R - 1) + B with the nominal trim).
 
 | Corner, run | Local INL | Worst level | First conversion | Latency | Handover margin | Idle | Coarse step | CPU |
 |---|---|---|---|---|---|---|---|---|
 | tt, ramp | 1.306 LSB | -292.5 mV | +1.165 LSB | 25.238 ns | 33.502 ns | 26.444 ns | 49.973 mV | 313 s |
 | tt, tight scratch | 0.935 LSB | +273.85 mV | +0.659 LSB | | | | | 925 s |
+| tt, `xtrtol=1` scratch | 1.038 LSB | +273.85 mV | +0.411 LSB | | | | | 408 s |
 | ss, ramp | 2.931 LSB | -703.4 mV, the first | +2.931 LSB | 32.259 ns | 28.912 ns | 17.912 ns | 50.529 mV | 293 s |
 | ss, tight scratch | 2.741 LSB | +659.75 mV, the last | +2.346 LSB | | | | | 907 s |
+| ss, `xtrtol=1` scratch | 2.741 LSB | +659.75 mV, the last | +2.346 LSB | | | | | 401 s |
 
 | Corner, run | Codes |
 |---|---|
 | tt, ramp | 62 556 192 688 323 819 456 935 |
 | tt, tight scratch | 62 556 192 688 324 818 456 934 |
+| tt, `xtrtol=1` scratch | 62 555 193 688 324 818 456 934 |
 | ss, ramp | 66 551 192 680 321 809 451 927 |
 | ss, tight scratch | 66 551 193 680 322 809 451 927 |
+| ss, `xtrtol=1` scratch | 66 551 193 680 322 809 451 927 |
 
-At tt the first conversion is not the worst point in either run, and its code (62) is the ideal code for -703.4 mV (61.8). In the tight scratch run the held sample differs from the input by +0.57 mV at -703.4 mV and -0.62 mV at +659.75 mV, in proportion to the level (a 0.09 % smaller sample), so no conversion is special.
+At tt the first conversion is not the worst point in either run, and its code (62) is the ideal code for -703.4 mV (61.8). The residues at handover of the two scratch runs agree within 0.07 mV at tt. In the tight scratch run the held sample differs from the input by +0.57 mV at -703.4 mV and -0.62 mV at +659.75 mV, in proportion to the level (a 0.09 % smaller sample), so no conversion is special.
 
 At ss the first code is 66 in both runs, so it is not simulator error. The largest deviations sit at the two ends of the range (+2.35 LSB at -703.4 mV and +2.74 LSB at +659.75 mV in the tight run), and the first conversion is the worst in the ramp only because it holds the negative end. We did not analyse this further. The residue gain at ss (5.69 against 8, in `signoff/pending`) is the known error that scales with the residue and is being fixed in the residue core.
 
 ## What remains
 
-With the ramp's own tolerances a single conversion can carry up to about 2 LSB of simulator error (1.306 against 0.935 LSB in part 4 at tt here). The cheapest cure we found is `xtrtol=1` in `scripts/converter_deck.py`, which is ngspice's own choice with an XSPICE device present. Its CPU cost on a whole ramp part has not been measured. The sample is this sensitive to the time step because the bootstrap cap drags the inputs down while the gates are still falling. Keeping the cap off the input during turn-off would need XMG turned off before the gate discharge starts, and we did not find a clean way to do that in the time.
+With the ramp's own tolerances a single conversion can carry up to about 2 LSB of simulator error (1.306 against 0.935 LSB in part 4 at tt here). The cheapest cure we found is `xtrtol=1` in `scripts/converter_deck.py`, which is ngspice's own choice with an XSPICE device present. On part 4 it took about 1.5 times the CPU per simulated nanosecond of the ramp (408 s for 466 ns against 313 s for 533 ns at tt, 401 s for 472 ns against 293 s at ss), and at ss it gave the same codes as the tight run. The sample is this sensitive to the time step because the bootstrap cap drags the inputs down while the gates are still falling. Keeping the cap off the input during turn-off would need XMG turned off before the gate discharge starts, and we did not find a clean way to do that in the time.
