@@ -82,9 +82,9 @@ The circuit is unchanged from main with the 2.3 um coarse array. The ramp runs w
 | ss, tight scratch | 66 551 193 680 322 809 451 927 |
 | ss, `xtrtol=1` scratch | 66 551 193 680 322 809 451 927 |
 
-At tt the first conversion is not the worst point in either run, and its code (62) is the ideal code for -703.4 mV (61.8). The residues at handover of the two scratch runs agree within 0.07 mV at tt. In the tight scratch run the held sample differs from the input by +0.57 mV at -703.4 mV and -0.62 mV at +659.75 mV, in proportion to the level (a 0.09 % smaller sample), so no conversion is special.
+At tt the first conversion is not the worst point in any of the three runs, and its code (62) is the ideal code for -703.4 mV (61.8). The residues at handover of the two scratch runs agree within 0.07 mV at tt. In the tight scratch run the held sample differs from the input by +0.57 mV at -703.4 mV and -0.62 mV at +659.75 mV, in proportion to the level (a 0.09 % smaller sample), so no conversion is special.
 
-At ss the first code is 66 in both runs, so it is not simulator error. The largest deviations sit at the two ends of the range (+2.35 LSB at -703.4 mV and +2.74 LSB at +659.75 mV in the tight run), and the first conversion is the worst in the ramp only because it holds the negative end. We did not analyse this further. The residue gain at ss (5.69 against 8, in `signoff/pending`) is the known error that scales with the residue and is being fixed in the residue core.
+At ss the first code is 66 in all three runs, so it is not simulator error. The largest deviations sit at the two ends of the range (+2.35 LSB at -703.4 mV and +2.74 LSB at +659.75 mV in the tight run), and the first conversion is the worst in the ramp only because it holds the negative end. We did not analyse this further. The residue gain at ss (5.69 against 8, in `signoff/pending`) is the known error that scales with the residue and is being fixed in the residue core.
 
 ## What remains
 
