@@ -88,9 +88,9 @@ def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512,
 .include {netlist}
 {includes}
 .model ardent_output_logic d_cosim (simulation="{cosim}" delay=10p)
-* With an XSPICE device present ngspice lowers trtol to 1 for the whole circuit. We put back
-* the default of 7, which gave the same codes at a third less run time.
-.option xtrtol=7
+* Keep ngspice's truncation tolerance of 1 for a circuit with an XSPICE device. At 7 the
+* sampling switch's turn-off was resolved coarsely enough to move a code by up to 2 LSB.
+.option xtrtol=1
 * KLU took 28 % less time than the default Sparse solver on the same run, with the same codes.
 .option klu
 
