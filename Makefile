@@ -42,7 +42,7 @@ test: unit signoff
 
 # block benches and one ramp part at the corner crossings, outside CI
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low
-CROSSING_BENCHES := residue
+CROSSING_BENCHES := residue overrange
 
 crossings: setup all
 	mkdir -p build
