@@ -1,32 +1,33 @@
 # ardent-pipe datasheet
 
-ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 25 ns at the typical corner and the code waits only for the output register.
+ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 28 ns at the typical corner and the code waits only for the output register.
 
 Every figure here is from the transistor-level schematic with estimated wire loads, simulated in ngspice by `signoff`, unless it says otherwise. No block is drawn yet, so no figure is from an extracted layout.
 
 ## Characteristics
 
-From the whole sign-off run of 2026-12-20 on the cells of commit a592002 (schematic, ngspice). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From the whole sign-off run of 2026-12-21 on the cells of commit 4e7d1dd (`signoff run signoff/ardent_pipe.toml -j 6`, schematic, ngspice), except the overrange at ss and ff, which comes from `signoff sim signoff/ardent_pipe.toml overrange --corner ss,ff --samples 8` on the same cells. Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
 | Resolution | | 10 | | | bit |
 | Sample rate | | 20 | | | MS/s |
 | Full scale | differential | 1.6 | | | Vpp |
-| Latency, sampling edge to backend done | worst of 64 levels | 25.5 | 32.4 | 20.8 | ns |
+| Latency, sampling edge to backend done | worst of 64 levels | 27.9 | 38.9 | 20.4 | ns |
 | Code delay | | 2 | | | clk periods |
-| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 28.9 | 36.5 | ns |
-| Local INL over each 8-level part of the ramp | nominal trim | 1.67 | 3.30 | 1.75 | LSB |
-| Coarse step | from the ramp | 50.5 | 51.2 | 49.7 | mV |
-| Residue gain | +-50 mV sweep | 8.09 | 5.69 | 7.40 | V/V |
-| Residue INL | share of 800 mV | 0.26 | 0.36 | 0.68 | % |
-| Residue memory, zero input after +40 mV | | 1.3 | 16.1 | 0.8 | % |
-| Residue input offset | sample sigma of 8 mismatch samples | 4.2 | 4.3 | 4.0 | mV |
-| Amplifier handover to done | | 4.2 | 5.8 | 3.5 | ns |
-| Input-referred noise, estimate | 25 C / 85 C | 127.5 / 140.2 | | | uV rms |
-| Power, vdd and references and logic | 20 MS/s | 0.479 | | | mW |
-
-The residue input offset was added to the residue bench's figures after that run, and its row was computed from the run's own mismatch waveforms with that figure code.
+| Handover margin, backend done to next handover | worst of 64 levels | 30.4 | 22.0 | 36.4 | ns |
+| Amplifier idle before the next handover | shortest of 64 levels | 23.3 | 11.0 | 31.5 | ns |
+| Local INL over each 8-level part of the ramp | nominal trim | 2.26 | 0.57 | 0.51 | LSB |
+| Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV |
+| Residue gain | +-50 mV sweep | 8.33 | 7.60 | 7.42 | V/V |
+| Residue gain, 8 mismatch samples | least to greatest | 8.13 to 8.41 | 7.16 to 7.77 | 7.30 to 7.46 | V/V |
+| Residue INL | share of 800 mV | 0.09 | 0.22 | 0.09 | % |
+| Residue memory, zero input after +40 mV, 5 ns idle | | 0.000 | 0.011 | 0.000 | % |
+| Residue input offset | sample sigma of 8 mismatch samples | 3.3 | 3.4 | 3.3 | mV |
+| Amplifier handover to done | nominal (8 mismatch samples) | 10.1 (8.3 to 11.1) | 14.9 (11.7 to 17.2) | 6.1 (5.3 to 6.6) | ns |
+| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 6.9, 12.3 | 11.3, 14.8 | 13.4, 19.4 | mV |
+| Input-referred noise, estimate | 25 C / 85 C | 98.0 / 108.1 | | | uV rms |
+| Power, vdd and references and logic | 20 MS/s | 0.491 | | | mW |
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates (118 uV at 25 C), the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
@@ -34,13 +35,13 @@ The noise is an estimate, because ngspice has no periodic noise analysis and its
 
 ![Residue amplifier transfer](img/residue_transfer.png)
 
-Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`). The ramp plot shows the code against the ideal straight line, so full-scale error appears as a slope. At ss the slope is the 51.2 mV coarse step, and the scatter about it comes from the residue gain of 5.69 against a weight that assumes 8, which leaves a sawtooth across every coarse step.
+Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`). The ramp plot shows the code against the ideal straight line, so full-scale error appears as a slope. At ss the slope is the 50.74 mV coarse step and at ff the 49.17 mV one. The scatter about the tt line is largest (2.26 LSB), because the residue gain of 8.33 there is furthest from the weight of 32 that nominal trim assumes.
 
 ## Operation
 
 The rising edge of `clk` samples the input on the top plates of the coarse arrays through bootstrapped switches, and the coarse comparator fires as soon as the switches are off. Each trial switches one half of a split capacitor pair between `vrefp` and `vrefn`, so the top-plate common mode stays at the input's. The six trials move the residue by 16, 8, 4, 2, 1 and 1 units of 25 mV (differential). The last trial repeats the smallest step, which gives 25 mV of redundancy to the earlier trials.
 
-Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier then reports done (in this first cut from a timer that follows the nfet corner, with a timeout behind it, rather than from a threshold on the reservoir), which opens series isolation switches between its outputs and the backend plates and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset, and only then may the next handover start.
+Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small replicas of the input pfets, falls below a reference that is weaker at the slow corner and at low supply, so a slow amplifier is given longer. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset, and only then may the next handover start.
 
 Tracking starts at the later of `clk` falling and amplifier done. `rst_n` may be released at any time. One synchroniser in clock_gen releases it on the second falling `clk` edge after it rises, and that one signal resets both the analog control and the output logic, so the first sampling edge is the rising edge that follows and its code is read two periods later. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
 
@@ -72,4 +73,4 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## What is not characterised yet
 
-The residue core is not drawn, so every row that the specification holds on the extracted core is judged here on the schematic. The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. `signoff/pending` lists each of these with its reason.
+The residue core is not drawn, so every row that the specification holds on the extracted core is judged here on the schematic. The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. The residue gain still moves with supply and temperature by 6.5 to 9.4 % at one process (`make drift`, schematic), against the 3 % that a single trim at 1.80 V and 25 C needs for the SNDR budget, and with done held low its gain curve has no flat plateau yet (`make plateau`). `signoff/pending` lists each of these with its reason.
