@@ -107,8 +107,8 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 16
      - The residue gain was a point on three different curves picked by a timer. With done held off, tt settled at 11.3, ss still rose at 38 ns and ff peaked at 8.2 and fell to 7.6, so the timer gave 8.09, 5.69 and 7.40.
      - Blocks the residue gain and corner rows
-     - The degeneration capacitors now match the backend plate for a gain near 8, the sources idle at the rails, and done follows the loop current rather than a timer.
-     - Residue rows; ``make plateau`` (recorded in the residue notes).
+     - The degeneration capacitors now set a ratio near 10.7 against the backend plate instead of 15.6, the sources idle at the rails, and done follows the loop current rather than a timer, so a slow corner amplifies for longer. The gain now lies between 7.16 and 8.41 at every corner and mismatch sample, but the curve still rises through the done window by more than 1 %, which stays listed.
+     - Residue rows; ``make plateau`` and ``make drift`` (recorded in the residue notes); ``residue_plateau`` and ``residue_drift`` in ``signoff/pending``.
    * - 17
      - Memory was measured at a fixed 14.5 ns idle. The reset starts only after the delayed backend done, so the idle is the handover margin less that delay, and a reset that meets 0.5 % in 14.5 ns leaves 16 % in 5 ns.
      - Blocks the corner rows once the amplifier takes longer
@@ -117,7 +117,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 18
      - Wider amplifier inputs move the coarse step. The step is A/(A + Att + P), the MIM cell moves by +22 % and -19 % between the cap corners while P (about 45 fF of gates and wiring) does not, which gave 51.2 mV at ss and 49.7 mV at ff.
      - Blocks the 2 % coarse step and the full scale
-     - Larger coarse cells (2.3 um), so the fixed load is a smaller share of the top plate, with the attenuation capacitor reset for 50 mV.
+     - Larger coarse cells (2.6 um, for the redesigned amplifier's 41 fF of idle gates), so the fixed load is about 6 % of the top plate, with the attenuation capacitor reset for 50 mV.
      - ``coarse_step`` row of our own on the ramp's figure at every corner.
    * - 19
      - A locked row without samples runs without mismatch, so the model's characterisation would find zero offsets and equal units and print a margin of +19 mV where the sampled row reads about 0.
