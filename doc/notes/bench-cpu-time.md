@@ -1,0 +1,13 @@
+# CPU time of the benches
+
+Every simulation runs on one thread, so a run's elapsed time is its CPU time as long as the machine has a core for it. The figures below come from the whole sign-off run of 2026-12-21 on commit 4e7d1dd (`signoff run signoff/ardent_pipe.toml -j 6`), during which two more single-thread simulations ran beside it, so all eight cores were busy (load average about 8). It took 47 minutes of wall time and 256 minutes of user CPU time.
+
+| Bench | Runs in the run | Time of one run | Source of the figure |
+|---|---|---|---|
+| ramp, one part | 24 (8 at each corner) | 484 to 522 s at tt, 441 to 486 s at ss, 464 to 515 s at ff | ngspice's own elapsed time in each run's log |
+| residue, one corner or sample | 27 (3 nominal, 24 mismatch samples) | about 90 s nominal, 135 s a mismatch sample at ss | user time of `signoff sim ... residue` runs on the same cell |
+| overrange, one sample | 24 mismatch samples, 3 nominal | about 56 s | user time of `signoff sim signoff/ardent_pipe.toml overrange --corner ss,ff --samples 8` (895 s for 16 samples) |
+| noise, one temperature | 2 | about 9 s | user time of `signoff sim ... noise` |
+| power | 1 | 223 s for the converter, about 13 minutes for the gate-level logic transient that runs beside it | ngspice's elapsed times |
+
+The ramp is two thirds of the CPU time. A part costs about 1.6 times what the first cut's did (see the note on ramp CPU time), partly from `xtrtol=1` (see the note on the simulator's truncation tolerance) and partly from the longer amplification at ss. The overrange rows at ss and ff were added after that run and add about 15 minutes of CPU.
