@@ -5,10 +5,11 @@
 * common mode stays near vcm. The differential charge on btp/btn heads for
 * (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 835-unit capacitors
 * against the 144-unit backend plate) times the share settled when done comes. The
-* capacitor corner cancels in the ratio, and temperature moves the gain by 2 to 3 %.
+* capacitor corner cancels in the ratio, and supply and temperature move the settled share.
 * Done waits until the loop current, seen through two replicas, falls below a reference
-* that is weaker at ss and at low supply, so a slow corner amplifies for longer. It does
-* not wait long enough at 1.71 V, where the gain is 6 to 9 % below its 1.80 V value.
+* biased close to threshold from the cascode string, so it is weaker at ss and much weaker
+* at low supply, and a slow corner amplifies for longer. It still stops 4 to 7 % short at
+* 1.71 V, and at 85 C it stops up to 5 % short, because the reference grows when hot.
 * The sources idle at the rails with the cascodes off, because mid-rail switches cannot
 * clear the degeneration capacitors at ss.
 .subckt residue_core cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss
@@ -35,10 +36,12 @@ Cwbtn btn vss 4f $ wire estimate
 
 * cascode bias
 XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=70 $ gbn at about 0.6 vdd, 10 uA in the string
-XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=60 $ gbp at about 0.28 vdd, low enough for the pfet at ff
+XRb2 gbn gbr vss sky130_fd_pr__res_high_po_0p35 l=30 $ upper half of the old 60 um leg
+XRb4 gbr gbp vss sky130_fd_pr__res_high_po_0p35 l=30 $ gbr at about 0.44 vdd for the done reference, gbp stays at 0.28 vdd
 XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ sets gbp
 XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, the switched gates pull it by about 30 mV
 XCgbp gbp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as XCgbn
+XCgbr gbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds gbr while sense falls
 XMgn gcn enb gbn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the upper bias
 XMgnn gcn en gbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XMgn a transmission gate, fast at ss
 XMgno gcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the nfet cascodes off
@@ -83,7 +86,10 @@ XMzeq btp ampb btn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 * costs about 2 % of gain, the same at every corner.
 XMra sense cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a 1/23 slice of XMpa, gate and source shared
 XMrb sense cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
-XMsr sense gcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference, weaker at ss so done waits longer there
+* The reference gate sits on gbr, not far above threshold, so its current
+* falls steeply with the supply and done comes later at 1.71 V, where the loop is slow.
+XMsr sense gbr srs vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reference, long for matching, width sets done at tt
+XMse srs gcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enables the reference with the nfet cascodes
 XMsp sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
 Cwsense sense vss 1f $ wire estimate
 XMs1n trd sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

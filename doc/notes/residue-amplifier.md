@@ -46,12 +46,17 @@ so btp - btn = +G x (cinp - cinn).
 
 Two 0.84 um pfet replicas share the gates and sources of the input pfets, so each
 carries 1/23 of its inverter current. Their drains meet at sense, which is precharged
-high while amp is low and pulled down by a 0.42/2.6 nfet whose gate is the switched
-nfet cascode gate. While the loop current is larger than the reference, sense stays
-high. Once the tail has decayed below it, sense falls, and an inverter sets the done
-latch. The reference is weaker at ss and at low supply, so done comes later there,
-which is what the slower curves need. The replica charge never reaches the outputs
-and costs about 2 % of gain at every corner.
+high while amp is low and pulled down by a 2.5/2.6 nfet reference. While the loop
+current is larger than the reference, sense stays high. Once the tail has decayed below
+it, sense falls, and an inverter sets the done latch. The replica charge never reaches
+the outputs and costs about 2 % of gain at every corner.
+
+The reference gate is gbr, a tap of the cascode bias string at about 0.44 vdd (0.8 V at
+1.80 V) with 0.2 pF on it, not far above its threshold. Its current falls
+steeply with the supply and is lower at ss, so done comes later where the loop is slower
+(at tt, 10.7 ns at 1.71 V against 8.0 ns at 1.80 V). A 0.84 um nfet under it, gated by
+the switched nfet cascode gate, turns it on only while the loop is biased. The note
+"gain drift over supply and temperature" keeps the attempts that led to this bias.
 
 A 300 um high-po resistor charging 200 fF sets done if sense never trips. In the scans
 its node is near 0.34 V when the threshold sets done, well below the trip device's
@@ -138,29 +143,32 @@ the backend arrays as load).
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
-| gain | 8.45 | 7.60 | 7.58 | 7.04 to 8.96 |
-| gain, 8 mismatch samples | 8.21 to 8.56 | 7.08 to 7.84 | 7.45 to 7.64 | 7.04 to 8.96 |
-| INL, share of 800 mV | 0.10 % | 0.23 % | 0.10 % | 0.4 % |
-| INL, mismatch samples, worst | 0.22 % | 0.50 % | 0.21 % | 0.4 % |
-| handover to done | 10.1 ns | 14.9 ns | 6.1 ns | 20 ns at ss |
-| handover to done, mismatch samples | 8.0 to 11.9 ns | 11.4 to 18.4 ns | 5.2 to 7.0 ns | |
+| gain | 8.18 | 7.67 | 7.20 | 7.04 to 8.96 |
+| gain, 8 mismatch samples | 8.09 to 8.31 | 7.50 to 7.94 | 7.15 to 7.30 | 7.04 to 8.96 |
+| INL, share of 800 mV | 0.09 % | 0.21 % | 0.09 % | 0.4 % |
+| INL, mismatch samples, worst | 0.25 % | 0.55 % | 0.19 % | 0.4 % |
+| handover to done | 7.9 ns | 14.7 ns | 4.3 ns | 20 ns at ss |
+| handover to done, mismatch samples | 7.5 to 9.3 ns | 13.8 to 18.4 ns | 4.2 to 4.8 ns | |
 | sweep points set by the timeout | 0 | 0 | 0 | 0 |
-| hold disturbance | 0.016 mV | 0.016 mV | 0.042 mV | |
-| memory after a 5 ns idle | 0.000 % | 0.010 % | 0.000 % | 0.5 % |
-| memory, mismatch samples, worst | 0.11 % | 0.34 % | 0.14 % | 0.5 % |
-| input offset, sample sigma | 3.9 mV | 4.0 mV | 3.7 mV | 6 mV |
+| hold disturbance | 0.017 mV | 0.015 mV | 0.037 mV | |
+| memory after a 5 ns idle | 0.000 % | 0.015 % | 0.000 % | 0.5 % |
+| memory, mismatch samples, worst | 0.11 % | 0.29 % | 0.06 % | 0.5 % |
+| input offset, sample sigma | 3.3 mV | 3.3 mV | 3.2 mV | 6 mV |
 
 The offset is the intercept of the best-fit line divided by the gain. It is mostly the
 threshold mismatch of the input pair, because each source settles to its gate minus its
 own threshold, and a little of it is the mismatch of the replica currents. The
 overrange needs 400 mV/G - 25 mV - 3 sigma >= 0, with sigma the root sum square of the
-coarse comparator (2.4 mV) and the amplifier offset. With 4.0 mV of amplifier offset
-sigma the three-sigma term is 14.0 mV, so the overrange holds up to a gain of
-400 / 39.0 = 10.3, above the 8.96 limit.
+coarse comparator (2.4 mV) and the amplifier offset. With 3.3 mV of amplifier offset
+sigma the three-sigma term is 12.2 mV, so the overrange holds up to a gain of
+400 / 37.2 = 10.8, above the 8.96 limit. The overrange bench (`signoff sim
+signoff/ardent_pipe.toml overrange --corner tt,ss,ff --samples 8 -j 2`, schematic) gives
+9.37 mV (overrange_high) and 12.83 mV (overrange_low) for mean less 3 sigma, both at tt.
 
-Two of the eight ss mismatch samples exceed 0.4 % of INL (0.50 and 0.45 %), so the
-linearity target on mismatch samples is missed at ss, while the ss and ff corner rows
-hold. The lowest ss sample gain, 7.08, is close to the 7.04 limit.
+One of the eight ss mismatch samples exceeds 0.4 % of INL (0.55 %), so the linearity
+target on mismatch samples is missed at ss, while the ss and ff corner rows hold. The
+lowest ff sample gain is 7.15 here and 7.05 in the overrange bench, close to the 7.04
+limit.
 
 The input load on each coarse top plate was taken from a scratch deck (not kept) with
 the core alone between ideal sources and the backend arrays as load. While idle the
@@ -173,22 +181,26 @@ from the plate, which the gain figures above already include.
 `make plateau` scans the gain against time with the done trips cut out of a copy of
 the cell (written under build/plateau), and prints the half spread of the gain over
 the window in which done falls at each corner (the done times of the eight mismatch
-samples, 8 to 12 ns at tt, 11.4 to 18.4 ns at ss and 5.2 to 7 ns at ff).
+samples with the previous reference, 8 to 12 ns at tt, 11.4 to 18.4 ns at ss and 5.2 to
+7 ns at ff).
 `make drift` runs the cell with done at each process corner, 1.80 V 25 C against
 1.71 and 1.89 V at 25 C and 0 and 85 C at 1.80 V, and prints a two-point gain (±20 mV)
 read 0.5 ns after done. Both are schematic runs outside CI.
 
 | process | 1.80 V 25 C | 1.71 V 25 C | 1.89 V 25 C | 1.80 V 0 C | 1.80 V 85 C | drift |
 |---|---|---|---|---|---|---|
-| tt | 8.484 | 7.823 | 8.737 | 8.490 | 8.292 | 7.79 % |
-| ss | 8.672 | 7.860 | 9.024 | 8.537 | 8.676 | 9.36 % |
-| ff | 7.658 | 7.163 | 7.836 | 7.706 | 7.408 | 6.47 % |
+| tt | 8.203 | 7.757 | 8.345 | 8.273 | 7.870 | 5.44 % |
+| ss | 8.313 | 7.772 | 8.521 | 8.267 | 8.149 | 6.51 % |
+| ff | 7.441 | 7.103 | 7.541 | 7.529 | 7.087 | 4.76 % |
+
+Before the reference moved to gbr the same command gave 6.89 % (tt), 8.59 % (ss) and
+5.51 % (ff). The note "gain drift over supply and temperature" keeps the attempts.
 
 The plateau curves are in the note "looking for a plateau".
 
-Neither target is met. The plateau is within ±1.85 % at tt, ±4.5 % at ss and ±1.16 %
-at ff over its done window, against ±1 %. The drift is 7.8 % (tt), 9.4 % (ss) and 6.5 %
-(ff) against 3 %, and it comes from the supply. Note that the ss process at 1.89 V
-gives 9.02 in this two-point measure, above the 8.96 limit. Both misses follow from
-the slow settling tail described above, and the note "looking for a plateau" keeps
-the attempts.
+Neither target is met. The plateau was within ±1.85 % at tt, ±4.5 % at ss and ±1.16 % at
+ff over the done windows of the previous reference, against ±1 %. The drift is 5.4 % (tt),
+6.5 % (ss) and 4.8 % (ff) against 3 %. The supply still sets most of it at tt and ss
+(1.71 V is 5.4 and 6.5 % low), and at 85 C the gain is 4.1 % low at tt and 4.8 % at ff,
+because the reference grows when hot while the loop is slower. Both misses follow from
+the slow settling tail described above.

@@ -101,3 +101,11 @@ one of the first six samples had no done within 20.5 ns, and the others gave gai
 (`signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 2`, stopped
 after six samples, schematic). We shortened the reference to 0.42/2.6, which moves done about
 2 ns earlier at ss, and grew the degeneration capacitors to 835 units to hold the gain.
+
+## Reference on the string tap
+
+The reference later moved from the cascode gate to a tap of the bias string at 0.44 vdd
+(2.5/2.6 nfet, switched by a 0.84 um nfet on the cascode gate), to make done follow the
+supply. The attempts and their drift tables are in the note "gain drift over supply and
+temperature". Done now falls earlier at tt and ff and about where it was at ss, so the
+windows above and in `make plateau` describe the previous reference.
