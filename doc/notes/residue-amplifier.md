@@ -83,10 +83,11 @@ The project noise bench (`signoff sim signoff/ardent_pipe.toml noise --corner tt
 schematic estimate from .noise and kT/C) gives 29.4 uV rms for the amplifier over its
 9.6 ns window, against a budget of 150 uV, and 136.6 uV rms in total. The bench reads
 done from a 17 ns transient, so done at tt and 85 C must stay below 13 ns for it to run.
+This figure predates the done reference on gbr, which brings done at tt and 85 C to 6.9 ns.
 
 ## Converter check
 
-One ramp part was run through the whole converter at tt and ss with this core
+One ramp part was run through the whole converter at tt and ss with the core before the done reference moved to gbr
 (`signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1`, and the same
 at ss, schematic with the output logic in d_cosim). The eight codes rise by 15 to 18
 codes for each 24.9 mV step at both corners (404 to 521 at tt, 407 to 520 at ss).
