@@ -41,13 +41,16 @@ signoff: setup all
 test: unit signoff
 
 # block benches and one ramp part at the corner crossings, outside CI
+# Both halves always run, so that a miss in the blocks still leaves the ramp's figures.
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := residue overrange
 
 crossings: setup all
 	mkdir -p build
-	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 | tee build/crossings_blocks.log
-	set -o pipefail; signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --at part=4 | tee build/crossings_ramp.log
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 | tee build/crossings_blocks.log || status=1; \
+	signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --at part=4 | tee build/crossings_ramp.log || status=1; \
+	exit $$status
 
 # datasheet plots from the last whole sign-off run
 plots:
@@ -56,7 +59,7 @@ plots:
 # residue gain against time with done held low, and its drift; both outside CI
 # The windows span the done times seen at each corner, in ns after handover.
 plateau:
-	$(PYTHON) scripts/residue_plateau.py --window tt:8:12,ss:11.4:18.4,ff:5.2:7
+	$(PYTHON) scripts/residue_plateau.py --window tt:7.5:9.3,ss:13.8:18.4,ff:4.2:4.8
 
 drift:
 	$(PYTHON) scripts/residue_drift.py
