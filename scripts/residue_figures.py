@@ -2,9 +2,12 @@
 """Residue bench figures from the waveform files that benches/residue.sp writes."""
 
 import glob
-import math
 import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from scripts import waveforms  # noqa: E402
+from scripts.waveforms import BenchDataError, value_at  # noqa: E402
 
 SETTLE_AFTER_DONE = 0.5e-9
 OUTPUT_SPAN = 0.8
@@ -12,46 +15,8 @@ MIN_SWEEP_POINTS = 5
 COLUMNS = ["time", "vin", "vout", "v(amp)", "v(done)", "v(xcore.trd)"]
 
 
-class BenchDataError(Exception):
-    pass
-
-
 def read_waveform(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise BenchDataError(f"{path}: unexpected columns {header}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(COLUMNS):
-                raise BenchDataError(f"{path}:{number}: expected {len(COLUMNS)} fields")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise BenchDataError(f"{path}:{number}: not a number")
-            if not all(math.isfinite(value) for value in values):
-                raise BenchDataError(f"{path}:{number}: not a finite number")
-            rows.append(values)
-    if len(rows) < 2:
-        raise BenchDataError(f"{path}: no waveform")
-    times = [row[0] for row in rows]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchDataError(f"{path}: time does not increase")
-    return {name: [row[index] for row in rows] for index, name in enumerate(COLUMNS)}
-
-
-def value_at(times, values, when):
-    if not times[0] <= when <= times[-1]:
-        raise BenchDataError(f"time {when:.3e} s is outside the waveform")
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            span = times[index] - times[index - 1]
-            weight = (when - times[index - 1]) / span
-            return values[index - 1] + weight * (values[index] - values[index - 1])
-    return values[-1]
+    return waveforms.read_waveform(path, COLUMNS)
 
 
 def rising_crossing(times, values, level, after=None):
