@@ -17,24 +17,24 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below is from the transistor-level schematic with estimated wire loads, simulated in ngspice, and comes from one run: the whole sign-off run `signoff run signoff/ardent_pipe.toml -j 6` on this machine on 2026-12-21, on the cells and benches of commit 4e7d1dd (47 minutes, while other simulations shared the cores). The overrange rows at ss and ff come from `signoff sim signoff/ardent_pipe.toml overrange --corner ss,ff --samples 8` on the same cells, because that run held them at tt only. Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted residue core are judged on its schematic. SIGNOFF is not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below is from the transistor-level schematic with estimated wire loads, simulated in ngspice, and comes from one run: `.ci/run` on a clean clone of commit bb7dfac on this machine on 2026-12-21, which ran the unit tests and then the whole sign-off run `signoff run signoff/ardent_pipe.toml` (42 minutes on 8 cores, 295 CPU minutes, with two low-priority simulations of the corner crossings beside it). Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted residue core are judged on its schematic. The run ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.26 | 0.57 | 0.51 | met |
-| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 27.9 | 38.9 | 20.4 | met |
-| Handover margin | at least 5 ns | 30.4 | 22.0 | 36.4 | met |
-| Residue gain | 7.04 to 8.96 | 8.33 | 7.60 | 7.42 | met |
-| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.13 to 8.41 | 7.16 to 7.77 | 7.30 to 7.46 | met |
-| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.09 | 0.22 | 0.09 | met |
-| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.011 | 0.000 | met |
-| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 6.9, 12.3 | 11.3, 14.8 | 13.4, 19.4 | met |
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.79 | 0.52 | 1.04 | met |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 25.4 | 38.1 | 18.5 | met |
+| Handover margin | at least 5 ns | 32.9 | 22.5 | 38.4 | met |
+| Residue gain | 7.04 to 8.96 | 8.18 | 7.67 | 7.20 | met |
+| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.09 to 8.31 | 7.50 to 7.94 | 7.15 to 7.30 | met |
+| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.09 | 0.21 | 0.09 | met |
+| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.015 | 0.000 | met |
+| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 9.4, 12.8 | 13.1, 13.3 | 16.0, 20.7 | met |
 | Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | met |
-| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.0 (25 C), 108.1 (85 C) | | | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.491 | | | met |
+| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.1 (25 C), 108.3 (85 C) | | | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.489 | | | met |
 | Model agreement, SNDR, logic bench and reset test, flow slack and violations | | | | | not built yet |
 
-Power is 0.376 mW for the analog part and 0.115 mW for the output logic as kit cells in its own transient. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. Its gain still depends on supply more than the plan allows (7.8 % at tt from 1.71 to 1.89 V and 0 to 85 C, against 3 %), and with done held low it has no flat plateau yet, both listed in `signoff/pending`.
+Power is 0.374 mW for the analog part and 0.115 mW for the output logic as kit cells in its own transient. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. Its gain still depends on supply and temperature more than the plan allows (5.4 % at tt from 1.71 to 1.89 V and 0 to 85 C, against 3 %), it has no flat plateau yet with done held low, and at the fast corner with 1.71 V and 85 C its gain falls to 6.56. All three are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -47,7 +47,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes and late
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about seven minutes of one core. `make test` is what CI runs (`.ci/run`), and its last whole sign-off run took 47 minutes on 6 cores of a shared machine (256 CPU minutes), almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about seven minutes of one core. `make test` is what CI runs (`.ci/run`), and took 42 minutes on 8 cores on a clean clone (295 CPU minutes), almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
 
 ## Ports
 

@@ -1,41 +1,41 @@
 # ardent-pipe datasheet
 
-ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 28 ns at the typical corner and the code waits only for the output register.
+ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 25 ns at the typical corner and the code waits only for the output register.
 
 Every figure here is from the transistor-level schematic with estimated wire loads, simulated in ngspice by `signoff`, unless it says otherwise. No block is drawn yet, so no figure is from an extracted layout.
 
 ## Characteristics
 
-From the whole sign-off run of 2026-12-21 on the cells of commit 4e7d1dd (`signoff run signoff/ardent_pipe.toml -j 6`, schematic, ngspice), except the overrange at ss and ff, which comes from `signoff sim signoff/ardent_pipe.toml overrange --corner ss,ff --samples 8` on the same cells. Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit bb7dfac on 2026-12-21, which runs the whole sign-off run `signoff run signoff/ardent_pipe.toml` (schematic, ngspice). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit |
 |---|---|---|---|---|---|
 | Resolution | | 10 | | | bit |
 | Sample rate | | 20 | | | MS/s |
 | Full scale | differential | 1.6 | | | Vpp |
-| Latency, sampling edge to backend done | worst of 64 levels | 27.9 | 38.9 | 20.4 | ns |
+| Latency, sampling edge to backend done | worst of 64 levels | 25.4 | 38.1 | 18.5 | ns |
 | Code delay | | 2 | | | clk periods |
-| Handover margin, backend done to next handover | worst of 64 levels | 30.4 | 22.0 | 36.4 | ns |
-| Amplifier idle before the next handover | shortest of 64 levels | 23.3 | 11.0 | 31.5 | ns |
-| Local INL over each 8-level part of the ramp | nominal trim | 2.26 | 0.57 | 0.51 | LSB |
+| Handover margin, backend done to next handover | worst of 64 levels | 32.9 | 22.5 | 38.4 | ns |
+| Amplifier idle before the next handover | shortest of 64 levels | 25.8 | 11.5 | 33.5 | ns |
+| Local INL over each 8-level part of the ramp | nominal trim | 1.79 | 0.52 | 1.04 | LSB |
 | Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV |
-| Residue gain | +-50 mV sweep | 8.33 | 7.60 | 7.42 | V/V |
-| Residue gain, 8 mismatch samples | least to greatest | 8.13 to 8.41 | 7.16 to 7.77 | 7.30 to 7.46 | V/V |
-| Residue INL | share of 800 mV | 0.09 | 0.22 | 0.09 | % |
-| Residue memory, zero input after +40 mV, 5 ns idle | | 0.000 | 0.011 | 0.000 | % |
-| Residue input offset | sample sigma of 8 mismatch samples | 3.3 | 3.4 | 3.3 | mV |
-| Amplifier handover to done | nominal (8 mismatch samples) | 10.1 (8.3 to 11.1) | 14.9 (11.7 to 17.2) | 6.1 (5.3 to 6.6) | ns |
-| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 6.9, 12.3 | 11.3, 14.8 | 13.4, 19.4 | mV |
-| Input-referred noise, estimate | 25 C / 85 C | 98.0 / 108.1 | | | uV rms |
-| Power, vdd and references and logic | 20 MS/s | 0.491 | | | mW |
+| Residue gain | +-50 mV sweep | 8.18 | 7.67 | 7.20 | V/V |
+| Residue gain, 8 mismatch samples | least to greatest | 8.09 to 8.31 | 7.50 to 7.94 | 7.15 to 7.30 | V/V |
+| Residue INL | share of 800 mV | 0.09 | 0.21 | 0.09 | % |
+| Residue memory, zero input after +40 mV, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.111) | 0.015 (0.287) | 0.000 (0.062) | % |
+| Residue input offset | sample sigma of 8 mismatch samples | 3.3 | 3.3 | 3.2 | mV |
+| Amplifier handover to done | nominal (8 mismatch samples) | 7.9 (7.5 to 9.3) | 14.7 (13.8 to 18.4) | 4.3 (4.2 to 4.8) | ns |
+| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 9.4, 12.8 | 13.1, 13.3 | 16.0, 20.7 | mV |
+| Input-referred noise, estimate | 25 C / 85 C | 98.1 / 108.3 | | | uV rms |
+| Power, vdd and references and logic | 20 MS/s | 0.489 | | | mW |
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates (118 uV at 25 C), the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates (86.9 uV at 25 C), the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
 ![Code error along the 64-step ramp](img/ramp_code_error.png)
 
 ![Residue amplifier transfer](img/residue_transfer.png)
 
-Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`). The ramp plot shows the code against the ideal straight line, so full-scale error appears as a slope. At ss the slope is the 50.74 mV coarse step and at ff the 49.17 mV one. The scatter about the tt line is largest (2.26 LSB), because the residue gain of 8.33 there is furthest from the weight of 32 that nominal trim assumes.
+Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`). The ramp plot shows the code against the ideal straight line, so full-scale error appears as a slope. At ss the slope is the 50.74 mV coarse step and at ff the 49.17 mV one. The scatter about each line is the sawtooth that a residue gain other than 8 leaves under nominal trim (8.18 at tt, 7.20 at ff).
 
 ## Operation
 
@@ -73,4 +73,4 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## What is not characterised yet
 
-The residue core is not drawn, so every row that the specification holds on the extracted core is judged here on the schematic. The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. The residue gain still moves with supply and temperature by 6.5 to 9.4 % at one process (`make drift`, schematic), against the 3 % that a single trim at 1.80 V and 25 C needs for the SNDR budget, and with done held low its gain curve has no flat plateau yet (`make plateau`). `signoff/pending` lists each of these with its reason.
+The residue core is not drawn, so every row that the specification holds on the extracted core is judged here on the schematic. The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. The residue gain still moves with supply and temperature by 4.8 to 6.5 % at one process (`make drift`, schematic), against the 3 % that a single trim at 1.80 V and 25 C needs for the SNDR budget, with done held low its gain curve has no flat plateau yet at tt and ss (`make plateau`), and at the fast corner with 1.71 V and 85 C the gain falls to 6.56 (`make crossings`). `signoff/pending` lists each of these with its reason.
