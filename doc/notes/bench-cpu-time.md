@@ -10,4 +10,6 @@ Every simulation runs on one thread, so a run's elapsed time is its CPU time as 
 | noise, one temperature | 2 | about 9 s | user time of `signoff sim ... noise` |
 | power | 1 | 223 s for the converter, about 13 minutes for the gate-level logic transient that runs beside it | ngspice's elapsed times |
 
-The ramp is two thirds of the CPU time. A part costs about 1.6 times what the first cut's did (see the note on ramp CPU time), partly from `xtrtol=1` (see the note on the simulator's truncation tolerance) and partly from the longer amplification at ss. The overrange rows at ss and ff were added after that run and add about 15 minutes of CPU.
+The clean-clone CI run of commit bb7dfac (`.ci/run`, 2026-12-21) took 42 minutes of wall time and 295 minutes of user CPU time on 8 cores, with two low-priority simulations of the corner crossings beside it. Its sign-off run spent 2496 s in the specification check. Its ramp parts took 527 to 566 s at tt, 469 to 497 s at ss and 526 to 548 s at ff (ngspice's elapsed time), 209 minutes in all, and the converter part of the power bench 267 s.
+
+The ramp is two thirds of the CPU time. A part costs about 1.6 times what the first cut's did (see the note on ramp CPU time), partly from `xtrtol=1` (see the note on the simulator's truncation tolerance) and partly from the longer amplification at ss. The overrange rows at ss and ff were added after the first of these runs and add about 15 minutes of CPU.
