@@ -51,3 +51,16 @@ Both margins hold at 3 sigma at every corner, but only by 3.6 mV at the top end 
 A scratch configuration holding the kit's three corners, this bench and rows of `min = 0` with `samples = 8` and `statistic = "3sigma"` on each margin (`signoff run ... -j 2 --only spec`) judged 3.558 mV for the top margin and 9.576 mV for the bottom one, both at tt, which are the mean - 3 sigma figures above.
 
 A sample takes 45 to 54 s of one core (eight samples in 182 to 216 s of wall time with two at once).
+
+## With the redesigned amplifier
+
+The figures above were taken with the first cut's residue core. With the redesigned core (rail-clamped inverters, done from the loop current), the clean-clone CI run of commit bb7dfac (`.ci/run`, schematic, eight fixed-seed samples at each corner) gives these margins, mean less 3 sigma, in mV.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| overrange_high_mv | 9.37 | 13.11 | 16.04 |
+| overrange_low_mv | 12.83 | 13.26 | 20.67 |
+| Amplifier offset Va, sample sigma | 3.19 | 3.26 | 3.13 |
+| Coarse comparator trip, sample sigma | 2.60 | 2.68 | 2.73 |
+
+With about 4.1 mV of sigma on Vc - Va, three sigma is 12.4 mV, so the margin holds up to a gain of about 400 / 37.4 = 10.7 if the offsets average zero, above the 8.96 that the gain row allows. The eight draws have a mean Vc - Va of about 3 mV, which the rows include.
