@@ -47,7 +47,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes and late
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about seven minutes of one core. `make test` is what CI runs (`.ci/run`), and took 42 minutes on 8 cores on a clean clone (295 CPU minutes), almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about nine minutes of one core. `make test` is what CI runs (`.ci/run`), and took 42 minutes on 8 cores on a clean clone (295 CPU minutes), almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
 
 ## Ports
 
