@@ -27,3 +27,14 @@ Done came from the reservoir-current threshold at every crossing. The passives m
 The fast devices at the low supply and 85 C miss the gain row: 6.56 against 7.04. Both the low supply and the heat shorten the share of the degeneration charge that has settled when done falls (4.5 % and 4.8 % at the ff process in the drift table), and at ff they add up. This is the same weakness as the drift over supply and temperature, which stays listed, so the crossing is listed with it in `signoff/pending` rather than mended on its own. An earlier run of the same benches on commit 4e7d1dd, before the done reference moved to its own tap, gave 6.67 there.
 
 ## Ramp part 4
+
+From `nice -n 19 signoff sim benches/crossings.toml ramp --corner ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low --at part=4 -j 2` on the cells of commit bb7dfac (schematic, the whole converter with the output logic in d_cosim), run beside the clean-clone CI.
+
+| Crossing | Local INL | Latency | Handover margin | Idle | Coarse step |
+|---|---|---|---|---|---|
+| ss_hot | 0.45 LSB | 33.9 ns | 26.8 ns | 15.2 ns | 50.63 mV |
+| ff_cold | 0.50 LSB | 19.1 ns | 37.5 ns | 33.0 ns | 49.25 mV |
+| ff_low_hot | 2.04 LSB | 22.5 ns | 35.2 ns | 28.9 ns | 49.28 mV |
+| tt_rc_high | 0.79 LSB | 26.7 ns | 31.5 ns | 23.5 ns | 50.60 mV |
+
+The converter keeps every ramp row at these four crossings. At ff_low_hot the low residue gain shows as a larger sawtooth under nominal trim (2.04 LSB against 0.50 LSB at ff_cold), but still within 3 LSB. The tt_rc_low part had not finished when this note was written, so it is not recorded here.
