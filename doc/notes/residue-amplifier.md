@@ -79,29 +79,20 @@ shortest idle that a 10 ns handover margin allows.
 
 ## Noise
 
-The project noise bench (`signoff sim signoff/ardent_pipe.toml noise --corner tt --at temp=85 -j 2`,
-schematic estimate from .noise and kT/C) gives 29.4 uV rms for the amplifier over its
-9.6 ns window, against a budget of 150 uV, and 136.6 uV rms in total. The bench reads
-done from a 17 ns transient, so done at tt and 85 C must stay below 13 ns for it to run.
-This figure predates the done reference on gbr, which brings done at tt and 85 C to 6.9 ns.
+The noise bench in the clean-clone CI run of commit bb7dfac (`.ci/run`, schematic estimate from .noise and kT/C) gives 30.1 uV rms for the amplifier at tt and 85 C, against a budget of 150 uV, and 108.3 uV rms in total. The bench reads done from a 17 ns transient, so done at tt and 85 C must stay below 13 ns for it to run.
 
 ## Converter check
 
-One ramp part was run through the whole converter at tt and ss with the core before the done reference moved to gbr
-(`signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=4 -j 1`, and the same
-at ss, schematic with the output logic in d_cosim). The eight codes rise by 15 to 18
-codes for each 24.9 mV step at both corners (404 to 521 at tt, 407 to 520 at ss).
+The same CI run converted all 24 ramp parts with this core (schematic, output logic in d_cosim).
 
-| figure | tt | ss |
-|---|---|---|
-| local INL | 0.929 LSB | 0.655 LSB |
-| latency | 29.0 ns | 40.0 ns |
-| handover margin | 29.7 ns | 21.4 ns |
-| coarse step | 48.67 mV | 50.03 mV |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| local INL, worst part | 1.79 LSB | 0.52 LSB | 1.04 LSB |
+| latency, worst | 25.4 ns | 38.1 ns | 18.5 ns |
+| handover margin, worst | 32.9 ns | 22.5 ns | 38.4 ns |
+| idle before the next handover, shortest | 25.8 ns | 11.5 ns | 33.5 ns |
 
-At ss the idle before the next handover is therefore about 16 ns, longer than the 5 ns
-of the memory case. The coarse step at tt is 2.7 % short of 50 mV, because the
-attenuation capacitor of the coarse array is still sized for 25 fF of amplifier gates.
+The shortest idle, 11.5 ns at ss, is longer than the 5 ns of the memory case.
 
 ## Backend comparator
 
