@@ -1,15 +1,20 @@
 SHELL := /bin/bash
 # ardent-pipe build, demo and checks
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 export TMPDIR ?= /tmp
 
 COSIM := build/cosim/output_logic_cosim.so
 LOGIC_NETLIST := build/logic/output_logic.spice
 LEVELS := tests/cases/ramp_levels.csv
 
-.PHONY: all setup demo test unit signoff plots crossings plateau drift clean
+.PHONY: all setup layout demo test unit signoff plots crossings plateau drift clean
 
-all: $(COSIM) $(LOGIC_NETLIST)
+LAYOUT := build/layout/residue_core.mag
+MERGED := build/extracted/residue_core_merged.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: $(COSIM) $(LOGIC_NETLIST) $(LAYOUT) $(MERGED)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +24,21 @@ $(COSIM): rtl/output_logic.sv rtl/output_logic_cosim.sv scripts/build_cosim.sh
 
 $(LOGIC_NETLIST): rtl/output_logic.sv scripts/synth_logic.sh scripts/synth_spice_pins.py
 	bash scripts/synth_logic.sh
+
+# the residue core, drawn from the kit's generators; the folder is rebuilt whole because the
+# generated device cells get new names on every run
+layout: $(LAYOUT) $(MERGED)
+
+$(LAYOUT): layout/residue_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	LAYOUT_DIR=build/layout $(MAGIC) layout/residue_core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	grep -q '^residue_core drawn' build/layout.log
+
+# Magic's netlist, matched by signoff, with each capacitor array as one instance
+$(MERGED): $(LAYOUT) cells/residue_core.spice scripts/merge_mim_units.py
+	signoff extract signoff/residue_core.toml residue_core
+	$(PYTHON) scripts/merge_mim_units.py build/extracted/residue_core.spice $@
 
 # whole converter at tt on one part of the ramp: codes and latency
 # signoff sim exits non-zero while the model_agreement row has no figure, so the demo
@@ -41,7 +61,10 @@ unit: setup $(COSIM)
 signoff: setup all
 	@echo "Open items, signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/ardent_pipe.toml
+	status=0; \
+	signoff run signoff/residue_core.toml || status=1; \
+	signoff run signoff/ardent_pipe.toml || status=1; \
+	exit $$status
 
 test: unit signoff
 
@@ -57,9 +80,12 @@ crossings: setup all
 	signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --at part=4 | tee build/crossings_ramp.log || status=1; \
 	exit $$status
 
-# datasheet plots from the last whole sign-off run
-plots:
+# datasheet plots from the last whole sign-off run, and the drawn core
+PYTHON_EXE ?= python3
+plots: $(LAYOUT)
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/ardent_pipe/spec
+	cd build/layout && echo 'load residue_core; select top cell; gds write residue_core.gds; quit -noprompt' > gds.tcl && $(MAGIC) gds.tcl > gds.log 2>&1
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/residue_core.gds doc/img/residue_core_layout.png
 
 # residue gain against time with done held low, and its drift; both outside CI
 # The windows span the done times seen at each corner, in ns after handover.

@@ -1,6 +1,6 @@
 Residue amplifier with coarse array source and backend array load
 
-.param vd=0.01 swing=0 retrack=24e-9 amp_off=100e-9 amp_on2=200e-9 track2=300e-9
+.param vd=0.01 swing=0 retrack=34e-9 amp_off=100e-9 amp_on2=200e-9 track2=300e-9
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -51,7 +51,7 @@ foreach input -0.05 -0.04 -0.03 -0.02 -0.01 0 0.01 0.02 0.03 0.04 0.05
   alterparam vd = $input
   alterparam swing = 0
   reset
-  tran 10p 24n
+  tran 10p 34n
   let vin = v(cinp) - v(cinn)
   let vout = v(btp) - v(btn)
   wrdata residue_sweep_{$&index}.txt vin vout v(amp) v(done) v(xcore.trd)
@@ -63,23 +63,32 @@ foreach direction 0.4 -0.4
   alterparam vd = 0.03
   alterparam swing = $direction
   reset
-  tran 10p 29n
+  tran 10p 39n
   let vin = v(cinp) - v(cinn)
   let vout = v(btp) - v(btn)
   wrdata residue_hold_{$&index}.txt vin vout v(amp) v(done) v(xcore.trd)
   let index = index + 1
 end
 
-* memory run, a large residue and then a zero one in the same transient
+* memory runs, a large residue of either sign and then a zero one in the same transient
+* The two second residues are compared with each other, so that what the first cycle
+* leaves in the bias and the reservoir, the same for both signs, does not count.
+alterparam amp_off = 36e-9
+alterparam amp_on2 = 41e-9
+alterparam track2 = 40.5e-9
 alterparam vd = 0.04
 alterparam swing = -0.02
-alterparam amp_off = 26e-9
-alterparam amp_on2 = 31e-9
-alterparam track2 = 30.5e-9
 reset
-tran 10p 54n
+tran 10p 74n
 let vin = v(cinp) - v(cinn)
 let vout = v(btp) - v(btn)
-wrdata residue_memory.txt vin vout v(amp) v(done) v(xcore.trd)
+wrdata residue_memory_0.txt vin vout v(amp) v(done) v(xcore.trd)
+alterparam vd = -0.04
+alterparam swing = 0.02
+reset
+tran 10p 74n
+let vin = v(cinp) - v(cinn)
+let vout = v(btp) - v(btn)
+wrdata residue_memory_1.txt vin vout v(amp) v(done) v(xcore.trd)
 .endc
 .end

@@ -105,8 +105,8 @@ def falling_crossing(times, values, level, after):
     return None
 
 
-def memory(path, offset):
-    """Share of a first amplified residue that shows up in a second, zero, residue."""
+def second_residue(path):
+    """First and second amplified outputs of one memory run."""
     wave = read_waveform(path)
     times = wave["time"]
     first_amp, first_done, first_sample = handover(wave, path)
@@ -120,11 +120,24 @@ def memory(path, offset):
     second_done = rising_crossing(times, wave["v(done)"], level, after=second_amp)
     if second_done is None:
         raise BenchDataError(f"{path}: done never rises after the second handover")
-    first = value_at(times, wave["vout"], first_sample) - offset
-    second = value_at(times, wave["vout"], second_done + SETTLE_AFTER_DONE) - offset
-    if abs(first) < 0.05:
-        raise BenchDataError(f"{path}: the first output is too small to measure memory against")
-    return 100 * abs(second) / abs(first)
+    first = value_at(times, wave["vout"], first_sample)
+    second = value_at(times, wave["vout"], second_done + SETTLE_AFTER_DONE)
+    return first, second
+
+
+def memory(positive_path, negative_path):
+    """Share of a first amplified residue that shows up in a second, zero, residue.
+
+    Two runs start from first residues of opposite sign. Whatever the first cycle leaves
+    that does not depend on its residue (bias and reservoir state) is the same in both
+    second outputs, so only their difference is taken."""
+    first_positive, second_positive = second_residue(positive_path)
+    first_negative, second_negative = second_residue(negative_path)
+    swing = first_positive - first_negative
+    if first_positive < 0.05 or first_negative > -0.05:
+        raise BenchDataError(f"{positive_path}, {negative_path}: the first outputs must be at least 50 mV "
+                             "of opposite signs, positive first")
+    return 100 * abs(second_positive - second_negative) / abs(swing)
 
 
 def figures(folder):
@@ -132,7 +145,8 @@ def figures(folder):
     hold = sorted(glob.glob(os.path.join(folder, "residue_hold_*.txt")))
     result = sweep_figures(sweep)
     result["hold_disturbance_mv"] = hold_disturbance(hold)
-    result["memory_pct"] = memory(os.path.join(folder, "residue_memory.txt"), result["offset"])
+    result["memory_pct"] = memory(os.path.join(folder, "residue_memory_0.txt"),
+                                  os.path.join(folder, "residue_memory_1.txt"))
     # output offset of the best-fit line, referred to the input through its slope
     result["input_offset_mv"] = 1e3 * result["offset"] / result["gain"]
     return result

@@ -56,8 +56,14 @@ def write_memory(path, first, second, offset=0.0, second_handover=True, vdd=1.8)
         handle.write("\n".join(lines) + "\n")
 
 
+def write_memories(folder, first, second, common=0.0, second_handover=True):
+    """The two memory runs: first residues of either sign, second outputs +-second plus a common part."""
+    write_memory(folder / "residue_memory_0.txt", first, common + second, second_handover=second_handover)
+    write_memory(folder / "residue_memory_1.txt", -first, common - second, second_handover=second_handover)
+
+
 def write_sweep(folder, gain, curvature=0.0, delays=None, output_offset=0.0, trips=None):
-    write_memory(folder / "residue_memory.txt", 0.32, 0.0, offset=output_offset)
+    write_memories(folder, 0.32, 0.0)
     inputs = [-0.05 + 0.01 * index for index in range(11)]
     for index, vin in enumerate(inputs):
         delay = delays[index] if delays else 4e-9
@@ -194,36 +200,42 @@ def test_done_that_never_rises_fails(tmp_path):
     assert run_script(tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("first, second", [(0.32, -0.0064), (-0.32, 0.0064)])
-def test_memory_is_the_share_of_the_first_output(tmp_path, first, second):
+@pytest.mark.parametrize("second", [0.0064, -0.0064])
+def test_memory_is_the_share_of_the_first_output(tmp_path, second):
     write_sweep(tmp_path, gain=8.0)
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
-    write_memory(tmp_path / "residue_memory.txt", first, second)
+    write_memories(tmp_path, 0.32, second)
     assert residue_figures.figures(str(tmp_path))["memory_pct"] == pytest.approx(2.0, rel=1e-3)
-    write_memory(tmp_path / "residue_memory.txt", first, 2 * second)
+    write_memories(tmp_path, 0.32, 2 * second)
     assert residue_figures.figures(str(tmp_path))["memory_pct"] == pytest.approx(4.0, rel=1e-3)
 
 
-def test_memory_is_measured_from_the_sweep_offset(tmp_path):
-    write_sweep(tmp_path, gain=8.0)
-    write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
-    assert residue_figures.memory(str(tmp_path / "residue_memory.txt"), 0.0) == pytest.approx(0.0, abs=1e-9)
-    write_memory(tmp_path / "shifted.txt", 0.32, 0.0, offset=0.01)
-    assert residue_figures.memory(str(tmp_path / "shifted.txt"), 0.01) == pytest.approx(0.0, abs=1e-9)
-    assert residue_figures.memory(str(tmp_path / "shifted.txt"), 0.0) > 2.5
+def test_memory_ignores_what_both_signs_leave_alike(tmp_path):
+    write_memories(tmp_path, 0.32, 0.0, common=0.02)
+    positive, negative = tmp_path / "residue_memory_0.txt", tmp_path / "residue_memory_1.txt"
+    assert residue_figures.memory(str(positive), str(negative)) == pytest.approx(0.0, abs=1e-9)
+    write_memories(tmp_path, 0.32, 0.0032, common=0.02)
+    assert residue_figures.memory(str(positive), str(negative)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_memory_runs_in_the_wrong_order_fail(tmp_path):
+    write_memories(tmp_path, 0.32, 0.0032)
+    positive, negative = tmp_path / "residue_memory_0.txt", tmp_path / "residue_memory_1.txt"
+    with pytest.raises(residue_figures.BenchDataError):
+        residue_figures.memory(str(negative), str(positive))
 
 
 def test_missing_memory_run_fails(tmp_path):
     write_sweep(tmp_path, gain=8.0)
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
-    os.remove(tmp_path / "residue_memory.txt")
+    os.remove(tmp_path / "residue_memory_1.txt")
     assert run_script(tmp_path).returncode != 0
 
 
 def test_memory_without_a_second_handover_fails(tmp_path):
     write_sweep(tmp_path, gain=8.0)
     write_run(tmp_path / "residue_hold_11.txt", 0.03, 0.24, 4e-9)
-    write_memory(tmp_path / "residue_memory.txt", 0.32, 0.0, second_handover=False)
+    write_memories(tmp_path, 0.32, 0.0, second_handover=False)
     assert run_script(tmp_path).returncode != 0
 
 

@@ -13,3 +13,14 @@ and adds an equalizer between btp and btn. The bench now hands over again 5 ns a
 amp falls, the shortest idle that a 10 ns handover margin allows. The memory is then
 0.010 % at ss and at most 0.34 % over the eight ss mismatch samples (residue bench,
 `signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 2`, schematic).
+
+The drawn core (see the note on the drawn residue core) then gave 0.6 to 0.8 % at every
+corner in the same bench, although every node was back within 0.02 mV of its idle value
+before the second handover. The figure had compared the second output with the offset
+of the sweep, whose runs each start from a settled bias. The first cycle leaves the
+cascode bias and the reservoir slightly off, the same whatever its residue, and that
+moved the second output. The bench now makes two memory runs, with first residues of
++40 mV and -40 mV, and the memory is the difference of their second outputs over the
+difference of their first ones, which leaves out everything that does not depend on the
+previous residue. The windows also grew by 10 ns, because done now comes up to 27 ns
+after handover at ss.

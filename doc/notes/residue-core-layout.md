@@ -1,0 +1,47 @@
+# The residue core drawn, and what its extraction showed
+
+`layout/residue_core.tcl` draws the amplifier, its reservoir and bias, its reset switches, the done latch and the backend StrongARM in Magic from the kit's device generators (`make layout`). Every transistor is a single-finger generator cell with its own guard ring, which is its body contact. The devices stand in rows. Sources, drains and bodies drop on metal1 into a channel of metal2 tracks below their row, gates rise into one above it, and nets that leave a channel run on vertical metal3 trunks beside the rows. The capacitor arrays stand in a column beyond the trunks and reach them on metal4. Both input pairs of the amplifier and the comparator's pair are common-centroid (ABBA) with a dummy at each end, each input nfet sits in its own deep n-well because its body is its source, and each input pfet has its own n-well on its source. `signoff run signoff/residue_core.toml` checks it: zero DRC errors in the kit's KLayout deck and in Magic's full rules, and an LVS match with `cells/residue_core.spice`.
+
+The first drawn core converted nothing useful. The failures below were each found by simulating Magic's netlist (capacitance only) in the residue bench and in scratch decks built from its run folder, and each fix was checked the same way. Figures are at tt unless they say otherwise.
+
+## Bottom plates on the reservoir
+
+With the capacitors drawn as the schematic listed them (source on the top plate), every bottom plate of the four degeneration arrays sat on nb or pt, and Magic found 940 fF from pt and 265 fF from nb to the substrate. The reservoir is meant to float, so that the same charge passes the nfet and the pfet. With a path to ground on one of its plates the common-mode current never quenched, the loop current stayed above the done reference, and done never rose at tt or ss. The arrays were turned round, and the orientation that balanced the common-mode charge best puts the nfet-side arrays' bottom plates on nb, the pfet-side arrays' on spa and spb, and the reservoir's on pt, which hardly moves while amplifying.
+
+A continuous metal3 sheet under each array had also put 0.57 fF of parasitic between the plates for every 2.65 fF unit. The bottom plates are now joined row by row, with a spine at one side, and the figure fell to about 0.39 fF a unit. What remains is fringe from each top plate and its neighbour's bottom contact, which the generator draws. It adds to the degeneration, as does each bottom plate's capacitance to the substrate, about 0.18 fF a unit.
+
+## Kick into the coarse plates
+
+When amp rose, the coarse plates' difference jumped by 7.5 mV, a quarter of a 30 mV residue. ampd, which swings the full supply, ran on a track beside cinp and coupled 5 fF into it alone. The idle clamps moved to a row of their own, and the channels that carry cinp and cinn now put a quiet track (vss, vdd or vcm) on each side of them. The kick is now below 1 mV.
+
+## Offset from unequal wiring on the sources
+
+The sources move by about 0.35 V in common mode while amplifying, so any difference between the capacitance on sna and snb, or spa and spb, turns into a differential error. The first rows gave both dummies of each input pair to the A side (sna, spa), put the two A devices and their dummies in shared wells, and routed the A and B nets over tracks of unequal length. The residue came out with an output offset of about 40 mV. Now each input device has its own well, the dummies sit on the rails, and the two nets of every pair get tracks of the same span and trunks of the same length. The offset fell to 0.3 to 1.3 mV at the input over the three corners.
+
+## Slow done and slow start
+
+The sense node that decides done ran from the replicas over five rows and carried 103 fF, so it fell so slowly that done never came within the bench's window. The reference, its enable and the precharge now stand beside the replicas (about 65 fF). The cascode gates took 2 ns to reach their bias, because the enable drivers were sized for the schematic's wire estimates and the switched gates pulled the 0.8 pF bias capacitors down by 12 %. The enable drivers are now 2.4 times wider and the bias capacitors 2.5 pF. The done reference was widened from 2.5 to 16 um, because with the drawn capacitances the loop current decays more slowly.
+
+## Backend comparator
+
+The first drawn comparator ran its latch nodes (ln, lp) to the trunks and back, 107 fF each, and the converter then took 28 ns for the backend at ss against 11 ns with the schematic core, so the next handover came before the amplifier had reset and the sequencing locked up (ramp part 4 at ss, `signoff sim signoff/ardent_pipe.toml ramp --corner ss --at part=4`). The latch, pair and buffer nodes now join their two rows by short metal3 links in place (about 20 fF). A bench of the comparator alone at ss (scratch deck, not kept) then showed it deciding the same way for every input up to 20 mV of either sign. A latch is as unbalanced as the capacitance on its two halves, and 1 fF more on pp than on pn is several mV of offset. The comparator's rows are now mirrored about the tail device, each latch, pair and buffer net has a quiet track on one side and an empty one towards its partner, and the links stand in mirrored pairs about the tail. Its offset fell to about -6 mV at the backend plates (the same bench), which shifts every backend decision alike and costs no linearity.
+
+## Output common mode
+
+Without the drawn parasitics balanced, the output common mode fell by about 60 mV at tt. A 130 fF capacitor from each pfet-side source to ground brought tt back, but raised ff to 1.1 V, where the residue INL rose to 0.62 %. They were taken out again. The dip at tt recovers within a few ns of the start of amplification.
+
+## Gain
+
+The parasitics between the plates and from the bottom plates to the substrate add about 22 % to the degeneration, and the drawn output wiring (about 55 fF on each of btp and btn) takes about 12 % off. The unit count went from 835 to 816 a side, after scratch runs at 660, 720, 770, 780, 800 and 840 units. The gain is then 8.36, 7.31 and 7.71 at tt, ss and ff at 800 units (`signoff sim signoff/residue_core.toml residue --corner tt,ss,ff`, extracted).
+
+## Memory measurement
+
+On the extracted core the memory figure was 0.6 to 0.8 % at every corner, against 0.5 %. Probing showed that every node is back within 0.02 mV of its idle value before the second handover. What the figure picked up is the state that the first cycle leaves in the cascode bias and the reservoir, which is the same whatever the first residue was, and which the old measurement compared with the offset of the sweep's single-cycle runs. The bench now makes two memory runs with first residues of opposite sign and compares their second outputs with each other. The memory is then 0.001 %, 0.048 % and 0.000 % at tt, ss and ff (800 units, same command).
+
+## Slower amplification at ss
+
+Done now comes 26.5 ns after handover at ss (15.2 at tt, 9.6 at ff). The residue bench's windows were lengthened by 10 ns to hold it, and the converter's latency and handover margin at ss were checked on the ramp (see the residue note).
+
+## The netlist that is simulated
+
+Magic gives each 1 um unit of the arrays its own instance, 3264 in all. `scripts/merge_mim_units.py` merges the units that share both plates into one instance with `m` and `mult` equal to their count, which the kit's model treats as the same capacitance with the same mismatch spread, and keeps every other line. A residue transient then took 20 s instead of 27 s, with the same output to nine digits. The converter's benches simulate this netlist. `signoff run signoff/residue_core.toml` simulates Magic's own.
