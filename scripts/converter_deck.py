@@ -88,9 +88,10 @@ def write_deck(path, root, title, levels_v, stop_ns, saved, data_file, trim=512,
 .include {netlist}
 {includes}
 .model ardent_output_logic d_cosim (simulation="{cosim}" delay=10p)
-* Keep ngspice's truncation tolerance of 1 for a circuit with an XSPICE device. At 7 the
-* sampling switch's turn-off was resolved coarsely enough to move a code by up to 2 LSB.
-.option xtrtol=1
+* ngspice lowers the truncation tolerance to 1 once an XSPICE device is present. At 3 the
+* ramp gave the same codes as at 1 in 30 % less time, while at 7 the comparator and amplifier
+* timing moved by 1 ns and single codes by 1 LSB.
+.option xtrtol=3
 * KLU took 28 % less time than the default Sparse solver on the same run, with the same codes.
 .option klu
 

@@ -6,4 +6,4 @@ Two settings of the converter deck account for most of the gap to the plan. An X
 
 The output logic's gate-level power transient, about 10,000 transistors, was the longest single run: 33 minutes with Sparse over 450 ns, and about 10 minutes with KLU over 350 ns.
 
-The `xtrtol` of 7 was later taken back to 1, because it moved single codes by up to 2 LSB (see the note on the simulator's truncation tolerance). A part then costs about 1.3 times as much.
+The `xtrtol` of 7 was later taken back to 1, because it moved single codes by up to 2 LSB, and then set to 3 once the bootstrap switch was fixed (see the note on the simulator's truncation tolerance).
