@@ -8,7 +8,7 @@ The deck then went back to `xtrtol=1`. On part 4 of the ramp this moved the loca
 
 ## After the switch fix
 
-The bootstrap switch now opens without dragging the inputs (bootstrap-switch-turn-off.md), and the deck was tried again at looser tolerances on ramp part 4 at tt and ss. The `xtrtol=1` runs with the new switch are `signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss --at part=4 -j 2`. The others are scratch copies of the same bench with only the option changed (`build/scratch/ramp/ramp_scratch.py`, not kept), all schematic. The first-cut switch was run the same way for comparison. Times are ngspice's elapsed time, with two to six other single-thread simulations on the machine, so the iteration count is the steadier measure of cost.
+The bootstrap switch now opens without dragging the inputs (bootstrap-switch-turn-off.md), and the deck was tried again at looser tolerances on ramp part 4 at tt and ss and on part 8 at tt. The part 4 runs with the new switch at `xtrtol=1` are `signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss --at part=4 -j 2`. The others are scratch copies of the same bench with only the option changed (`build/scratch/ramp/ramp_scratch.py`, not kept), all schematic. The first-cut switch was run the same way for comparison. Times are ngspice's elapsed time, with two to six other single-thread simulations on the machine, so the iteration count is the steadier measure of cost.
 
 | Switch, corner | xtrtol | Codes | Local INL | Latency | Handover margin | Idle | Coarse step | Time | Accepted, rejected points | Iterations |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -20,5 +20,7 @@ The bootstrap switch now opens without dragging the inputs (bootstrap-switch-tur
 | new, ss | 1 | 68 555 198 684 327 814 457 927 | 0.398 LSB | 37.696 ns | 23.007 ns | 11.970 ns | 50.750 mV | 429 s | 12147, 3879 | 62777 |
 | new, ss | 3 | 68 555 198 684 327 814 457 927 | 0.398 LSB | 37.945 ns | 22.861 ns | 11.799 ns | 50.746 mV | 279 s | 8133, 2085 | 43705 |
 | new, ss | 7 | 68 555 198 684 328 813 457 926 | 0.792 LSB | 39.086 ns | 22.387 ns | 11.349 ns | 50.863 mV | 193 s | 6093, 620 | 30181 |
+| new, tt, part 8 | 1 | 125 620 257 752 388 880 520 997 | 1.786 LSB | 25.210 ns | 32.954 ns | 25.890 ns | 50.040 mV | 523 s | 12687, 3721 | 62849 |
+| new, tt, part 8 | 3 | 125 620 257 752 388 880 520 997 | 1.786 LSB | 25.519 ns | 32.858 ns | 25.783 ns | 50.029 mV | 427 s | 9046, 2096 | 46319 |
 
-At `xtrtol=3` every code equals the `xtrtol=1` run at both corners, with 27 % fewer Newton iterations at tt and 30 % fewer at ss, so the deck now uses 3. At 7 three or four codes per part still move by 1 LSB, and not because of the sample. The coarse done comes 0.4 ns later in every conversion and the whole latency 1 ns later, so the comparator's regeneration and the amplifier's timing are what a tolerance of 7 resolves too coarsely, and the residue at handover moved by up to 0.56 mV. Note that the first-cut switch gave the same codes at 3 as at 1 on this part too, so part 4 alone does not show that the switch fix was needed for `xtrtol=3`. What the fix removed is the scatter between conversions of one level.
+At `xtrtol=3` every code equals the `xtrtol=1` run at both corners and in part 8 (the part that releases reset on a rising edge), with 26 to 30 % fewer Newton iterations, so the deck now uses 3. The latency comes out 0.2 to 0.3 ns longer at 3. At 7 three or four codes per part still move by 1 LSB, and not because of the sample. The coarse done comes 0.4 ns later in every conversion and the whole latency 1 ns later, so the comparator's regeneration and the amplifier's timing are what a tolerance of 7 resolves too coarsely, and the residue at handover moved by up to 0.56 mV. Note that the first-cut switch gave the same codes at 3 as at 1 on this part too, so part 4 alone does not show that the switch fix was needed for `xtrtol=3`. What the fix removed is the scatter between conversions of one level.
