@@ -12,7 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 50e-9
 SETTLE = 15e-9
 WINDOW = 2 * PERIOD
-STOP = 0.35e-6
+# The divider is ready after the second rising edge (75 ns), and the first even sample, done at
+# 55 ns, is read at 125 ns, so the window after it ends at 240 ns.
+FIRST_DONE = 55e-9
+FIRST_DATA = 95e-9
+STOP = 0.25e-6
 
 PORTS_IN = (
     ["clk", "rst_sync_n", "done"]
@@ -85,8 +89,8 @@ def write_deck(run_dir, netlist, process, vdd, temp, environ):
         "* on every read. Parity and all twelve data bits share one waveform.",
         f"vclk clk 0 pulse(0 {vdd:g} 25n 100p 100p 24.9n 50n)",
         f"vrst rst_sync_n 0 pwl(0 0 10n 0 10.1n {vdd:g})",
-        f"vdata data 0 pulse(0 {vdd:g} 195n 100p 100p 49.9n 100n)",
-        f"vdone done 0 pulse(0 {vdd:g} 155n 100p 100p 4.9n 50n)",
+        f"vdata data 0 pulse(0 {vdd:g} {FIRST_DATA * 1e9:g}n 100p 100p 49.9n 100n)",
+        f"vdone done 0 pulse(0 {vdd:g} {FIRST_DONE * 1e9:g}n 100p 100p 4.9n 50n)",
         "",
         "xlogic " + ports + " output_logic",
         "",
@@ -152,6 +156,8 @@ def power_mw(values, vdd):
     window = values["t_stop"] - values["t_start"]
     if abs(window - WINDOW) > 1e-12:
         raise PowerError(f"window is {window:g} s, not two clock periods")
+    if values["t_stop"] > STOP:
+        raise PowerError(f"window ends at {values['t_stop']:g} s, after the transient stops at {STOP:g} s")
 
     # The supply source sees the logic current flowing out of it, so i_avg is negative
     if values["i_avg"] >= 0:

@@ -10,8 +10,8 @@ import logic_power  # noqa: E402
 
 LOG = """\
 Circuit: * output_logic supply power at 20 MS/s
-logic_t_start = 8.905e-07
-logic_t_stop = 9.905e-07
+logic_t_start = 1.403e-07
+logic_t_stop = 2.403e-07
 logic_i_avg = -5.0e-05
 logic_valid_min = 1.79
 logic_code_max = 1.8
@@ -40,7 +40,14 @@ def test_wrong_current_sign_fails():
 
 
 def test_window_must_be_two_periods():
-    values = logic_power.parse_log(LOG.replace("9.905e-07", "9.405e-07"))
+    values = logic_power.parse_log(LOG.replace("2.403e-07", "1.903e-07"))
+    with pytest.raises(logic_power.PowerError):
+        logic_power.power_mw(values, 1.8)
+
+
+def test_window_past_the_end_of_the_transient_fails():
+    late = LOG.replace("1.403e-07", "2.403e-07").replace("logic_t_stop = 2.403e-07", "logic_t_stop = 3.403e-07")
+    values = logic_power.parse_log(late)
     with pytest.raises(logic_power.PowerError):
         logic_power.power_mw(values, 1.8)
 
@@ -100,6 +107,8 @@ def test_deck_uses_header_and_corner(tmp_path):
     assert ".temp 0" in deck
     assert "vdd vpwr 0 dc 1.71" in deck
     assert "pulse(0 1.71 25n 100p 100p 24.9n 50n)" in deck
+    assert "vdone done 0 pulse(0 1.71 55n " in deck
+    assert "vdata data 0 pulse(0 1.71 95n " in deck
 
 
 def test_deck_without_header_uses_process(tmp_path):

@@ -6,3 +6,14 @@ We now copy the kit's spinit into the run folder as .spiceinit (it cut the load 
 The deck still needs about 4.7 GB and several minutes to load, so no more than one of these runs should be started at a time.
 
 Two further failures showed up on the way. A pair of unused divisor bits that Yosys joined with a 0 V source was driven by nothing, which made the matrix singular, so scripts/synth_spice_pins.py now merges such aliases into one net. The parity input of the bench was left unconnected in one run, and ngspice reported a singular matrix at node parity.
+
+## Shorter lead-in
+
+The deck used to start `done` at 155 ns and the data at 195 ns, so the first valid read came at 225 ns and the run went to 350 ns, although the divider is ready after the second rising edge at 75 ns. Both now start 100 ns earlier (`done` at 55 ns, data at 95 ns), which keeps every phase relation: the first even sample is read at 125 ns, the window runs from 140 to 240 ns, and the transient stops at 250 ns. The script now fails if the window would end after the transient. A run of the netlist synthesised at 1097 cells (scratch copies of the deck at tt with `rusage all`, not kept) gave:
+
+| Deck | First valid | Logic power | Newton iterations | Accepted points | User time |
+|---|---|---|---|---|---|
+| lead-in to 155 ns, stop at 350 ns | 225.28 ns | 0.1149 mW | 4934 | 1057 | 606 s |
+| lead-in to 55 ns, stop at 250 ns | 125.28 ns | 0.1142 mW | 3941 | 807 | 474 s |
+
+The two figures differ by 0.7 %. About 180 s of each run goes into reading the deck and the kit's cells before the operating point, and it needs 6.2 GB.
