@@ -130,7 +130,14 @@ rusage all
         out.write(deck)
 
 
+# Front-end settings that only shorten the reading of the kit's models. ngspice reads them from
+# the run folder before the deck, where the deck's own control block would come too late.
+SPICEINIT = "set ng_nomodcheck\nset skywaterpdk\n"
+
+
 def run_ngspice(deck, log, timeout_s):
+    with open(os.path.join(os.path.dirname(deck) or ".", ".spiceinit"), "w") as out:
+        out.write(SPICEINIT)
     try:
         result = subprocess.run(["ngspice", "-b", deck], stdout=open(log, "w"), stderr=subprocess.STDOUT,
                                 timeout=timeout_s, cwd=os.path.dirname(deck) or ".")

@@ -33,3 +33,34 @@ def test_levels_change_after_the_sampling_edge_of_the_level_before():
     values = [float(text) for text in pwl[1::2]]
     assert times == pytest.approx([0.0, 132.0, 133.0, 182.0, 183.0])
     assert values == pytest.approx([1.0, 1.0, 0.7, 0.7, 1.2])
+
+
+def test_run_folder_gets_the_model_reading_settings(tmp_path, monkeypatch):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* deck\n")
+    log = tmp_path / "ramp.log"
+
+    def fake_run(command, stdout, **kwargs):
+        stdout.write("Total elapsed time (seconds) = 1.0\n")
+        stdout.flush()
+        return cd.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(cd.subprocess, "run", fake_run)
+    cd.run_ngspice(str(deck), str(log), timeout_s=10)
+    settings = (tmp_path / ".spiceinit").read_text().split("\n")
+    assert "set skywaterpdk" in settings
+    assert "set ng_nomodcheck" in settings
+
+
+def test_ngspice_error_in_the_log_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* deck\n")
+
+    def fake_run(command, stdout, **kwargs):
+        stdout.write("Error: unknown subckt\n")
+        stdout.flush()
+        return cd.subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(cd.subprocess, "run", fake_run)
+    with pytest.raises(cd.BenchError):
+        cd.run_ngspice(str(deck), str(tmp_path / "ramp.log"), timeout_s=10)

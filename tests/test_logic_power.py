@@ -109,6 +109,7 @@ def test_deck_uses_header_and_corner(tmp_path):
     assert "pulse(0 1.71 25n 100p 100p 24.9n 50n)" in deck
     assert "vdone done 0 pulse(0 1.71 55n " in deck
     assert "vdata data 0 pulse(0 1.71 95n " in deck
+    assert "set skywaterpdk" in (tmp_path / ".spiceinit").read_text().split("\n")
 
 
 def test_deck_without_header_uses_process(tmp_path):

@@ -15,5 +15,6 @@ The deck used to start `done` at 155 ns and the data at 195 ns, so the first val
 |---|---|---|---|---|---|
 | lead-in to 155 ns, stop at 350 ns | 225.28 ns | 0.1149 mW | 4934 | 1057 | 606 s |
 | lead-in to 55 ns, stop at 250 ns | 125.28 ns | 0.1142 mW | 3941 | 807 | 474 s |
+| the same with `set skywaterpdk` in .spiceinit | 125.28 ns | 0.1142 mW | 3941 | 807 | 357 s |
 
-The two figures differ by 0.7 %. About 180 s of each run goes into reading the deck and the kit's cells before the operating point, and it needs 6.2 GB.
+The first two figures differ by 0.7 %, and the third run gave exactly the second one's figures. Reading the deck and the kit's cells took 140 to 180 s before the operating point in the first two runs and 77 s with `skywaterpdk`, which the script now adds to the kit's settings. Each run needs 6.2 GB. In the power bench at tt (`signoff sim signoff/ardent_pipe.toml power --corner tt`, schematic, before `skywaterpdk`) the logic gave 0.1142 mW and the whole bench 0.4952 mW, and the bench took 8 minutes of wall time, set by the logic run.
