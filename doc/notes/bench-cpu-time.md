@@ -13,3 +13,18 @@ Every simulation runs on one thread, so a run's elapsed time is its CPU time as 
 The clean-clone CI run of commit bb7dfac (`.ci/run`, 2026-12-21) took 42 minutes of wall time and 295 minutes of user CPU time on 8 cores, with two low-priority simulations of the corner crossings beside it. Its sign-off run spent 2496 s in the specification check. Its ramp parts took 527 to 566 s at tt, 469 to 497 s at ss and 526 to 548 s at ff (ngspice's elapsed time), 209 minutes in all, and the converter part of the power bench 267 s.
 
 The ramp is two thirds of the CPU time. A part costs about 1.6 times what the first cut's did (see the note on ramp CPU time), partly from `xtrtol=1` (see the note on the simulator's truncation tolerance) and partly from the longer amplification at ss. The overrange rows at ss and ff were added after the first of these runs and add about 15 minutes of CPU.
+
+## After the switch fix and the deck changes
+
+The converter deck now runs at `xtrtol=3` and writes `set ng_nomodcheck` and `set skywaterpdk` into its run folder, and the logic power deck stops at 250 ns instead of 350 ns (see the notes on the simulator's truncation tolerance, on ramp CPU time and on the logic power deck). The single runs below were made on 2026-12-21 with up to six other simulations on the machine, so the Newton iteration count is given beside the elapsed time.
+
+| Run | Before | After |
+|---|---|---|
+| ramp part 4, tt | 425 s, 60,593 iterations (`xtrtol=1`, first-cut switch) | 308 s, 44,398 iterations (`xtrtol=3`) |
+| ramp part 4, ss | 429 s, 62,777 iterations (`xtrtol=1`, new switch) | 279 s, 43,705 iterations |
+| ramp part 8, tt | 523 s, 62,849 iterations (`xtrtol=1`, new switch) | 427 s, 46,319 iterations |
+| ramp part 4, ff | | 404 s, 44,912 iterations |
+| power, converter part, tt | 223 s, 28,657 iterations (CI run of bb7dfac) | 215 s, 21,260 iterations |
+| power, logic transient, tt | 606 s of user time (350 ns) | 474 s (250 ns), 357 s with `skywaterpdk` |
+
+The ramp rows are scratch copies of the bench and `signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss --at part=4 -j 2` (ss at `xtrtol=1`) and `--corner ff --at part=4 -j 1` (ff), the power rows `signoff sim signoff/ardent_pipe.toml power --corner tt`, all schematic. A ramp part needs about 27 % fewer iterations, and each part saves about another 12 s in reading the models. Scaled from the CI run of bb7dfac, the ramp would take about 150 instead of 209 CPU minutes, the power bench about 10 instead of 17, and the whole CI run about 230 instead of 295 CPU minutes. That is still above the 200 minutes we aimed for, before the extracted residue core adds its own cost. The residue and overrange benches (about 70 CPU minutes together) were not changed.

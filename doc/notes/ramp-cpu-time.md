@@ -28,3 +28,5 @@ Everywhere outside the two SAR phases the step sits at exactly 0.1 ns. The deck'
 The reset phase and the conversion after the last sample were left as they are. The synchroniser needs two falling `clk` edges after `rst_n` rises, and the last code only reaches the output register on the second rising edge after its sampling edge.
 
 We also tried `.option bypass=1`, which lets ngspice skip the evaluation of a transistor whose voltages have not moved (part 4 at tt, `xtrtol=3`, scratch copy). The codes stayed the same, but the first conversion's latency grew from 25.41 to 29.59 ns and the shortest idle time fell from 25.75 to 21.70 ns, and the iteration count (44,628) and the time spent evaluating the transistors did not fall, so the deck leaves bypass off, as ngspice does by default.
+
+Before the transient, ngspice spent about 40 s of every part expanding the subcircuits and parsing the kit's models, because the converter decks run in a folder without the kit's `.spiceinit`. `scripts/converter_deck.py` now writes `set ng_nomodcheck` and `set skywaterpdk` there. Part 4 at tt (`xtrtol=3`, scratch copy) then gave the same codes, figures and iteration count (44,398), and the expansion took 17.3 s instead of 30.0 s. The kit's `ngbehavior=hsa` is still left out of these decks, since it could change how the models are read.
