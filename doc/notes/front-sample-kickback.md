@@ -89,3 +89,5 @@ At ss the first code is 66 in all three runs, so it is not simulator error. The 
 ## What remains
 
 With the ramp's own tolerances a single conversion can carry up to about 2 LSB of simulator error (1.306 against 0.935 LSB in part 4 at tt here). The cheapest cure we found is `xtrtol=1` in `scripts/converter_deck.py`, which is ngspice's own choice with an XSPICE device present. On part 4 it took about 1.5 times the CPU per simulated nanosecond of the ramp (408 s for 466 ns against 313 s for 533 ns at tt, 401 s for 472 ns against 293 s at ss), and at ss it gave the same codes as the tight run. The sample is this sensitive to the time step because the bootstrap cap drags the inputs down while the gates are still falling. Keeping the cap off the input during turn-off would need XMG turned off before the gate discharge starts, and we did not find a clean way to do that in the time.
+
+The switch has since been changed to open in that order (bootstrap-switch-turn-off.md), and the deck runs at `xtrtol=3`.
