@@ -36,4 +36,4 @@ Parts 4 and 8 come from `signoff sim signoff/ardent_pipe.toml ramp --corner tt -
 
 Part 4 at tt gave the codes 68 555 195 686 325 816 456 930, and part 8 gave 131 619 258 750 389 878 520 993. The shortest idle is 18.1 ns at ss, 26.4 ns at tt and 31.7 ns at ff, and the residue bench's memory case should use these. The ss miss in part 4 is most likely the one already listed in `signoff/pending` (residue gain 5.69 against the weight of 32), which we did not check further. Only parts 4 and 8 have been run at ss, and only part 4 at ff, with the new order.
 
-In seven of the eight tt parts the largest deviation from the line was the first conversion, which is also the level nearest negative full scale. Repeating -703.4 mV eight times from reset (see ref_network-vcm-drift.md) gave 68 or 67 for the first conversion and 65 for most later ones. With tighter simulator tolerances the first conversion is no different from the later ones (see the note on the held sample at the first comparison), so that spread was the deck's `xtrtol` of 7 and not the coarse stage. The deck now keeps `xtrtol=1`, and the figures in the table above were taken before that change.
+In seven of the eight tt parts the largest deviation from the line was the first conversion, which is also the level nearest negative full scale. Repeating -703.4 mV eight times from reset (see ref_network-vcm-drift.md) gave 68 or 67 for the first conversion and 65 for most later ones. With tighter simulator tolerances the first conversion is no different from the later ones (see the note on the held sample at the first comparison), so that spread was the deck's `xtrtol` of 7 and not the coarse stage. The deck then went to `xtrtol=1` (now 3), and the figures in the table above were taken before that change.
