@@ -11,10 +11,9 @@ LEVELS := tests/cases/ramp_levels.csv
 .PHONY: all setup layout demo test unit signoff plots crossings plateau drift clean
 
 LAYOUT := build/layout/residue_core.mag
-MERGED := build/extracted/residue_core_merged.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: $(COSIM) $(LOGIC_NETLIST) $(LAYOUT) $(MERGED)
+all: $(COSIM) $(LOGIC_NETLIST) $(LAYOUT)
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,18 +26,13 @@ $(LOGIC_NETLIST): rtl/output_logic.sv scripts/synth_logic.sh scripts/synth_spice
 
 # the residue core, drawn from the kit's generators; the folder is rebuilt whole because the
 # generated device cells get new names on every run
-layout: $(LAYOUT) $(MERGED)
+layout: $(LAYOUT)
 
 $(LAYOUT): layout/residue_core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	LAYOUT_DIR=build/layout $(MAGIC) layout/residue_core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	grep -q '^residue_core drawn' build/layout.log
-
-# Magic's netlist, matched by signoff, with each capacitor array as one instance
-$(MERGED): $(LAYOUT) cells/residue_core.spice scripts/merge_mim_units.py
-	signoff extract signoff/residue_core.toml residue_core
-	$(PYTHON) scripts/merge_mim_units.py build/extracted/residue_core.spice $@
 
 # whole converter at tt on one part of the ramp: codes and latency
 # signoff sim exits non-zero while the model_agreement row has no figure, so the demo

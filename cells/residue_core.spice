@@ -3,12 +3,11 @@
 * Each inverter source sits on a degeneration capacitor, and the far plates meet at a
 * floating 5 pF reservoir, so the same charge passes the nfet and the pfet and the output
 * common mode stays near vcm. The differential charge on btp/btn heads for
-* (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 850-unit capacitors
+* (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 840-unit capacitors
 * against the 144-unit backend plate) times the share settled when done comes. The
 * capacitor corner cancels in the ratio, and supply and temperature move the settled share.
-* The unit count is set for the drawn core, where the arrays' fringe and bottom-plate
-* capacitance add about a fifth to the degeneration and the output wiring takes about an
-* eighth off, so this schematic alone amplifies by about 7.
+* The drawn core's extraction adds about a fifth to the degeneration and an eighth to the
+* load, and is not yet what the converter simulates (see the note on the drawn core).
 * Done waits until the loop current, seen through two replicas, falls below a reference
 * biased close to threshold from the cascode string, so it is weaker at ss and much weaker
 * at low supply, and a slow corner amplifies for longer. It still stops 4 to 7 % short at
@@ -48,10 +47,14 @@ XMgpo gcp en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * degeneration capacitors, built from the backend unit
 * Bottom plates go to nb and to the pfet sources, which keeps their substrate capacitance
 * off pt and balances the common-mode charge of the two halves.
-XCdna sna nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=850 mult=850 $ 2.2 pF, sets the gain with the other three
-XCdnb snb nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=850 mult=850 $ matches XCdna
-XCdpa pt spa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=850 mult=850 $ equal to XCdna, so both halves settle alike
-XCdpb pt spb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=850 mult=850 $ matches XCdpa
+XCdna sna nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=840 mult=840 $ 2.2 pF, sets the gain with the other three
+XCdnb snb nb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=840 mult=840 $ matches XCdna
+XCdpa pt spa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=840 mult=840 $ equal to XCdna, so both halves settle alike
+XCdpb pt spb sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=840 mult=840 $ matches XCdpa
+
+* balance for the pfet side parasitics
+XCbna sna vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF balances the pfet side junctions, gate charge and replicas, else the outputs drift 0.05 V
+XCbnb snb vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ matches XCbna
 
 * reservoir
 XCres nb pt sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5.2 pF, large against the degeneration caps so the tail keeps settling; bottom on pt, which hardly moves
@@ -79,7 +82,7 @@ XMra sense cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XMrb sense cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
 * The reference gate sits on gbr, not far above threshold, so its current
 * falls steeply with the supply and done comes later at 1.71 V, where the loop is slow.
-XMsr sense gbr srs vss sky130_fd_pr__nfet_01v8 w=16 l=2.6 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ reference, long for matching, width sets done at tt against the drawn sense node
+XMsr sense gbr srs vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reference, long for matching, width sets done at tt
 XMse srs gcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enables the reference with the nfet cascodes
 XMsp sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
 XMs1n trd sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum

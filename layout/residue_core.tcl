@@ -603,7 +603,7 @@ row amplifier_n {
     {gap 1}
     {XMdna_2 nl 6.4 0.15 vss vss vss vss}
     {gap 2}
-    {XMsr n 16 2.6 gbr srs sense vss}
+    {XMsr n 2.5 2.6 gbr srs sense vss}
     {XMse n 0.84 0.15 gcn vss srs vss}
     {XMs1n n 0.42 0.15 sense vss trd vss}
     {XMdcn_1 nl 4.8 0.15 vss vss vss vss}
@@ -692,11 +692,13 @@ foreach cap {
     {XCgbp 35 35 1 1 gbp vss}
     {XCgbr 10 10 1 1 gbr vss}
     {XCto 10 10 1 1 to vss}
+    {XCbna 2.3 2.3 1 1 sna vss}
+    {XCbnb 2.3 2.3 1 1 snb vss}
     {XCres 50 50 1 1 nb pt}
-    {XCdna 1 1 50 17 sna nb}
-    {XCdnb 1 1 50 17 snb nb}
-    {XCdpa 1 1 50 17 pt spa}
-    {XCdpb 1 1 50 17 pt spb}
+    {XCdna 1 1 56 15 sna nb}
+    {XCdnb 1 1 56 15 snb nb}
+    {XCdpa 1 1 56 15 pt spa}
+    {XCdpb 1 1 56 15 pt spb}
 } {
     capacitor {*}$cap
 }

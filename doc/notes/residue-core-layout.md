@@ -20,7 +20,7 @@ The sources move by about 0.35 V in common mode while amplifying, so any differe
 
 ## Slow done and slow start
 
-The sense node that decides done ran from the replicas over five rows and carried 103 fF, so it fell so slowly that done never came within the bench's window. The reference, its enable and the precharge now stand beside the replicas (about 65 fF). The cascode gates took 2 ns to reach their bias, because the enable drivers were sized for the schematic's wire estimates and the switched gates pulled the 0.8 pF bias capacitors down by 12 %. The enable drivers are now 2.4 times wider and the bias capacitors 2.5 pF. The done reference was widened from 2.5 to 16 um, because with the drawn capacitances the loop current decays more slowly.
+The sense node that decides done ran from the replicas over five rows and carried 103 fF, so it fell so slowly that done never came within the bench's window. The reference, its enable and the precharge now stand beside the replicas (about 65 fF). The cascode gates took 2 ns to reach their bias, because the enable drivers were sized for the schematic's wire estimates and the switched gates pulled the 0.8 pF bias capacitors down by 12 %. The enable drivers are now 2.4 times wider and the bias capacitors 2.5 pF. The attempts below also widened the done reference from 2.5 to 16 um, because with the drawn capacitances the loop current decays more slowly. The core as it stands keeps the schematic's 2.5 um, since the converter simulates the schematic (see the last sections).
 
 ## Backend comparator
 
@@ -28,20 +28,30 @@ The first drawn comparator ran its latch nodes (ln, lp) to the trunks and back, 
 
 ## Output common mode
 
-Without the drawn parasitics balanced, the output common mode fell by about 60 mV at tt. A 130 fF capacitor from each pfet-side source to ground brought tt back, but raised ff to 1.1 V, where the residue INL rose to 0.62 %. They were taken out again. The dip at tt recovers within a few ns of the start of amplification.
+Without the drawn parasitics balanced, the output common mode fell by about 60 mV at tt. A 130 fF capacitor from each pfet-side source to ground brought tt back, but raised ff to 1.1 V, where the residue INL rose to 0.62 %. They were taken out again. The dip at tt recovers within a few ns of the start of amplification. The schematic's own 12 fF balance on the nfet sources stays.
 
 ## Gain
 
-The parasitics between the plates and from the bottom plates to the substrate add about 22 % to the degeneration, and the drawn output wiring (about 55 fF on each of btp and btn) takes about 12 % off. The unit count went from 835 to 816 a side, after scratch runs at 660, 720, 770, 780, 800 and 840 units. The gain is then 8.36, 7.31 and 7.71 at tt, ss and ff at 800 units (`signoff sim signoff/residue_core.toml residue --corner tt,ss,ff`, extracted).
+The parasitics between the plates and from the bottom plates to the substrate add about 22 % to the degeneration, and the drawn output wiring (about 55 fF on each of btp and btn) takes about 12 % off. In scratch runs of the residue bench on modified extractions the unit count went through 660, 720, 770, 780, 800, 816, 840 and 850 a side. At 850 units and a 16 um done reference the extracted core gave 8.46, 7.24 and 7.81 at tt, ss and ff, INL 0.19 to 0.27 %, memory at most 0.056 % and done 11.4, 19.2 and 7.3 ns after handover (`signoff sim signoff/ardent_pipe.toml residue overrange --corner tt,ss,ff --samples 0` with the extracted core in the converter's configuration). Over eight mismatch samples at ss (816 units) the gain spread from 7.24 to 7.65 and the input offset had a sample sigma of 4.2 mV.
 
 ## Memory measurement
 
-On the extracted core the memory figure was 0.6 to 0.8 % at every corner, against 0.5 %. Probing showed that every node is back within 0.02 mV of its idle value before the second handover. What the figure picked up is the state that the first cycle leaves in the cascode bias and the reservoir, which is the same whatever the first residue was, and which the old measurement compared with the offset of the sweep's single-cycle runs. The bench now makes two memory runs with first residues of opposite sign and compares their second outputs with each other. The memory is then 0.001 %, 0.048 % and 0.000 % at tt, ss and ff (800 units, same command).
+On the extracted core the memory figure was 0.6 to 0.8 % at every corner, against 0.5 %. Probing showed that every node is back within 0.02 mV of its idle value before the second handover. What the figure picked up is the state that the first cycle leaves in the cascode bias and the reservoir, which is the same whatever the first residue was, and which the old measurement compared with the offset of the sweep's single-cycle runs. The bench now makes two memory runs with first residues of opposite sign and compares their second outputs with each other. On the same extraction (800 units) the memory is then 0.001 %, 0.048 % and 0.000 % at tt, ss and ff.
 
-## Slower amplification at ss
+## The extracted core in the converter
 
-Done now comes 26.5 ns after handover at ss (15.2 at tt, 9.6 at ff). The residue bench's windows were lengthened by 10 ns to hold it, and the converter's latency and handover margin at ss were checked on the ramp (see the residue note).
+Three attempts put the extracted core into the converter's configuration (its `layout` key, with the capacitor arrays merged into one instance each so that it simulates a quarter faster) and ran part 4 of the ramp at each corner (`signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss,ff --at part=4`).
+
+| Attempt | Core | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | 800 units, 16 um reference, latch and sense nodes routed to the trunks | no code: the backend took 33 ns and the sequencing locked up | same | not run |
+| 2 | 816 units, latch and sense nodes on short links | local INL 3.12 LSB, latency 39.5 ns, handover margin 18.8 ns | locked up | not run |
+| 3 | 850 units, comparator mirrored, coarse cells grown to 2.9 um for the drawn input wiring | local INL 4.50 LSB, latency 44.0 ns | locked up | local INL 3.34 LSB, latency 28.3 ns |
+
+With the schematic core the same part gives about 25, 38 and 19 ns of latency. Two things are missing. The backend comparator decides about three times more slowly than its schematic (its bit cycle at ss is 4.5 ns against 1.9 ns), so at ss backend done comes after the next sample's coarse conversion and the handover interlock fails. And the gain spreads from 8.46 at tt to 7.24 at ss, which nominal trim turns into a sawtooth of more than 3 LSB. Both need a redesign of the comparator and of the amplifier's done reference for the drawn capacitances, which did not fit in this round.
+
+So the converter still simulates the schematic core, which is the drawn core's LVS reference, and the coarse array is back at its 2.6 um cells. The drawn core has its own configuration (`signoff/residue_core.toml`): DRC, LVS, extraction, a gain row on the extracted core with its coarse and backend arrays as schematics, and the planted layout fault. `signoff/pending` lists what remains.
 
 ## The netlist that is simulated
 
-Magic gives each 1 um unit of the arrays its own instance, 3264 in all. `scripts/merge_mim_units.py` merges the units that share both plates into one instance with `m` and `mult` equal to their count, which the kit's model treats as the same capacitance with the same mismatch spread, and keeps every other line. A residue transient then took 20 s instead of 27 s, with the same output to nine digits. The converter's benches simulate this netlist. `signoff run signoff/residue_core.toml` simulates Magic's own.
+`signoff run signoff/residue_core.toml` simulates Magic's own netlist, in which every 1 um unit of the arrays is an instance of its own, 3360 in all. Merging the units that share both plates into one instance with `m` and `mult` equal to their count gave the same output to nine digits and ran a residue transient in 20 s instead of 27 s, in scratch runs. The converter's benches do not use it now.
