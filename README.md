@@ -17,28 +17,30 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below is from the transistor-level schematic with estimated wire loads, simulated in ngspice, and comes from one run: `.ci/run` on a clean clone of commit bb7dfac on this machine on 2026-12-21, which ran the unit tests and then the whole sign-off run `signoff run signoff/ardent_pipe.toml` (42 minutes on 8 cores, 295 CPU minutes, with two low-priority simulations of the corner crossings beside it). Nothing is drawn or extracted yet, so the rows that the specification holds on the extracted residue core are judged on its schematic. The run ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit c9eeb59 on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (46.8 minutes on 8 cores, 272 CPU minutes; two other single-thread simulations ran beside it for its first ten minutes). The converter's figures are from the transistor-level schematics, simulated in ngspice. The residue core is drawn, but the converter still simulates its schematic, which has no wire estimates because it is the drawing's LVS reference, so the rows that the specification holds on the extracted core are judged on that schematic. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.79 | 0.52 | 1.04 | met |
-| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 25.4 | 38.1 | 18.5 | met |
-| Handover margin | at least 5 ns | 32.9 | 22.5 | 38.4 | met |
-| Residue gain | 7.04 to 8.96 | 8.18 | 7.67 | 7.20 | met |
-| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.09 to 8.31 | 7.50 to 7.94 | 7.15 to 7.30 | met |
-| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.09 | 0.21 | 0.09 | met |
-| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.015 | 0.000 | met |
-| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 9.4, 12.8 | 13.1, 13.3 | 16.0, 20.7 | met |
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.13 | 0.64 | 1.04 | met |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.9 | 36.7 | 18.2 | met |
+| Handover margin | at least 5 ns | 33.5 | 24.0 | 38.7 | met |
+| Residue gain | 7.04 to 8.96 | 8.39 | 7.91 | 7.43 | met (schematic) |
+| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | met (schematic) |
+| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.07 | 0.17 | 0.09 | met (schematic) |
+| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.016 | 0.000 | met |
+| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | met |
 | Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | met |
-| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.1 (25 C), 108.3 (85 C) | | | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.489 | | | met |
+| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.4 (25 C), 108.6 (85 C) | | | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.495 | | | met |
+| Drawn residue core: DRC, LVS | zero errors, match | pass | | | met |
+| Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | 8.85 | no done | 8.08 | open |
 | Model agreement, SNDR, logic bench and reset test, flow slack and violations | | | | | not built yet |
 
-Power is 0.374 mW for the analog part and 0.115 mW for the output logic as kit cells in its own transient. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. Its gain still depends on supply and temperature more than the plan allows (5.4 % at tt from 1.71 to 1.89 V and 0 to 85 C, against 3 %), it has no flat plateau yet with done held low, and at the fast corner with 1.71 V and 85 C its gain falls to 6.56. All three are listed in `signoff/pending`.
+Power is 0.381 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. The drawn core is 121,357 um2 and passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS in `signoff run signoff/residue_core.toml`, whose planted layout fault LVS catches. Simulated extracted, it gives no done at ss within its bench, and in the converter it slowed the backend comparator threefold and locked the sequencing up at ss, so it is not yet what the converter simulates (see the note on the drawn residue core). The amplifier's gain still depends on supply and temperature more than the plan allows, it has no flat plateau with done held low, and at the fast corner with 1.71 V and 85 C its gain falls below 7.04. All of these are listed in `signoff/pending`.
 
 ## Getting started
 
-The project needs the tools of this machine kind: ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with `read_slang`, Icarus Verilog, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 with NumPy, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run signoff/ardent_pipe.toml` means the design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with `read_slang`, Icarus Verilog, Magic, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 with NumPy, and `signoff`, the project's sign-off tool. It runs twice: `signoff run signoff/residue_core.toml` checks the drawn residue core (DRC, LVS, extraction and its gain on the extracted netlist), and `signoff run signoff/ardent_pipe.toml` the whole converter. Only a last line of SIGNOFF PASS means a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all of the set-up and the work on a fresh machine:
 
@@ -47,7 +49,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes and late
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about nine minutes of one core. `make test` is what CI runs (`.ci/run`), and took 42 minutes on 8 cores on a clean clone (295 CPU minutes), almost all of it in `signoff run`. It prints `signoff/pending` before the sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about nine minutes of one core. `make test` is what CI runs (`.ci/run`), and took 46.8 minutes on 8 cores on a clean clone of c9eeb59 (272 CPU minutes), almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run.
 
 ## Ports
 
@@ -70,9 +72,10 @@ The corrected code is D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded and clipped
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, with the reason for each size beside the device |
+| `layout/` | the Magic script that draws the residue core from the kit's generators |
 | `rtl/` | the output logic and its single-vector wrapper for d_cosim |
 | `benches/` | the benches that `signoff` runs: ramp, residue, noise and power |
 | `scripts/` | deck writers, the figure code of the benches, the cosim build and synthesis |
-| `tests/` | unit tests of the figure code, the cosim smoke deck and the ramp levels (`tests/cases/`) |
-| `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
+| `tests/` | unit tests of the figure code, the cosim smoke deck, the ramp levels (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `signoff/` | the converter's configuration, the drawn residue core's, the locked limits (an unchanged copy) and the pending list |
 | `doc/` | the datasheet (`doc/datasheet.md`), the design review, and a note for every design failure met (`doc/notes/`) |

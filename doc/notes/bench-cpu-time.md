@@ -28,3 +28,5 @@ The converter deck now runs at `xtrtol=3` and writes `set ng_nomodcheck` and `se
 | power, logic transient, tt | 606 s of user time (350 ns) | 474 s (250 ns), 357 s with `skywaterpdk` |
 
 The ramp rows are scratch copies of the bench and `signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss --at part=4 -j 2` (ss at `xtrtol=1`) and `--corner ff --at part=4 -j 1` (ff), the power rows `signoff sim signoff/ardent_pipe.toml power --corner tt`, all schematic. A ramp part needs about 27 % fewer iterations, and each part saves about another 12 s in reading the models. Scaled from the CI run of bb7dfac, the ramp would take about 150 instead of 209 CPU minutes, the power bench about 10 instead of 17, and the whole CI run about 230 instead of 295 CPU minutes. That is still above the 200 minutes we aimed for, before the extracted residue core adds its own cost. The residue and overrange benches (about 70 CPU minutes together) were not changed.
+
+The clean-clone CI run of commit c9eeb59 (`.ci/run`, 2026-12-21) took 46.8 minutes of wall time and 272 minutes of user CPU time on 8 cores. Two other single-thread simulations ran beside it for its first ten minutes, and the machine was otherwise idle. It now runs two sign-off runs. The drawn residue core's own run (`signoff run signoff/residue_core.toml`) took about 13 minutes of wall time: about 1 minute for DRC, LVS and extraction, 7.6 minutes for its three residue runs on Magic's netlist, in which every capacitor unit is an instance of its own, and 1.5 minutes for its planted fault. The converter's run spent 2148 s in the specification check. Its ramp parts took 424 to 475 s at tt, 364 to 444 s at ss and 361 to 402 s at ff (ngspice's elapsed time, with the deck at `xtrtol=3` and the model-reading settings), against 469 to 566 s in the run of bb7dfac. The residue bench grew by about a third, because its windows are 10 ns longer and it makes two memory runs.
