@@ -49,7 +49,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes and late
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It takes about nine minutes of one core. `make test` is what CI runs (`.ci/run`), and took 46.8 minutes on 8 cores on a clean clone of c9eeb59 (272 CPU minutes), almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It took 4.4 minutes of one core on the clean clone of c9eeb59, after that clone's CI run had built its tools. `make test` is what CI runs (`.ci/run`), and took 46.8 minutes on 8 cores on a clean clone of c9eeb59 (272 CPU minutes), almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run.
 
 ## Ports
 
