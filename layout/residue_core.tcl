@@ -137,6 +137,26 @@ proc add_stub {channel net x y} {
     dict lappend stubs $channel [list $net $x $y]
 }
 
+# one transistor of a row at x y, its terminals added to the row's channels; returns its box
+proc transistor {name device x y} {
+    global models
+    lassign $device inst kind w l gate source drain body
+    set bounds [place $inst [dict get $models $kind] $x $y \
+        [list w $w l $l nf 1 botc 0 viagl 100 viagr 0]]
+    set ends [terminals $inst {*}$bounds]
+    if {[llength $ends] != 4} {error "$inst: expected 4 metal1 pieces, found [llength $ends]"}
+    lassign $ends ring left middle right
+    # the gate contact is the piece that reaches highest
+    set sorted [lsort -real -index 2 [list $left $middle $right]]
+    set gend [lindex $sorted 2]
+    set rest [lsort -real -index 0 [lrange $sorted 0 1]]
+    add_stub $name:above $gate [lindex $gend 0] [lindex $gend 2]
+    add_stub $name:below $source [lindex $rest 0 0] [lindex $rest 0 1]
+    add_stub $name:below $drain [lindex $rest 1 0] [lindex $rest 1 1]
+    add_stub $name:below $body [lindex $ring 0] [lindex $ring 1]
+    return $bounds
+}
+
 # a row of devices: {inst kind w l gate source drain body} or {inst r l top bottom body}
 # for a resistor of segments in series, or {gap um} for space
 proc row {name devices} {
@@ -199,20 +219,7 @@ proc row {name devices} {
             }
             continue
         }
-        lassign $device inst kind w l gate source drain body
-        set bounds [place $inst [dict get $models $kind] $x $y \
-            [list w $w l $l nf 1 botc 0 viagl 100 viagr 0]]
-        set ends [terminals $inst {*}$bounds]
-        if {[llength $ends] != 4} {error "$inst: expected 4 metal1 pieces, found [llength $ends]"}
-        lassign $ends ring left middle right
-        # the gate contact is the piece that reaches highest
-        set sorted [lsort -real -index 2 [list $left $middle $right]]
-        set gend [lindex $sorted 2]
-        set rest [lsort -real -index 0 [lrange $sorted 0 1]]
-        add_stub $name:above $gate [lindex $gend 0] [lindex $gend 2]
-        add_stub $name:below $source [lindex $rest 0 0] [lindex $rest 0 1]
-        add_stub $name:below $drain [lindex $rest 1 0] [lindex $rest 1 1]
-        add_stub $name:below $body [lindex $ring 0] [lindex $ring 1]
+        set bounds [transistor $name $device $x $y]
         set gap [expr {$kind eq "p" ? 1.4 : 0.4}]
         set x [expr {[lindex $bounds 2] + $gap}]
         set top [expr {max($top, [lindex $bounds 3])}]
@@ -259,17 +266,7 @@ proc island {name device x y} {
     set x [expr {$x + 2.6}]
     set top 0.0
     foreach inner $devices {
-        lassign $inner inst kind w l gate source drain body
-        set bounds [place $inst [dict get $models $kind] $x [expr {$y + 2.6}] \
-            [list w $w l $l nf 1 botc 0 viagl 100 viagr 0]]
-        lassign [terminals $inst {*}$bounds] ring left middle right
-        set sorted [lsort -real -index 2 [list $left $middle $right]]
-        set gend [lindex $sorted 2]
-        set rest [lsort -real -index 0 [lrange $sorted 0 1]]
-        add_stub $name:above $gate [lindex $gend 0] [lindex $gend 2]
-        add_stub $name:below $source [lindex $rest 0 0] [lindex $rest 0 1]
-        add_stub $name:below $drain [lindex $rest 1 0] [lindex $rest 1 1]
-        add_stub $name:below $body [lindex $ring 0] [lindex $ring 1]
+        set bounds [transistor $name $inner $x [expr {$y + 2.6}]]
         set x [expr {[lindex $bounds 2] + 0.4}]
         set top [expr {max($top, [lindex $bounds 3])}]
     }
@@ -587,9 +584,8 @@ row switch_n {
 
 # amplifier nfets: the input pair in common centroid, each device in its own deep n-well
 # because its body is its source, so that both sources see the same wells, with a dummy
-# at each end; then the done reference, which
-# sits here to keep the sense node short, and the cascodes and output resets nearest the
-# trunks, to keep the outputs short
+# at each end; then the done reference, which sits here to keep the sense node short, and
+# the cascodes and output resets nearest the trunks, to keep the outputs short
 row amplifier_n {
     {XMdna_1 nl 6.4 0.15 vss vss vss vss}
     {gap 1}

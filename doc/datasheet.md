@@ -83,4 +83,4 @@ Simulated extracted, with its coarse and backend arrays as schematics, the core 
 
 ## What is not characterised yet
 
-The residue core is drawn and passes DRC and LVS, but the converter still simulates its schematic, so every row that the specification holds on the extracted core is judged here on the schematic (see the section on its layout). The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. The residue gain still moves with supply and temperature by 4.8 to 6.5 % at one process (`make drift`, schematic), against the 3 % that a single trim at 1.80 V and 25 C needs for the SNDR budget, with done held low its gain curve has no flat plateau yet at tt and ss (`make plateau`), and at the fast corner with 1.71 V and 85 C the gain falls to 6.56 (`make crossings`). `signoff/pending` lists each of these with its reason.
+The residue core is drawn and passes DRC and LVS, but the converter still simulates its schematic, so every row that the specification holds on the extracted core is judged here on the schematic (see the section on its layout). The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. The residue gain still moved with supply and temperature by 4.8 to 6.5 % at one process (`make drift` on the schematic of bb7dfac, not rerun since), against the 3 % that a single trim at 1.80 V and 25 C needs for the SNDR budget, with done held low its gain curve has no flat plateau yet at tt and ss (`make plateau`), and at the fast corner with 1.71 V and 85 C the gain fell to 6.56 (`make crossings`, same schematic). `signoff/pending` lists each of these with its reason.
