@@ -55,7 +55,7 @@ D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded to nearest and clipped to 0..1023
 
 ## Weight trim
 
-The weight is measured in test mode. With `test_mode` high the six coarse trial latches take `force_code` instead of the comparator, and `raw` shows R's bits and B for every sample. The tester applies DC inputs spread across one output LSB near +25 mV, converts each with `force_code` set to R = 16 (010000) and then to R = 17 (010001), and averages the difference B(16) - B(17) over the inputs. That average is W, and trim = 64 (W - 24), rounded. At a residue gain of exactly 8 the difference is 32 and the trim is 512. The estimator that turns raw test-mode codes into a trim word is not built yet.
+The weight is measured in test mode. With `test_mode` high the six coarse trial latches take `force_code` instead of the comparator, and `raw` shows R's bits and B for every sample. The tester applies DC inputs spread across one output LSB near +25 mV, converts each with `force_code` set to R = 16 (100000) and then to R = 17 (100001), and averages the difference B(16) - B(17) over the inputs. That average is W, and trim = 64 (W - 24), rounded. At a residue gain of exactly 8 the difference is 32 and the trim is 512. The estimator that turns raw test-mode codes into a trim word is not built yet.
 
 ## Layout of the residue core
 
