@@ -7,7 +7,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from scripts import characterise as ch  # noqa: E402
 from scripts import converter_deck as cd  # noqa: E402
+from scripts import model_run as mr  # noqa: E402
+from scripts import noise_figures as nf  # noqa: E402
 from scripts import ramp_figures as rf  # noqa: E402
 
 LEVELS_FILE = "tests/cases/ramp_levels.csv"
@@ -19,6 +22,9 @@ RISING_EDGE_RESET_NS = cd.FIRST_FALL_NS + cd.PERIOD_NS / 2
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 COARSE_BITS = [f"xdut.r{bit}" for bit in range(5, -1, -1)]
 BACKEND_BITS = [f"xdut.b{bit}" for bit in range(5, -1, -1)]
+TRIM = 512
+MODEL_SEED = 1
+MISSED_CODE_LSB = 1023
 SAVED = (["clk", "valid"] + CODE_BITS + COARSE_BITS + BACKEND_BITS
          + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.amp", "xdut.xcore.ctp", "xdut.xcore.ctn",
             "xdut.rst_sync_n", "xdut.xcore.vcm"])
@@ -39,6 +45,16 @@ def part_levels(root, part):
     return [level for _, level in sorted(rows)]
 
 
+def model_errors(transistor_codes, transistor_valid, model_codes):
+    """Code difference of each level in LSB; a code that is not valid on either side is a miss."""
+    errors = []
+    for code, valid, (model_code, model_valid, _) in zip(transistor_codes, transistor_valid, model_codes):
+        errors.append(abs(int(code) - int(model_code)) if valid and model_valid else MISSED_CODE_LSB)
+    if len(errors) != len(transistor_codes) or len(model_codes) != len(transistor_codes):
+        raise cd.BenchError(f"{len(model_codes)} model codes for {len(transistor_codes)} levels")
+    return errors
+
+
 def main():
     root = os.getcwd()
     part = cd.whole_number("SIGNOFF_PART")
@@ -56,7 +72,7 @@ def main():
     data = os.path.join(workdir, "ramp.txt")
     names = [short(name) for name in SAVED]
     cd.write_deck(deck, root, f"ramp part {part} at {corner}", levels, stop_ns,
-                  [f"v({name})" for name in SAVED], "ramp.txt", reset_release_ns=release_ns)
+                  [f"v({name})" for name in SAVED], "ramp.txt", trim=TRIM, reset_release_ns=release_ns)
     cd.run_ngspice(deck, os.path.join(workdir, "ramp.log"), timeout_s=3000)
 
     time, signals = rf.read_wrdata(data, names)
@@ -115,10 +131,24 @@ def main():
     print(f"idle_ns = {np.min(idle) * 1e9:.3f}")
     print(f"coarse_step_mv = {rf.coarse_step(levels, coarse, residue, minimum_distance=2) * 1000:.3f}")
 
+    # behavioural model at the same corner, on the same levels, trim word and reset release
+    model_dir = os.path.join(workdir, "model")
+    os.makedirs(model_dir, exist_ok=True)
+    parameters = ch.characterise(root, os.path.join(workdir, "characterise"), log=print)
+    model = mr.run(root, model_dir, parameters, [(level, 0, 0) for level in levels], TRIM, MODEL_SEED,
+                   release_ns=release_ns)
+    errors = model_errors(codes, valid, model)
+    print("  level, transistor code, model code, difference")
+    for index in range(SAMPLES):
+        model_code, model_valid, _ = model[index]
+        print(f"  {levels[index] * 1000:9.3f} mV  code {codes[index]:4d} (valid {int(valid[index])})  "
+              f"model {model_code:4d} (valid {int(model_valid)})  error {errors[index]:4d}")
+    print(f"model_error_lsb = {max(errors):.3f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (cd.BenchError, rf.FigureError) as error:
+    except (cd.BenchError, rf.FigureError, ch.CharacteriseError, mr.ModelError, nf.FigureError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         sys.exit(1)
