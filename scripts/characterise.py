@@ -45,6 +45,7 @@ BACKEND_PLATE_F = 400e-15
 LOOP_SAMPLE_NS = 6.0
 LOOP_INPUT_V = 0.0137
 LOOP_HANDOVER_NS = 1.5
+# The clock generator's second handover comes about 12 ns after the first backend done at ss.
 LOOP_STOP_NS = 45.0
 
 PARAMETER_NAMES = ([f"coarse_step_{trial}_v" for trial in range(1, 7)]
@@ -248,11 +249,11 @@ def block_deck(header, netlist, vdd):
               "* ramp on the held backend plates through small injection capacitors",
               f"Vinjp injp 0 {injection_p.text()}\nCinjp injp btp {INJECTION_F:.3e}",
               f"Vinjn injn 0 {injection_n.text()}\nCinjn injn btn {INJECTION_F:.3e}\n"]
-    saved = " ".join(BLOCK_COLUMNS[3:])
+    saved = " ".join(BLOCK_COLUMNS[3:-1])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
               f"tran 0.1n {schedule['stop']:.3f}n",
               "let cdiff = v(cinp) - v(cinn)", "let bdiff = v(btp) - v(btn)", "let vd = v(vd)",
-              f"wrdata block.txt cdiff bdiff {saved.replace(' vd', '')} vd",
+              f"wrdata block.txt cdiff bdiff {saved} vd",
               "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n", schedule
 
@@ -727,11 +728,10 @@ def run_deck(workdir, name, text, timeout_s=900):
     log = os.path.join(workdir, f"{name}.log")
     started = time.time()
     try:
-        output = cd.run_ngspice(deck, log, timeout_s=timeout_s)
+        cd.run_ngspice(deck, log, timeout_s=timeout_s)
     except cd.BenchError as error:
         raise CharacteriseError(str(error)) from error
-    usage = re.findall(r"Total (?:analysis|elapsed) time.*?=\s*([0-9.]+)", output)
-    return time.time() - started, usage
+    return time.time() - started
 
 
 def characterise(root, workdir, vdd=None, temp=None, log=None):
@@ -746,16 +746,16 @@ def characterise(root, workdir, vdd=None, temp=None, log=None):
 
     block_text, schedule = block_deck(header, netlist, supply)
     seconds = {}
-    seconds["block"], _ = run_deck(workdir, "block", block_text)
+    seconds["block"] = run_deck(workdir, "block", block_text)
     wave = read_columns(os.path.join(workdir, "block.txt"), BLOCK_COLUMNS)
     parameters, bias, diagnostics = block_figures(wave, schedule)
 
-    seconds["timing"], _ = run_deck(workdir, "timing", timing_deck(header, netlist, root))
+    seconds["timing"] = run_deck(workdir, "timing", timing_deck(header, netlist, root))
     timing = timing_figures(read_columns(os.path.join(workdir, "timing.txt"), TIMING_COLUMNS), supply)
     for name in ("coarse_ns", "backend_ns", "handover_wait_ns"):
         parameters[name] = timing[name]
 
-    seconds["noise"], _ = run_deck(workdir, "noise", noise_deck(header, netlist, bias, supply))
+    seconds["noise"] = run_deck(workdir, "noise", noise_deck(header, netlist, bias, supply))
     noise = noise_figures(workdir, bias, celsius)
     for name in ("input_noise_v", "coarse_noise_v", "backend_noise_v"):
         parameters[name] = noise[name]

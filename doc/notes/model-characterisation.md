@@ -18,7 +18,32 @@ Every offset and step is read from the instances in the deck, both sides of each
 
 ## Results and CPU time
 
-RESULTS
+Part 4 of the ramp was run at the three corners in one command, two at a time (`signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss,ff --at part=4 -j 2`, schematic), and part 8 at ss on its own (`signoff sim signoff/ardent_pipe.toml ramp --corner ss --at part=8`). The model was never fitted to the ramp's codes.
+
+| Part, corner | Transistor codes | Model codes | model_error_lsb | Transistor run | Characterisation (block, timing, noise) |
+|---|---|---|---|---|---|
+| 4, tt | 62 556 193 688 325 817 456 934 | 61 556 193 688 325 817 457 934 | 1 | 320 s | 27.1 + 38.5 + 13.6 s |
+| 4, ss | 68 555 198 685 327 814 457 928 | 68 555 198 684 327 814 457 928 | 1 | 274 s | 35.4 + 37.1 + 14.0 s |
+| 4, ff | 55 556 188 690 321 823 455 940 | 54 555 188 690 321 824 455 940 | 1 | 286 s | 21.3 + 39.1 + 13.5 s |
+| 8, ss | 131 618 260 747 390 877 520 990 | 131 618 260 747 390 877 520 990 | 0 | 210 s | 18.8 + 32.0 + 13.4 s |
+
+Part 8 releases rst_n at 30 ns, and the model was given the same release, so both first sample at 130 ns. The remaining differences of 1 LSB sit where a level lands close to a code boundary, within the noise-free model's own rounding. The times are ngspice's elapsed time for the transistor run and the characterisation's own wall time per deck, with two single-thread simulations on the machine. Alone at one corner through a scratch configuration that runs only the characterisation (`signoff sim` with a command bench of `python3 scripts/characterise.py`), it took 63.8 s of CPU at ss and 73.1 s at ff (both at once, `-j 2`) and 82.2 s at tt beside a ramp part. That is over the 60 s we aimed for at ss. The timing deck costs most: about 24 s of its 35 to 40 s go into expanding and parsing the two sequencers, two residue cores and the clock generator before the transient starts.
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| coarse_step_1_v | 0.40001 | 0.40593 | 0.39332 |
+| backend_step_1_v | 0.19276 | 0.19588 | 0.18786 |
+| amp_gain | 8.341 | 7.860 | 7.355 |
+| amp_c2, amp_c3 | -0.64, 17.1 | -1.12, 26.0 | -0.54, 17.8 |
+| amp_offset_v, coarse_offset_v, backend_offset_v | -0.016, -0.126, +0.057 mV | -0.021, -0.149, -0.402 mV | -0.016, -0.020, +0.047 mV |
+| input_noise_v, coarse_noise_v, backend_noise_v | 93, 274, 301 uV | 82, 252, 272 uV | 112, 320, 355 uV |
+| coarse_ns, amp_ns, backend_ns, handover_wait_ns | 8.16, 7.22, 8.78, 8.04 | 10.45, 13.32, 11.74, 12.43 | 6.79, 3.94, 6.98, 6.27 |
+
+The supply and temperature override was checked at the ss process with 1.80 V and 25 C in place of the corner's 1.71 V and 0 C (a scratch configuration whose bench is `python3 scripts/characterise.py --vdd 1.8 --temp 25`). The copied header then held `.param vdd=1.8` and `.temp 25`, the gain rose from 7.860 to 8.384, the amplifier's done time fell from 13.32 to 8.74 ns and coarse_ns from 10.45 to 9.63 ns, while the coarse plate stayed at 1281 to 1284 fF, as a capacitance should.
+
+Two fixed-seed mismatch samples at tt (`--samples 2` on the same scratch configuration, 75 and 85 s of CPU) gave their own offsets: amplifier +1.09 and +1.34 mV, coarse comparator +0.69 and +3.09 mV, backend comparator -2.56 and -1.33 mV, gain 8.28 and 8.38. The ramp has no mismatch row, so the agreement was not checked under mismatch.
+
+The sampling switches leave less than 0.1 mV of error at the staircase inputs at every corner, so the model takes the held input as the input.
 
 ## Failures met
 
