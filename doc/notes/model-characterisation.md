@@ -27,7 +27,7 @@ Part 4 of the ramp was run at the three corners in one command, two at a time (`
 | 4, ff | 55 556 188 690 321 823 455 940 | 54 555 188 690 321 824 455 940 | 1 | 286 s | 21.3 + 39.1 + 13.5 s |
 | 8, ss | 131 618 260 747 390 877 520 990 | 131 618 260 747 390 877 520 990 | 0 | 210 s | 18.8 + 32.0 + 13.4 s |
 
-Part 8 releases rst_n at 30 ns, and the model was given the same release, so both first sample at 130 ns. The remaining differences of 1 LSB sit where a level lands close to a code boundary, within the noise-free model's own rounding. The times are ngspice's elapsed time for the transistor run and the characterisation's own wall time per deck, with two single-thread simulations on the machine. Alone at one corner through a scratch configuration that runs only the characterisation (`signoff sim` with a command bench of `python3 scripts/characterise.py`), it took 63.8 s of CPU at ss and 73.1 s at ff (both at once, `-j 2`) and 82.2 s at tt beside a ramp part. That is over the 60 s we aimed for at ss. The timing deck costs most: about 24 s of its 35 to 40 s go into expanding and parsing the two sequencers, two residue cores and the clock generator before the transient starts.
+Part 8 releases rst_n at 30 ns, and the model was given the same release, so both first sample at 130 ns. The model's equations were not changed, and the differences of 1 LSB were not traced further. The times are ngspice's elapsed time for the transistor run and the characterisation's own wall time per deck, with two single-thread simulations on the machine. Alone at one corner through a scratch configuration that runs only the characterisation (`signoff sim` with a command bench of `python3 scripts/characterise.py`), it took 63.8 s of CPU at ss and 73.1 s at ff (both at once, `-j 2`) and 82.2 s at tt beside a ramp part. That is over the 60 s we aimed for at ss. The timing deck costs most: about 24 s of its 35 to 40 s go into expanding and parsing the two sequencers, two residue cores and the clock generator before the transient starts.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
