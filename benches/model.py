@@ -96,6 +96,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (cd.BenchError, mr.ModelError, sp.SpectrumError, we.EstimatorError, mf.FigureError, ch.CharacterisationError) as error:
+    except (cd.BenchError, mr.ModelError, sp.SpectrumError, we.EstimatorError, mf.FigureError, ch.CharacteriseError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,7 +10,8 @@ The flow repairs at two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95
 |---|---|---|
 | `clk` | 50 ns | 20 MS/s |
 | `done` | clock of 50 ns, rising at 40 ns | Rises 10 ns before the clk edge that reads its entry, so every done-to-clk path is an ordinary setup check with a 10 ns window and both trees counted |
-| `parity`, `r`, `b` | against `done`: max 49.5 ns, min 5 ns | Stable from 0.5 ns before `done` to 5 ns after it |
+| `b` | against `done`: max 49.5 ns, min 5 ns | Stable from 0.5 ns before `done` to 5 ns after it |
+| `parity`, `r` | against `done`: max 45 ns, min 5 ns | Held by the coarse hold bank from one handover to the next, and `done` comes only after the amplifier and six backend trials (about 11 ns at ff) |
 | `rst_sync_n` | against the falling `clk` edge: max 5 ns, min 0.5 ns | Leaves the synchroniser in clock_gen on a falling edge, so recovery and removal are timed at both clocks |
 | `trim`, `test_mode` | against `clk`: 0 ns, hold dropped | Static. They keep a one-period setup bound. Hold is dropped because a trim word caught while it changes is compared again on the next edge |
 | outputs | against `clk`: max 10 ns, min 0 ns, 10 fF | Read on the next rising edge outside the block |
@@ -36,7 +37,7 @@ At the slow corner the done-to-clk paths meet the 10 ns window with 0.681 ns to 
 
 **Ripple adders in the window.** The first run, with the platform's defaults, missed setup by 3.75 ns at the slow corner on the done-to-clk paths (from an entry through the weighting to `code`). The platform maps adders onto full-adder cells, which ripple through the partial-product tree and the final sum. With `ADDER_MAP_FILE` empty, ABC builds the adders with a Kogge-Stone carry tree, and the miss at the floorplan (wire-load estimates) fell from 5.6 to 1.4 ns. With `SWAP_ARITH_OPERATORS = 1` and `OPENROAD_HIERARCHICAL = 1` the resizer also swaps the multiplier for a faster architecture, and the window then held at the floorplan and after the route (0.681 ns). Two other trials made it worse at the floorplan and were dropped: Yosys's Booth multiplier (`-booth`, 2.2 ns short) and an RTL form that takes the offset of B out of the product, B * scale + (1024 - 32 * scale) in one sum (2.4 ns short).
 
-**Capture of the raw bits.** Open, as above. The select of the entry mux cannot be made faster by the flow. A fix in the logic would keep `parity` out of the data path of the entry flops, for example with one latch-based clock gate for each entry on `done`, so that the raw bits go straight to the flop inputs and `parity` only to the two gates. That adds the gate's delay to the done tree, which the done-to-clk window must absorb.
+**Capture of the raw bits.** The select of the entry mux cannot be made faster by the flow, and the first constraints gave `parity` and `r` the same 0.5 ns before `done` as the backend bits. That was tighter than the converter needs. The coarse hold bank holds `r` and `parity` from one handover to the next, and `done` comes only after the amplifier and all six backend trials, so `parity` and `r` are now constrained from 5 ns before `done`, with the backend bits still at 0.5 ns. The logic is unchanged. The rerun (`SIGNOFF_DIR=/tmp/flowrun bash flow/run_flow.sh`, HOME empty, same RTL and flow files) gave setup slack 0.070 ns at the slow corner and 0.419 ns at the fast one, hold slack 0.917 and 0.275 ns, and no route violation.
 
 **ABC's clock period.** The stock flow reads the delay target for ABC from the first `-period` word of the SDC, which here is `$period`, so ABC maps without a target. A trial with `ABC_CLOCK_PERIOD_IN_PS = 5000` gave the same slack at the floorplan, so we left it.
 
