@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and calculation before any circuit was drawn. Each row below is a fault that the review could show with a concrete case, the fix that went into the design, and where the fix is exercised. "Later" means the part that covers the fault is not built yet and stands in ``signoff/pending``.
+The plan was reviewed by reading and calculation before any circuit was drawn. Each row below is a fault that the review could show with a concrete case, the fix that went into the design, and where the fix is exercised.
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed by reading and calculation before any circuit was drawn. E
      - ``rst_n`` rising inside the logic's recovery window lets the analog side sample at one edge while the logic leaves reset one edge later, so every code is read one period off. After reset there is no amplifier or backend done, so the interlocks either block the first handover or sample an untracked array.
      - Breaks the fixed two-period delay
      - One reset synchroniser on falling ``clk`` edges on both sides. Reset puts the interlocks in their post-done state with tracking on. A sample parity travels with the raw code and picks the buffer entry, and ``valid`` comes only from a written entry.
-     - Ramp parts start from reset and count their first conversion. Logic bench cases for reset release at each clock phase come later.
+     - Ramp parts start from reset and count their first conversion. The logic bench releases reset at twelve phases of ``clk`` (``logic_bench`` row).
    * - 3
      - At a gain of 8.96 the backend covers 44.6 mV of residue, not 50 mV. A linear sum of the error terms (25 + 10 + 6 + 2 + 2 mV) times 8.96 is 403 mV, and a noisy last coarse decision adds 4 mV, so the backend clips by up to 3 LSB beside coarse transitions.
      - Margin
      - Budget held at the highest gain with random terms in root sum square: coarse offset 8 mV and amplifier offset 5 mV (3 sigma) give 12.4 mV against 19.6 mV.
-     - Model figure of the overrange margin at +-3 sigma (later); residue gain under mismatch.
+     - ``overrange_high`` and ``overrange_low`` rows at 3 sigma over eight samples; the model bench prints the margin of each sample it characterises; residue gain under mismatch.
    * - 4
      - A weak-inversion amplifier's g_m/I moves 31 % between 0 and 85 C. With one trim a 12 % gain change leaves a sawtooth that takes SNDR to about 50 dB. 55 dB allows about 5.8 % drift and 58 dB about 3 %.
      - Blocks the SNDR row
      - Gain drift at most 5 % over supply and temperature at one process. The SNDR bench trims at the corner's process, 1.80 V and 25 C, then converts at the corner.
-     - Model bench, sndr row (later); residue gain printed at tt, ss and ff now.
+     - Model bench, ``sndr`` and ``sndr_mismatch`` rows. At ss the gain still drifts by 6.1 %, and SNDR misses (listed in ``signoff/pending``).
    * - 5
      - A backend done that lands after the next coarse done lets the hold bank change 0.3 ns after ``done`` while the capture flops still see the old strobe, so the code takes the next sample's coarse bits (32 LSB off). An amplifier that never crosses its threshold stops conversion while ``valid`` stays high.
      - Blocks every row at that corner
      - Handover waits until 5 ns after the previous backend done. The amplifier's done has a timeout. ``valid`` comes only from written entries.
-     - Ramp ``handover_margin_ns`` and latency at every corner. Logic bench case with a missing ``done`` (later).
+     - Ramp ``handover_margin_ns`` and latency at every corner. Logic bench cases with a missing ``done``, which must drop ``valid`` and never repeat a code.
    * - 6
      - With 8 fF units the array is 256 fF per side. The amplifier input pair (about 57 fF) and the comparator and switch (about 25 fF) leave an attenuation of 0.77 instead of 0.889: a 43 mV coarse step and a full scale of 1.38 to 1.52 Vpp.
      - Blocks the full scale and the function rows
@@ -46,7 +46,7 @@ The plan was reviewed by reading and calculation before any circuit was drawn. E
      - With D = W(R - 16) + B + 480 and W trimmed to 4G, one output step is 50 mV/W. At G = 8.96 the code clips at +-714 mV and a -0.5 dBFS tone gives 33 dB.
      - Blocks the SNDR row and full scale
      - D = 512 + 32(R - 16) + (B - 32)32/W, with 2048/W from a sequential divider whenever ``trim`` changes.
-     - Output logic as built (``rtl/output_logic.sv``); model bench at a high-gain corner and logic bench across the trim range (later).
+     - Output logic as built (``rtl/output_logic.sv``); the logic bench's gain and trim cases; the model bench, which trims a different word at every corner.
    * - 8
      - The amplifier inverts. Wired straight, every coarse code runs backwards (+20 mV gives 499, +30 mV gives 556).
      - Breaks conversion
@@ -61,7 +61,7 @@ The plan was reviewed by reading and calculation before any circuit was drawn. E
      - From the slow Liberty tables a ripple-carry weight datapath takes about 19 ns against a 10 ns window, a tree about 9.4 ns with derate.
      - Degrades setup slack
      - The smaller 7 by 12 bit product of finding 7 and a 10 ns done-to-clk constraint in the flow.
-     - Flow setup slack row (later).
+     - ``flow_setup_slack`` row, slow and fast corners with a 5 % derate.
    * - 11
      - The limits ask for 98 % of full scale but the plan said +-0.75 V, which would hide a short full scale. A uniform 24.9 mV pitch also falls into two narrow bands within the coarse step.
      - Minor
@@ -98,12 +98,12 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - The SNDR budget left out the output rounding. At a gain of 7.04 the backend step is 0.51 mV rms and rounding to 10 bits adds 0.45 mV rms, so 5 % of gain drift gives 54.4 dB.
      - Blocks the SNDR row
      - Gain drift at most 3 % over supply and temperature at each process corner, which leaves about 55.7 dB.
-     - ``make drift`` (recorded in the residue notes); the SNDR row of the model, which is not built yet.
+     - ``make drift`` (recorded in the residue notes); ``sndr`` and ``sndr_mismatch`` rows of the model bench, which trims at 1.80 V and 25 C and converts at the corner.
    * - 15
      - Separate reset synchronisers for the analog control and the output logic may leave reset on different falling edges. The logic then reads the other parity's entry and every code comes one period early with ``valid`` high.
      - Breaks the two-period delay
      - One synchroniser in ``clock_gen``, whose output resets both the analog control and the output logic. ``rst_n`` may be released at any time.
-     - Ramp part 8, which releases ``rst_n`` on a rising ``clk`` edge and counts its first conversion; the cosim smoke deck checks the first eight samples after reset. Logic bench cases at every phase come with the logic bench.
+     - Ramp part 8, which releases ``rst_n`` on a rising ``clk`` edge and counts its first conversion; the cosim smoke deck checks the first eight samples after reset; the logic bench's reset cases at twelve phases of ``clk``.
    * - 16
      - The residue gain was a point on three different curves picked by a timer. With done held off, tt settled at 11.3, ss still rose at 38 ns and ff peaked at 8.2 and fell to 7.6, so the timer gave 8.09, 5.69 and 7.40.
      - Blocks the residue gain and corner rows
@@ -123,7 +123,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - A locked row without samples runs without mismatch, so the model's characterisation would find zero offsets and equal units and print a margin of +19 mV where the sampled row reads about 0.
      - Hides array and offset errors from the SNDR row
      - A row of our own on the model's SNDR with eight samples at every corner.
-     - Comes with the model, which is not built yet (listed in ``signoff/pending``).
+     - ``sndr_mismatch`` row: eight samples at every corner, each characterised on its own.
    * - 20
      - A flow report's power uses Liberty tables and another activity than the converter's.
      - Would misstate power

@@ -334,10 +334,22 @@ proc route {outside nearest local} {
         if {[lindex $stub 0] eq "bclk"} {set axis [lindex $stub 1]}
     }
     if {$axis eq ""} {error "no tail gate in the comparator row"}
-    foreach {left right offset} {pn pp 1.2 ln lp 2.4 lnb lpb 3.6} {
+    global comparator_axis
+    set comparator_axis $axis
+    foreach {left right offset} {pn pp 1.2 ln lp 2.4} {
         dict set trunks $left [expr {$axis - $offset}]
         dict set trunks $right [expr {$axis + $offset}]
     }
+
+    # the buffer nodes link beside their buffers at the ends of the rows
+    set xs [lsort -real [lmap stub [dict get $stubs comparator_n:below] {
+        if {[lindex $stub 0] ne "lnb"} continue
+        lindex $stub 1
+    }]]
+    if {$xs eq ""} {error "no buffer stub in the comparator row"}
+    set offset [expr {$axis - [lindex $xs 0]}]
+    dict set trunks lnb [expr {$axis - $offset}]
+    dict set trunks lpb [expr {$axis + $offset}]
 
     # links closer than 1 um to another are moved along
     set placed {}
@@ -379,13 +391,33 @@ proc route {outside nearest local} {
             set xs [lmap stub $list {expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]}}]
             if {[llength $xs]} {dict set extent $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]}
         }
+        # In the comparator's mirrored rows the two nets of a linked pair already run
+        # about equal lengths, and joining their spans would run both over the whole row,
+        # so the shorter one is only lengthened away from the axis.
+        global comparator_axis
         foreach pair $pairs {
             lassign $pair a b
             if {[dict exists $extent $a] && [dict exists $extent $b]} {
                 lassign [dict get $extent $a] a1 a2
                 lassign [dict get $extent $b] b1 b2
-                dict set extent $a [list [expr {min($a1,$b1)}] [expr {max($a2,$b2)}]]
-                dict set extent $b [dict get $extent $a]
+                set mirrored [expr {[string match comparator* $channel] && $a in $local
+                                    && ($a1 + $a2 < 2 * $comparator_axis) != ($b1 + $b2 < 2 * $comparator_axis)}]
+                if {!$mirrored} {
+                    dict set extent $a [list [expr {min($a1,$b1)}] [expr {max($a2,$b2)}]]
+                    dict set extent $b [dict get $extent $a]
+                    continue
+                }
+                set extra [expr {($a2 - $a1) - ($b2 - $b1)}]
+                foreach net [list $b $a] sign {1 -1} {
+                    set grow [expr {$sign * $extra}]
+                    if {$grow <= 0} continue
+                    lassign [dict get $extent $net] x1 x2
+                    if {$x1 + $x2 < 2 * $comparator_axis} {
+                        dict set extent $net [list [expr {$x1 - $grow}] $x2]
+                    } else {
+                        dict set extent $net [list $x1 [expr {$x2 + $grow}]]
+                    }
+                }
             }
         }
         set k 0
@@ -642,8 +674,8 @@ row amplifier_p {
 # backend comparator nfets, mirrored about the tail, its input pair in common centroid with
 # dummies; a latch is as unbalanced as the capacitance on its two halves
 row comparator_n {
-    {XMo2n n 0.84 0.15 lnb vss boutn vss}
-    {XMo1n n 0.42 0.15 ln vss lnb vss}
+    {XMo2n n 2.52 0.15 lnb vss boutn vss}
+    {XMo1n n 0.84 0.15 ln vss lnb vss}
     {XMc3 n 3 0.3 lp pn ln vss}
     {XMdc_1 n 5 0.35 vss vss vss vss}
     {XMc1_1 n 5 0.35 btp tail pn vss}
@@ -653,22 +685,22 @@ row comparator_n {
     {XMc1_2 n 5 0.35 btp tail pn vss}
     {XMdc_2 n 5 0.35 vss vss vss vss}
     {XMc4 n 3 0.3 ln pp lp vss}
-    {XMo3n n 0.42 0.15 lp vss lpb vss}
-    {XMo4n n 0.84 0.15 lpb vss boutp vss}
+    {XMo3n n 0.84 0.15 lp vss lpb vss}
+    {XMo4n n 2.52 0.15 lpb vss boutp vss}
 }
 
 # the same, pfets, mirrored in the same way
 row comparator_p {
-    {XMo2p p 1.68 0.15 lnb vdd boutn vdd}
-    {XMo1p p 0.84 0.15 ln vdd lnb vdd}
+    {XMo2p p 5.04 0.15 lnb vdd boutn vdd}
+    {XMo1p p 1.68 0.15 ln vdd lnb vdd}
     {XMc9 p 1.5 0.15 bclk vdd pn vdd}
     {XMc7 p 1.5 0.15 bclk vdd ln vdd}
     {XMc5 p 3 0.3 lp vdd ln vdd}
     {XMc6 p 3 0.3 ln vdd lp vdd}
     {XMc8 p 1.5 0.15 bclk vdd lp vdd}
     {XMc10 p 1.5 0.15 bclk vdd pp vdd}
-    {XMo3p p 0.84 0.15 lp vdd lpb vdd}
-    {XMo4p p 1.68 0.15 lpb vdd boutp vdd}
+    {XMo3p p 1.68 0.15 lp vdd lpb vdd}
+    {XMo4p p 5.04 0.15 lpb vdd boutp vdd}
 }
 
 set ports {cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss}

@@ -28,7 +28,7 @@ EDGE_NS = 0.05
 SAMPLE_NS = 5.0
 COARSE_EDGE_SPACING_NS = 1.5
 COARSE_RAMP_V = 0.016
-BACKEND_RAMP_V = 0.024
+BACKEND_RAMP_V = 0.096
 RAMP_DECISIONS = 40
 RAMP_PERIOD_NS = 1.0
 RAMP_HIGH_NS = 0.5
@@ -36,9 +36,11 @@ TRACK_NS = 3.0
 AMP_WINDOW_NS = 20.0
 RESET_NS = 5.5
 BACKEND_EDGE_SPACING_NS = 1.2
-# The injection capacitors load each backend plate by about 0.1 %, the same for the amplified
-# residue and the backend steps, so their ratio, which sets the code, does not see them.
-INJECTION_F = 0.5e-15
+# The injection capacitors load each backend plate by about 0.5 %, the same for the amplified
+# residue and the backend steps, so their ratio, which sets the code, does not see them. The
+# ramp is wide because it starts from the held output of the zero-residue handover, which
+# carries the amplifier's offset times the gain (up to about 80 mV at 3 sigma).
+INJECTION_F = 2e-15
 BACKEND_PLATE_F = 400e-15
 
 # schedule of the timing transient, in ns

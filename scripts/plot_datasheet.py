@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a finished sign-off run: ramp code error and residue transfer.
+"""Datasheet plots from a finished sign-off run: ramp code error, residue transfer and the model's spectrum.
 
 Reads build/signoff/ardent_pipe/spec/ and writes PNG files under doc/img/."""
 import glob
@@ -74,6 +74,43 @@ def plot_residue(spec, out):
     figure.savefig(out)
 
 
+def worst_model_corner(spec):
+    """The corner whose model run printed the lowest SNDR, without mismatch."""
+    worst = None
+    for corner in ("tt", "ss", "ff"):
+        path = os.path.join(spec, "model", corner, "command.log")
+        if not os.path.exists(path):
+            continue
+        for line in open(path):
+            if line.startswith("sndr_db = "):
+                value = float(line.split("=")[1])
+                if worst is None or value < worst[1]:
+                    worst = (corner, value)
+    return worst
+
+
+def plot_spectrum(spec, out):
+    worst = worst_model_corner(spec)
+    if worst is None:
+        raise FileNotFoundError(f"no model run in {spec}")
+    corner, sndr = worst
+    codes = np.loadtxt(os.path.join(spec, "model", corner, "tone_outputs.txt"), ndmin=2)[:, 1]
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    # full scale is a sine of 512 codes peak, whose bin holds (512 N / 2)^2
+    full_scale = (512 * len(codes) / 2) ** 2
+    level = 10 * np.log10(np.maximum(power, 1e-12) / full_scale)
+    frequency = np.arange(len(level)) * 20.0 / len(codes)
+    figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    axis.plot(frequency[1:], level[1:], linewidth=0.8)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("power (dBFS)")
+    axis.set_ylim(-130, 5)
+    axis.set_title(f"Model, 2 MHz at -0.5 dBFS, {corner}, SNDR {sndr:.1f} dB, {len(codes)} samples")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     spec = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ardent_pipe/spec"
     if not os.path.isdir(spec):
@@ -82,6 +119,7 @@ def main():
     os.makedirs("doc/img", exist_ok=True)
     plot_ramp(spec, "doc/img/ramp_code_error.png")
     plot_residue(spec, "doc/img/residue_transfer.png")
+    plot_spectrum(spec, "doc/img/model_spectrum.png")
     return 0
 
 

@@ -55,3 +55,14 @@ So the converter still simulates the schematic core, which is the drawn core's L
 ## The netlist that is simulated
 
 `signoff run signoff/residue_core.toml` simulates Magic's own netlist, in which every 1 um unit of the arrays is an instance of its own, 3360 in all. Merging the units that share both plates into one instance with `m` and `mult` equal to their count gave the same output to nine digits and ran a residue transient in 20 s instead of 27 s, in scratch runs. The converter's benches do not use it now.
+
+## Faster comparator buffers, and two more attempts
+
+A bench of the backend comparator alone (scratch deck: the core with its inputs held at vcm +-0.5 mV, amp low, bclk through 200 ohm, 8 fF on each output, ss at 1.71 V and 0 C) showed where the extracted comparator lost its time. From bclk rising to boutn falling it took 1.63 ns against 0.61 ns for the schematic, and 0.74 ns of that went into the first buffer, whose output lnb carried 29 fF. The pair balancing had run both lnb and lpb over the whole row, from the buffers at one end to those at the other, because each net of a pair was given the union of both spans. In the mirrored comparator rows the two nets already run equal lengths, so the linked nets there now keep their own spans, the shorter one lengthened away from the axis, and the lnb and lpb links stand beside the buffers. lnb fell to 12 fF and ln to 22 fF. The buffers were sized for the schematic's few femtofarads and are now twice (first stage) and three times (output stage) as wide, for the 40 fF of output wiring. The extracted comparator then decides in 0.97 ns at ss and 0.77 ns at tt (schematic 0.64 and 0.45 ns). Its offset is between -4 and -8 mV at the backend plates, as before.
+
+| Attempt | Core | Result |
+|---|---|---|
+| 4 | comparator as above, 840 units, 16 um done reference | residue bench on the extraction (`signoff sim signoff/residue_core.toml residue --corner tt,ss,ff`): gain 8.42, 7.19, 7.82, done 11.4, 19.2, 7.3 ns after handover. Ramp part 4 at ss with this extraction in the converter: the first backend done came 46 ns after its handover, the following handovers came twice in some periods, and no code was read |
+| 5 | 855 units, 16 um, then 8 um reference | extraction at 16 um: gain 8.53, 7.27, 7.92, so `residue_gain_drawn` is met. The schematic with the same values, which the converter simulates: 8.08, 7.11, 7.32 at 16 um and 7.94, 6.93, 7.19 at 8 um, so the schematic's gain at ss falls to the limit or below it. The behavioural model's characterisation also failed on the extraction, because its windows are set for the schematic's done times |
+
+The reference that the extraction needs (16 um) takes the schematic's gain at ss to 7.11, and the one the schematic needs (2.5 um) gives the extraction no done at ss. One netlist cannot serve both while the converter simulates the schematic, and the converter cannot take the extraction while its backend loop at ss takes 46 ns. The drawn core keeps the faster buffers and the shorter links, with the schematic's 2.5 um reference and 840 units, and the converter keeps the schematic. The rest of the backend loop on the extraction (bclk at 36 fF, boutp and boutn at 42 fF into the ready detector) was not traced further.
