@@ -15,3 +15,5 @@ The first trim used 8 inputs. With the comparators' noise the average of B(16) -
 | ff | 7.618 | 7.355 | 512 | 57.97 dB | 72.31 dB | 9.34 | 26.5 mV |
 
 The weight trims out the backend's own step as well as the gain, so what counts is the gain over the backend step. That ratio falls by 6.1 % at ss between 1.80 V, 25 C and 1.71 V, 0 C, and by 3.5 % at ff between 1.80 V, 25 C and 1.89 V, 85 C. The sawtooth that 6.1 % leaves on a +-25 mV residue is about 0.9 mV rms at the input, which alone takes SNDR to about 55 dB, so ss misses the specification's 55 dB. The cause is the residue core's drift over supply and temperature, listed as `residue_drift` with its attempts in the drift note. The sndr row at ss stays in `signoff/pending` with this figure.
+
+How much drift ss could carry follows from the same table. At tt the trim and the tone see the same gain, and the 59.1 dB there is about 0.60 mV rms of error from the two quantisations, noise and the amplifier's nonlinearity. At ss the total is 1.07 mV rms, so the drift's sawtooth is about 0.89 mV rms. 55 dB allows 0.95 mV rms in all, which leaves 0.74 mV for the sawtooth, or about 5.1 % of drift instead of 6.1 %. The drift is the residue core's, and the attempts on it are those of the drift note, so the sndr row is not given attempts of its own on the model, which reproduces what the blocks do. The model bench was not changed to reach the row.
