@@ -22,6 +22,7 @@ IDEAL_PARAMETERS = {
     "coarse_offset_v": 0.0, "coarse_noise_v": 0.0, "backend_offset_v": 0.0,
     "backend_noise_v": 0.0, "input_noise_v": 0.0,
     "coarse_ns": 12.0, "amp_ns": 10.0, "backend_ns": 10.0, "handover_wait_ns": 5.0,
+    "input_gain_error": 0.0, "input_c2": 0.0,
 }
 
 

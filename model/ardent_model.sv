@@ -24,7 +24,9 @@ module ardent_model (
     // Voltages are differential. The coarse steps are the top-plate moves of
     // trials 1 to 6, the backend steps those of backend trials 1 to 6, and the
     // amplifier maps a coarse residue x to gain (x - offset) + c2 (x - offset)^2
-    // + c3 (x - offset)^3 on the backend plates.
+    // + c3 (x - offset)^3 on the backend plates. The input path adds
+    // input_gain_error v + input_c2 v^2 to the held input v, which is what the
+    // top-plate load that does not scale with the array leaves near full scale.
     real coarse_step_v [1:6];
     real backend_step_v [1:6];
     real amp_gain;
@@ -40,11 +42,13 @@ module ardent_model (
     real amp_ns;
     real backend_ns;
     real handover_wait_ns;
+    real input_gain_error;
+    real input_c2;
 
     integer seed;
 
     // Parameter file
-    localparam int ParameterCount = 25;
+    localparam int ParameterCount = 27;
     string Names [ParameterCount];
 
     initial begin
@@ -94,6 +98,8 @@ module ardent_model (
         Names[22] = "amp_ns";
         Names[23] = "backend_ns";
         Names[24] = "handover_wait_ns";
+        Names[25] = "input_gain_error";
+        Names[26] = "input_c2";
 
         for (int at = 0; at < ParameterCount; at++) begin
             given[at] = 0;
@@ -144,6 +150,8 @@ module ardent_model (
         amp_ns           = values[22];
         backend_ns       = values[23];
         handover_wait_ns = values[24];
+        input_gain_error = values[25];
+        input_c2         = values[26];
     end
 
     // Fixed-seed Gaussian draw
@@ -275,7 +283,7 @@ module ardent_model (
         if (rst_sync_n) begin
             real held;
 
-            held = vin + gaussian(input_noise_v);
+            held = vin + input_gain_error * vin + input_c2 * vin * vin + gaussian(input_noise_v);
             fork
                 convert($realtime, held, ~parity_now, test_mode, force_code);
             join_none

@@ -17,6 +17,11 @@ COARSE_IDEAL_V = [0.4, 0.2, 0.1, 0.05, 0.025, 0.025]
 BACKEND_IDEAL_V = [0.2, 0.1, 0.05, 0.025, 0.0125, 0.00625]
 BACKEND_SWITCHED_TRIALS = 5
 STAIRCASE_V = [-0.045, 0.045, -0.0225, 0.0225, 0.0]
+# Inputs near the ends of the range with the trial bits that bring them to a zero residue
+# (R = 1 and R = 31), trial 1 first; a 1 lowers the differential plate by its step.
+EXTREMES = [(-0.75, (0, 0, 0, 0, 0, 1)), (0.75, (1, 1, 1, 1, 1, 0))]
+EXTREME_TRACK_NS = 3.0
+EXTREME_SETTLE_NS = 1.5
 SETTLE_AFTER_DONE = 0.5e-9
 READ_BEFORE_EDGE = 0.05e-9
 RESOLVED_V = 0.1
@@ -54,7 +59,7 @@ PARAMETER_NAMES = ([f"coarse_step_{trial}_v" for trial in range(1, 7)]
                    + [f"backend_step_{trial}_v" for trial in range(1, 7)]
                    + ["amp_gain", "amp_offset_v", "amp_c2", "amp_c3", "coarse_offset_v", "coarse_noise_v",
                       "backend_offset_v", "backend_noise_v", "input_noise_v", "coarse_ns", "amp_ns",
-                      "backend_ns", "handover_wait_ns"])
+                      "backend_ns", "handover_wait_ns", "input_gain_error", "input_c2"])
 
 
 class CharacteriseError(Exception):
@@ -161,7 +166,21 @@ def block_schedule():
     schedule["backend_release"] = at
     schedule["backend_ramp_start"] = at + 1.0
     schedule["backend_clock_start"] = at + 1.5
-    schedule["stop"] = schedule["backend_ramp_start"] + RAMP_DECISIONS * RAMP_PERIOD_NS + 1.0
+    at = schedule["backend_ramp_start"] + RAMP_DECISIONS * RAMP_PERIOD_NS + 1.0
+    schedule["backend_ramp_stop"] = at
+
+    # the amplifier idles again, as it does during a coarse conversion
+    schedule["amp_idle"] = at
+    extremes = []
+    for level, bits in EXTREMES:
+        sample = at + EXTREME_TRACK_NS
+        trials = sample + 0.5
+        read = trials + EXTREME_SETTLE_NS
+        extremes.append({"level": level, "bits": bits, "track": at, "sample": sample, "trials": trials,
+                         "read": read, "clear": read + 0.2})
+        at = read + 0.5
+    schedule["extremes"] = extremes
+    schedule["stop"] = at
     return schedule
 
 
@@ -184,6 +203,9 @@ def block_deck(header, netlist, vdd):
         amp.to(step["handover"], high)
         if step["release"] is not None:
             amp.to(step["release"], 0.0)
+    amp.to(schedule["amp_idle"], 0.0)
+    for extreme in schedule["extremes"]:
+        track.to(extreme["track"], high).to(extreme["sample"], 0.0)
 
     # the input moves only while the switches are off, except for the comparator's ramp
     ramp_start = schedule["coarse_ramp_start"]
@@ -193,12 +215,18 @@ def block_deck(header, netlist, vdd):
     for step in schedule["handovers"]:
         source.to(change, step["level"])
         change = (step["release"] or 0.0) + 1.0
+    for extreme in schedule["extremes"]:
+        source.to(extreme["track"], extreme["level"])
 
     coarse = {f"{side}{trial}": Pwl(0.0) for trial in range(1, 7) for side in ("dp", "dn")}
     for name, at in schedule["coarse_edges"]:
         coarse[name].to(at, high)
     for name in coarse:
         coarse[name].to(schedule["coarse_release"], 0.0)
+    for extreme in schedule["extremes"]:
+        for trial, bit in enumerate(extreme["bits"], start=1):
+            name = f"{'dp' if bit else 'dn'}{trial}"
+            coarse[name].to(extreme["trials"], high).to(extreme["clear"], 0.0)
     backend = {f"{side}{trial}": Pwl(0.0) for trial in range(1, BACKEND_SWITCHED_TRIALS + 1)
                for side in ("dp", "dn")}
     for name, at in schedule["backend_edges"]:
@@ -435,9 +463,17 @@ def block_figures(wave, schedule):
     figures["backend_step_6_v"] = steps[-1] / 2
 
     start = schedule["backend_ramp_start"] * ns
-    window = (times >= start) & (times <= schedule["stop"] * ns)
+    window = (times >= start) & (times <= schedule["backend_ramp_stop"] * ns)
     figures["backend_offset_v"] = comparator_trip(times[window], wave["bdiff"][window], wave["v(bclk)"][window],
                                                   wave["v(boutp)"][window], wave["v(boutn)"][window])
+
+    # error of the input path near the ends of the range, against the array's measured steps
+    steps = [figures[f"coarse_step_{trial}_v"] for trial in range(1, 7)]
+    errors = {}
+    for extreme in schedule["extremes"]:
+        expected = extreme["level"] - sum(step if bit else -step for step, bit in zip(steps, extreme["bits"]))
+        errors[extreme["level"]] = at(times, wave["cdiff"], extreme["read"] * ns) - expected
+    figures["input_gain_error"], figures["input_c2"] = input_error(errors)
 
     # operating points for the noise runs: the zero-residue handover and the comparator decisions
     last = schedule["handovers"][-1]
@@ -457,6 +493,21 @@ def block_figures(wave, schedule):
     diagnostics = {"sampling_error_v": sampling, "staircase_in_v": inputs, "staircase_out_v": outputs,
                    "done_ns": [delay / ns for delay in delays]}
     return figures, bias, diagnostics
+
+
+def input_error(errors):
+    """Linear and square terms of the input path's error e(v) = g v + c2 v^2, from the errors at
+    -V and +V, with e(0) = 0 since the steps are measured about a zero input."""
+    if len(errors) != 2:
+        raise CharacteriseError(f"input error needs two extremes, got {len(errors)}")
+    (low, error_low), (high, error_high) = sorted(errors.items())
+    if not (low < 0 < high and abs(low + high) < 1e-9):
+        raise CharacteriseError(f"input error extremes {low} and {high} are not symmetric about zero")
+    if not (np.isfinite(error_low) and np.isfinite(error_high)):
+        raise CharacteriseError("input error is not finite")
+    gain_error = (error_high - error_low) / (2 * high)
+    c2 = (error_high + error_low) / (2 * high * high)
+    return gain_error, c2
 
 
 def decision_window(times, clk, side_a, side_b, start):
@@ -737,7 +788,7 @@ def run_deck(workdir, name, text, timeout_s=900):
 
 
 def characterise(root, workdir, vdd=None, temp=None, log=None):
-    """All 25 block parameters at the corner of the signoff header, with vdd and temp overriding
+    """All 27 block parameters at the corner of the signoff header, with vdd and temp overriding
     its supply and temperature when given."""
     os.makedirs(workdir, exist_ok=True)
     header = corner_header(cd.environment("SIGNOFF_HEADER"), os.path.join(workdir, "corner_header.spice"),

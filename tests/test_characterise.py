@@ -238,3 +238,23 @@ def test_timing_figures_without_coarse_done_fail():
     wave["time"] = times
     with pytest.raises(ch.CharacteriseError):
         ch.timing_figures(wave, VDD)
+
+
+def test_input_error_known_terms_in_either_order():
+    # e(v) = 0.002 v + 0.004 v^2 at -0.75 and +0.75 V
+    errors = {-0.75: -0.0015 + 0.00225, 0.75: 0.0015 + 0.00225}
+    gain_error, c2 = ch.input_error(errors)
+    assert gain_error == pytest.approx(0.002)
+    assert c2 == pytest.approx(0.004)
+    swapped = {-0.75: errors[0.75], 0.75: errors[-0.75]}
+    assert ch.input_error(swapped)[0] == pytest.approx(-0.002)
+    assert ch.input_error(swapped)[1] == pytest.approx(0.004)
+
+
+def test_input_error_needs_two_symmetric_finite_points():
+    with pytest.raises(ch.CharacteriseError):
+        ch.input_error({0.75: 0.001})
+    with pytest.raises(ch.CharacteriseError):
+        ch.input_error({-0.5: 0.0, 0.75: 0.001})
+    with pytest.raises(ch.CharacteriseError):
+        ch.input_error({-0.75: float("nan"), 0.75: 0.001})

@@ -1,12 +1,12 @@
 # Characterisation of the behavioural model
 
-`scripts/characterise.py` gives the 25 block parameters of the behavioural model at one corner from three short ngspice decks, each on one thread in its own run folder. The decks include the signoff header and netlist. When the supply or temperature is overridden, a copy of the header with its `.param vdd` and `.temp` lines replaced is written into the run folder, and the run fails if either line is not found exactly once. The ramp bench calls it after the transistor run, and the model then converts the part's own eight levels with trim 512 and the part's own reset release.
+`scripts/characterise.py` gives the 27 block parameters of the behavioural model at one corner from three short ngspice decks, each on one thread in its own run folder. The decks include the signoff header and netlist. When the supply or temperature is overridden, a copy of the header with its `.param vdd` and `.temp` lines replaced is written into the run folder, and the run fails if either line is not found exactly once. The ramp bench calls it after the transistor run, and the model then converts the part's own eight levels with trim 512 and the part's own reset release.
 
 ## The runs
 
 | Deck | Circuit | Parameters |
 |---|---|---|
-| block, one transient | sampling switches, both coarse arrays, coarse comparator, residue core, both backend arrays, every array control on its own source | coarse steps, coarse offset, amplifier gain, offset, c2, c3 and done time, backend steps, backend offset |
+| block, one transient | sampling switches, both coarse arrays, coarse comparator, residue core, both backend arrays, every array control on its own source | coarse steps, coarse offset, amplifier gain, offset, c2, c3 and done time, backend steps, backend offset, the input path's error near full scale |
 | timing, one transient | coarse loop (switches, arrays, comparator, coarse sequencer, idle residue core), backend loop (residue core, backend arrays, backend sequencer), clock_gen alone | coarse_ns, backend_ns, handover_wait_ns |
 | noise, .op, .ac and three .noise | plate capacitance fixtures, amplifier, backend and coarse comparators held at operating points from the block transient | input_noise_v, coarse_noise_v, backend_noise_v |
 
@@ -52,3 +52,4 @@ The sampling switches leave less than 0.1 mV of error at the staircase inputs at
 - The clock_gen fixture first cleared its behavioural amplifier done and backend done at a fixed 28 ns. At ss with 1.80 V the delayed backend done had not come by then, so amp never fell and the second handover never came. They are now cleared only by amp falling, as in the blocks.
 - A `.noise` after the first one leaves its spectrum in plot noise3, not noise1, so each spectrum is written from its own plot.
 - Under mismatch, five of eight samples at ss failed with no backend trip (`signoff sim signoff/ardent_pipe.toml model --corner ss --samples 8`). The backend ramp starts from the held output of the zero-residue handover, which carries the amplifier's offset times the gain, and in those samples that put the whole +-24 mV ramp on one side of the comparator's trip (sample 1 ran from -31 to +13 mV, sample 3 from +12 to +51 mV). The ramp is now +-96 mV, through 2 fF instead of 0.5 fF so that the sources swing no further, and it resolves the trip to 2.4 mV at the backend plates, 0.3 mV at the input.
+- With all 24 ramp parts run once on commit 91f79d7 (`signoff sim signoff/ardent_pipe.toml ramp -j 5`, scratch clone, schematic), part 3 at tt gave model_error_lsb = 2, and every part at tt but part 8 put its first level 1 or 2 codes above the model. Those first levels are the ramp's most negative ones (-778 to -629 mV), and the transistors read them about 1.1 LSB higher than the model, while the levels near zero agreed. The steps were measured about a zero input, so the model had the array's steps right but not the path from the input to the residue near full scale. The block transient now ends with two more conversions after the amplifier has gone idle again: -0.75 V with the trials forced to R = 1 and +0.75 V with R = 31, each of which should leave a zero residue. The differences from the residue that the measured steps predict give e(v) = g v + c2 v^2, added to the held input in the model (`input_gain_error`, `input_c2`). At tt g came out at -0.28 % and c2 at -0.00025 per volt, which is +2.0 mV at -0.728 V. Part 3 at tt then agreed within 1 LSB, with the first level exact (`signoff sim signoff/ardent_pipe.toml ramp --corner tt --at part=3`, 7.5 minutes). The other parts were not rerun with it before the clean-clone CI run.
