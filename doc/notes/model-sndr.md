@@ -14,4 +14,4 @@ The first trim used 8 inputs. With the comparators' noise the average of B(16) -
 | ss | 8.384 | 7.860 | 684 | 53.98 dB | 64.91 dB | 8.67 | 24.3 mV |
 | ff | 7.618 | 7.355 | 512 | 57.97 dB | 72.31 dB | 9.34 | 26.5 mV |
 
-The weight trims out the backend's own step as well as the gain, so what counts is the gain over the backend step. That ratio falls by 6.1 % at ss between 1.80 V, 25 C and 1.71 V, 0 C, and by 3.5 % at ff between 1.80 V, 25 C and 1.89 V, 85 C. The sawtooth that 6.1 % leaves on a +-25 mV residue is about 0.9 mV rms at the input, which alone takes SNDR to about 55 dB, so ss misses the specification's 55 dB. The cause is the residue core's drift over supply and temperature, listed as `residue_drift` with its attempts in the drift note. The sndr row at ss stays in `signoff/pending` with this figure.
+The weight trims out the backend's own step as well as the gain, so what counts is the gain over the backend step. That ratio falls by 6.1 % at ss between 1.80 V, 25 C and 1.71 V, 0 C, and by 3.5 % at ff between 1.80 V, 25 C and 1.89 V, 85 C. The sawtooth that 6.1 % leaves on a +-25 mV residue is about 0.9 mV rms at the input, which alone takes SNDR to about 55 dB, so ss misses the specification's 55 dB. The cause is the residue core's drift over supply and temperature, listed as `residue_drift` with its attempts in the drift note. The sndr row at ss stays in `signoff/pending` with this figure. Alone the sawtooth estimate is optimistic, because the other ss errors add to it. With the ss tone gain scaled in a scratch run of the model, 55 dB comes at about 4.1 % of drift (the note "Residue amplifier: gain drift over supply and temperature", section "Attempts against the model's ss row").

@@ -135,3 +135,120 @@ temperature term from the poly resistor coefficients of the string. At ss the la
 cap leaves no room at 1.71 V, so there the drift can only fall by stopping earlier at
 1.80 and 1.89 V, and at ff by stopping later at 1.71 V without stopping earlier at
 1.89 V and 85 C.
+
+## Attempts against the model's ss row
+
+The model bench trims at 1.80 V and 25 C and converts at the corner, so its ss row sees the
+drift of the gain over the backend step between (1.80 V, 25 C) and (1.71 V, 0 C) at the ss
+process, and its ff row the drift between (1.80 V, 25 C) and (1.89 V, 85 C) at ff. Today's
+cell gives 6.15 % at ss and 3.41 % at ff on that measure. None of the attempts below was
+kept, and the cell is unchanged.
+
+### Two screens
+
+We screened with two scratch wrappers (not kept), both schematic, one ngspice thread a run,
+two runs at once.
+
+- Single handover: the functions of `scripts/residue_drift.py` (two-point gain at ±20 mV read
+  0.5 ns after done, done in ns after handover) at the four points of the two rows and at tt,
+  1.80 V, 25 C. About 35 s of wall time and 66 s of CPU time for the five points.
+- Repeated handovers: only the block transient of `scripts/characterise.py`, with the ss and
+  ff headers of a model bench run, at the same four points. It reads the gain from five
+  handovers 26 ns apart and divides it by the first backend step, as the model does. About
+  65 s of wall time for the four points.
+
+The second screen reproduces the model bench (6.15 % against 6.1 % at ss), and the first
+does not. In the repeated transient the pfet cascode bias gbp climbs by about 23 mV over five
+handovers at ss, 1.71 V, 0 C, because the switched cascode gate dumps its charge on it every
+cycle. gbr follows it through the string, so the reference grows and done comes earlier
+with every handover (13.59 to 13.19 ns today). A reference further below its threshold,
+or a tap closer to gbp, turns the same climb into a larger shift of done, which a
+single-handover screen never sees.
+
+### Tap position, reference size and resistor type
+
+Tap fractions are of vdd at tt. XRb1 stays 70 um. The gains are at (ss, 1.80 V, 25 C),
+(ss, 1.71 V, 0 C), (ff, 1.80 V, 25 C), (ff, 1.89 V, 85 C) and (tt, 1.80 V, 25 C), with done
+in ns after handover in parentheses, from the single-handover screen.
+
+| attempt | string (XRb2 / XRb4 / XRb3, um) and reference | gains (done) | ss drift | ff drift |
+|---|---|---|---|---|
+| today | 30 / 30 / 50 high-po, tap 0.44, 2.5/2.6 | 8.474 (9.01), 7.960 (13.71), 7.648 (5.75), 7.444 (4.07), 8.405 (7.41) | -6.06 % | -2.66 % |
+| 9 | 38 / 22 / 50, tap 0.40, 7/2.6 | 8.427 (8.47), 7.995 (13.59), 7.646 (5.33), 7.397 (3.73), 8.372 (6.85) | -5.13 % | -3.26 % |
+| 10 | 38 / 22 / 50, tap 0.40, 6/2.6 | 8.509 (9.05), 8.116 (14.95), 7.669 (5.61), 7.422 (3.85), 8.422 (7.29) | -4.63 % | -3.22 % |
+| 11 | 41 / 19 / 50, tap 0.38, 10/2.6 | 8.614 (9.63), 8.234 (15.99), 7.734 (5.95), 7.491 (4.07), 8.503 (7.71) | -4.41 % | -3.15 % |
+| 12 | 34 / 26 / 50, tap 0.42, 3.65/2.6 | 8.488 (9.03), 8.046 (14.43), 7.652 (5.67), 7.423 (3.93), 8.408 (7.33) | -5.21 % | -2.98 % |
+| 13 | 30 / 30 / 50, tap 0.44, 2.15/2.6 | 8.624 (10.17), 8.143 (15.77), 7.700 (6.41), 7.506 (4.43), 8.501 (8.31) | -5.58 % | -2.51 % |
+| 14 | 30 / 4.45 xhigh-po / 7.41 xhigh-po, 2.5/2.6 | 8.099 (6.59), 7.395 (8.67), 7.628 (5.39), 7.446 (4.11), 8.287 (6.25) | -8.70 % | -2.39 % |
+| 15 | 45 / 2.2 xhigh-po / 6.5 xhigh-po, 12/1 | 8.391 (8.41), 8.153 (15.53), 7.659 (6.27), no operating point, 8.411 (7.63) | -2.84 % | none |
+| 16 | 42 / 18 / 7.0 xhigh-po, 7.2/2.6 | 8.641 (9.77), 8.286 (16.09), 7.798 (7.11), 7.592 (4.77), 8.594 (8.69) | -4.11 % | -2.64 % |
+| 17 | as 16 with 8.5/2.6 | 8.582 (9.27), 8.190 (14.81), 7.786 (6.79), 7.582 (4.65), 8.560 (8.25) | -4.58 % | -2.63 % |
+| 18 | 44 / 16 / 7.0 xhigh-po, 11.3/2.6 | 8.699 (10.05), 8.333 (16.31), 7.845 (7.37), 7.646 (4.99), 8.644 (8.93) | -4.21 % | -2.55 % |
+
+The repeated-handover screen, drift of the gain over the backend step, with done at ss,
+1.71 V, 0 C for the first handover and the mean of the five:
+
+| attempt | ss drift | ff drift | ss done at 1.71 V 0 C, first / mean (ns) | ff done at 1.89 V 85 C, mean (ns) |
+|---|---|---|---|---|
+| today | -6.15 % | -3.41 % | 13.59 / 13.32 | 3.94 |
+| 10 | -4.77 % | -4.05 % | 14.82 / 13.70 | 3.53 |
+| 13 | -5.60 % | -3.11 % | 15.65 / 15.41 | 4.32 |
+| 16 | -4.44 % | -3.28 % | 15.97 / 14.43 | 4.30 |
+| 17 | -4.97 % | -3.34 % | 14.70 / 13.13 | 4.13 |
+| 19, as 17 with 0.8 pF on gbr (XCgbr 20 x 20) | -4.14 % | -4.15 % | 14.98 / 13.12 | 3.66 |
+| 20, gbr from its own divider (100 um high-po over 80 um high-po), XRb2 60 um from gbn to gbp, 2.5/2.6 | -6.01 % | -3.23 % | 15.55 / 14.72 | 4.31 |
+| 21, as 20 with 10 um xhigh-po under gbr, 4/2.6 | -7.41 % | -2.96 % | 12.79 / 11.55 | 4.70 |
+| 22, as 21 with 3/2.6 | -6.31 % | -2.53 % | 15.82 / 14.77 | 5.56 |
+| 23, as 21 with 8.5 um xhigh-po and 12/2.6 | -6.40 % | -3.22 % | 17.43 / 13.25 | 5.07 |
+| 24, as 21 with 9.2 um xhigh-po, 5/2.6 and 0.8 pF on gbr | -5.29 % | -3.63 % | 14.01 / 13.27 | 4.37 |
+
+Attempt 17 went through the model bench (`signoff sim signoff/ardent_pipe.toml model
+--corner tt,ss,ff --samples 0 -j 3`, 3.2 minutes of wall time, 6.8 CPU minutes): SNDR
+58.94 dB at tt, 54.14 dB at ss and 59.15 dB at ff. The ss gain went from 8.238 at 1.80 V,
+25 C to 7.819 at the corner (4.98 % over the backend step), and the ff gain from 7.625 to
+7.367 (3.34 %).
+
+What we learned:
+
+- With size changes alone the trade of attempts 1 to 3 stays. A lower tap, a different
+  length or a weaker reference moves ss and ff together, so every gain at ss (attempts 9 to
+  12) costs ff, and the one that helps both (13) spends the latency and still leaves 5.6 %.
+  A DC scan of the reference alone showed the same for lengths of 0.5 to 8 um, for an lvt
+  reference, for a long XMse in series and for gates taken from an nfet or pfet diode under
+  vdd or from a pfet and nfet diode stack. On a log scale the current ratio at ff was 0.65
+  to 0.8 of the ratio at ss for almost all of them, and the lower values came with too
+  little slope at ss. The exception was a 1/1 nfet diode under vdd with 300 um of high-po
+  below it and a 0.5/2.6 reference on its source, with ratios of 1.93 at ss and 1.43 at ff
+  (0.54). It adds two devices and was not run in a transient.
+- xhigh-po under the tap helps. It spreads ±15 % over the resistor corners against about
+  ±11 % for high-po and has almost no temperature coefficient where high-po gains
+  +540 ppm/K, so gbr sits higher at ss, lower at ff and falls when hot. At fixed ss latency
+  the ff reference is weaker, which is why attempts 16 and 17 hold ff where it was. XRb4
+  kept in high-po keeps gbr away from the short-piece problem below.
+- Short xhigh-po pieces are not safe. With 2.2 um (attempt 15) the operating point at ff,
+  1.89 V, 85 C came out with gbr at -149 V. The model's voltage coefficient lowers a short
+  body's resistance steeply with the voltage across it, and we think the solver found a
+  second, unphysical solution there. Pieces of 7 um and more converged at every point we
+  ran.
+- Widening XMsr does not stop done from creeping over handovers, and neither does a larger
+  XCgbr (attempt 19). The climb comes from gbp.
+- A divider of its own for gbr (attempts 20 to 23) ends the climb after the first handover,
+  but the first handover is then 1 to 4 ns later than the others, because the reference's
+  gate charge pulls the weaker tap down when it turns on. The residue bench sees only that
+  first handover. With xhigh-po under that tap the process shift is large enough that ss
+  is faster than ff (attempt 21), and at ss latency held ff improves to 2.53 % (attempt
+  22), but the 0.40 vdd tap is too high to give ss its slope, and the lower tap of attempt
+  23 needs a reference so wide that its first handover comes at 17.4 ns.
+- The model's ss row needs less drift than we thought. Scaling only the ss tone gain of the
+  attempt 17 run (a scratch call of the model with its trim and tone parameters, not
+  kept) gave 54.14 dB at 4.97 %, 54.68 dB at 4.5 %, 55.07 dB at 4.1 %, 55.32 dB at 3.9 %,
+  56.36 dB at 3 % and 58.61 dB at 0 %. So ss needs about 4 % on the repeated-handover
+  measure, with gbp's climb included, and no attempt gets there with ff and the ss latency
+  held. The best, attempt 16, is at 4.44 % with done 16 ns after the first handover.
+
+Attempt 24 lowered that tap to about 0.38 vdd with 0.8 pF on it, which brought the first
+handover within 0.8 ns of the mean but left 5.3 % at ss and 3.6 % at ff. We stopped there.
+The one lever we did not reach is gbp's climb itself (the cascode gate switch precharged
+from its own capacitor rather than from gbp), which moves every reference on the string.
+Any xhigh-po piece would also need a new resistor kind in the layout script, in pieces of
+7 um or more.
