@@ -201,6 +201,9 @@ The repeated-handover screen, drift of the gain over the backend step, with done
 | 22, as 21 with 3/2.6 | -6.31 % | -2.53 % | 15.82 / 14.77 | 5.56 |
 | 23, as 21 with 8.5 um xhigh-po and 12/2.6 | -6.40 % | -3.22 % | 17.43 / 13.25 | 5.07 |
 | 24, as 21 with 9.2 um xhigh-po, 5/2.6 and 0.8 pF on gbr | -5.29 % | -3.63 % | 14.01 / 13.27 | 4.37 |
+| 25, gbr on the source of a 1/1 nfet diode under vdd with 300 um high-po below it, XRb2 60 um from gbn to gbp, 2.1/2.6 | -2.85 % | -5.18 % | 12.02 / 11.91 | 2.75 |
+| 26, as 25 with 1.7/2.6 | -2.67 % | -4.86 % | 14.74 / 14.72 | 3.13 |
+| 27, as 26 with 44.5 um xhigh-po under the diode | -3.14 % | -4.81 % | 13.69 / 13.63 | 3.11 |
 
 Attempt 17 went through the model bench (`signoff sim signoff/ardent_pipe.toml model
 --corner tt,ss,ff --samples 0 -j 3`, 3.2 minutes of wall time, 6.8 CPU minutes): SNDR
@@ -244,11 +247,29 @@ What we learned:
   kept) gave 54.14 dB at 4.97 %, 54.68 dB at 4.5 %, 55.07 dB at 4.1 %, 55.32 dB at 3.9 %,
   56.36 dB at 3 % and 58.61 dB at 0 %. So ss needs about 4 % on the repeated-handover
   measure, with gbp's climb included, and no attempt gets there with ff and the ss latency
-  held. The best, attempt 16, is at 4.44 % with done 16 ns after the first handover.
+  held on the string tap. The best of those, attempt 16, is at 4.44 % with done 16 ns after
+  the first handover.
 
 Attempt 24 lowered that tap to about 0.38 vdd with 0.8 pF on it, which brought the first
-handover within 0.8 ns of the mean but left 5.3 % at ss and 3.6 % at ff. We stopped there.
-The one lever we did not reach is gbp's climb itself (the cascode gate switch precharged
-from its own capacitor rather than from gbp), which moves every reference on the string.
-Any xhigh-po piece would also need a new resistor kind in the layout script, in pieces of
-7 um or more.
+handover within 0.8 ns of the mean but left 5.3 % at ss and 3.6 % at ff.
+
+The diode reference of the DC scan (attempts 25 to 27) is the first that meets ss. Its
+gate follows vdd one for one less the diode's Vgs, so at ss it falls by 81 mV from
+(1.80 V, 25 C) to (1.71 V, 0 C), against 40 mV on the string tap, and the diode's low
+impedance holds it through every handover (done within 0.2 ns of the mean). Attempt 26
+gives 2.67 % at ss with done at 14.7 ns. But the same gate rises by 90 mV from (1.80 V,
+25 C) to (1.89 V, 85 C) at ff, because the diode's Vgs falls when hot, and both Vt of the
+diode and of the reference are low at ff, so done at ff comes after 4.7 and 3.1 ns. That
+gives 4.9 % at ff and a ff gain of 7.10 at 1.89 V and 85 C, too close to the 7.04 limit for
+the mismatch samples. xhigh-po under the diode (attempt 27) barely moves it, because the
+diode turns the resistor's process shift into a logarithm.
+
+We stopped there. Two things are left to try on the diode. A diode run near its
+zero-temperature-coefficient point holds its gate at ff. In a DC run a 0.42/0.5 nfet over
+50 um of high-po sat at 678 mV at tt at both 25 and 85 C, and moved by -60 mV at ss and
++60 mV at ff, but that gate is low enough that the reference would need an lvt device or a
+short channel. A divider from the diode's source to vss with xhigh-po at the bottom
+cancels the diode's process shift (a 90 um high-po over 31 um xhigh-po divider put the gate
+at 640 mV at both ss and ff), at the cost of part of the slope. Both add devices to the core
+and so to its layout, and any xhigh-po piece would need a new resistor kind in the layout
+script, in pieces of 7 um or more.
