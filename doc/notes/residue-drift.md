@@ -267,8 +267,10 @@ diode turns the resistor's process shift into a logarithm.
 We stopped there. Two things are left to try on the diode. A diode run near its
 zero-temperature-coefficient point holds its gate at ff. In a DC run a 0.42/0.5 nfet over
 50 um of high-po sat at 678 mV at tt at both 25 and 85 C, and moved by -60 mV at ss and
-+60 mV at ff, but that gate is low enough that the reference would need an lvt device or a
-short channel. A divider from the diode's source to vss with xhigh-po at the bottom
++60 mV at ff. On that gate a 5.1/2.6 lvt reference (DC only, XMse in series, sense at
+0.9 V) gives current ratios of 2.16 at ss and 1.40 at ff, against 1.58 and 1.35 today, but
+at 1.80 V and 25 C it is 2.1 times stronger at ff than at ss, against 1.4 today, so ff
+would stop far too early on its own. A divider from the diode's source to vss with xhigh-po at the bottom
 cancels the diode's process shift (a 90 um high-po over 31 um xhigh-po divider put the gate
 at 640 mV at both ss and ff), at the cost of part of the slope. Both add devices to the core
 and so to its layout, and any xhigh-po piece would need a new resistor kind in the layout
