@@ -17,39 +17,43 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit c9eeb59 on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (46.8 minutes on 8 cores, 272 CPU minutes; two other single-thread simulations ran beside it for its first ten minutes). The converter's figures are from the transistor-level schematics, simulated in ngspice. The residue core is drawn, but the converter still simulates its schematic, which has no wire estimates because it is the drawing's LVS reference, so the rows that the specification holds on the extracted core are judged on that schematic. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit d72c29c on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (71.7 minutes on 8 cores, 460 CPU minutes; four single-thread ramp simulations of an earlier scratch run finished beside it in its first minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the converter still simulates its schematic, which has no wire estimates because it is the drawing's LVS reference, so the rows that the specification holds on the extracted core are judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.13 | 0.64 | 1.04 | met |
-| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.9 | 36.7 | 18.2 | met |
-| Handover margin | at least 5 ns | 33.5 | 24.0 | 38.7 | met |
-| Residue gain | 7.04 to 8.96 | 8.39 | 7.91 | 7.43 | met (schematic) |
-| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | met (schematic) |
-| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.07 | 0.17 | 0.09 | met (schematic) |
-| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.016 | 0.000 | met |
-| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | met |
-| Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | met |
-| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.4 (25 C), 108.6 (85 C) | | | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.495 | | | met |
-| Drawn residue core: DRC, LVS | zero errors, match | pass | | | met |
-| Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | 8.85 | no done | 8.08 | open |
-| Model agreement, SNDR, logic bench and reset test, flow slack and violations | | | | | not built yet |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.22 | 0.64 | 1.04 | schematic | met |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.9 | 36.7 | 18.3 | schematic | met |
+| Handover margin | at least 5 ns | 33.5 | 24.0 | 38.7 | schematic | met |
+| Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
+| Residue gain | 7.04 to 8.96 | 8.39 | 7.91 | 7.43 | schematic | met |
+| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | schematic | met |
+| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.07 | 0.17 | 0.09 | schematic | met |
+| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.016 | 0.000 | schematic | met |
+| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | schematic | met |
+| Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | schematic | met |
+| SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.73 | 54.15 | 57.90 | model | open at ss |
+| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.31 to 58.92 | 52.17 to 55.17 | 56.62 to 59.36 | model | open at ss |
+| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.4 (25 C), 108.6 (85 C) | | | schematic | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.499 | | | schematic | met |
+| Output logic bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | | Icarus | met |
+| Output logic in the stock flow, slow and fast, 5 % derate | setup and hold slack at least 0, no route violation | 0.070 ns, 0.275 ns, 0 | | | OpenROAD | met |
+| Drawn residue core: DRC, LVS | zero errors, match | pass | | | layout | met |
+| Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | 8.85 | no done | 8.08 | extracted | open |
 
-Power is 0.381 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. The drawn core is 121,357 um2 and passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS in `signoff run signoff/residue_core.toml`, whose planted layout fault LVS catches. Simulated extracted, it gives no done at ss within its bench, and in the converter it slowed the backend comparator threefold and locked the sequencing up at ss, so it is not yet what the converter simulates (see the note on the drawn residue core). The amplifier's gain still depends on supply and temperature more than the plan allows, it has no flat plateau with done held low, and at the fast corner with 1.71 V and 85 C its gain falls below 7.04. All of these are listed in `signoff/pending`.
+Power is 0.385 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The four planted faults (two in cells, one of which moves the model's first coarse step, one in the logic and one in the layout script) were each caught. SNDR misses at ss because the residue gain drifts by about 6 % between the trim at 1.80 V and 25 C and the corner, where 55 dB needs about 4 %. The drawn core is 121,357 um2. Simulated extracted it gives no done at ss within its bench, and in the converter its backend loop at ss was too slow, so it is not yet what the converter simulates (see the note on the drawn residue core). The amplifier's gain has no flat plateau with done held low, and at the fast corner with 1.71 V and 85 C its gain fell below 7.04. All of these are listed in `signoff/pending`.
 
 ## Getting started
 
-The project needs the tools of this machine kind: ngspice 45 with XSPICE and `vlnggen`, Verilator, Yosys with `read_slang`, Icarus Verilog, Magic, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 with NumPy, and `signoff`, the project's sign-off tool. It runs twice: `signoff run signoff/residue_core.toml` checks the drawn residue core (DRC, LVS, extraction and its gain on the extracted netlist), and `signoff run signoff/ardent_pipe.toml` the whole converter. Only a last line of SIGNOFF PASS means a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine kind: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys with `read_slang`, OpenROAD-flow-scripts with the sky130hd platform (`FLOW_HOME`), Magic, KLayout, the SKY130 PDK under `PDK_ROOT` (sky130A), Python 3 with NumPy, and `signoff`, the project's sign-off tool. It runs twice: `signoff run signoff/residue_core.toml` checks the drawn residue core (DRC, LVS, extraction and its gain on the extracted netlist), and `signoff run signoff/ardent_pipe.toml` the whole converter, its model and its output logic. Only a last line of SIGNOFF PASS means a design is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all of the set-up and the work on a fresh machine:
 
 ```
-make demo    # the whole converter at tt on one part of the ramp: codes and latency
+make demo    # the whole converter at tt on one part of the ramp: codes, latency and the model beside it
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, and prints the code, the latency and the figures of that part. It took 4.4 minutes of one core on the clean clone of c9eeb59, after that clone's CI run had built its tools. `make test` is what CI runs (`.ci/run`), and took 46.8 minutes on 8 cores on a clean clone of c9eeb59 (272 CPU minutes), almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. It took 7.6 minutes of one core on the clean clone of d72c29c (local INL 1.35 LSB, the model within 1 LSB of every code), after that clone's CI run had built its tools. `make test` is what CI runs (`.ci/run`), and took 71.7 minutes on 8 cores on a clean clone of d72c29c (460 CPU minutes), almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run.
 
 ## Ports
 
@@ -74,8 +78,10 @@ The corrected code is D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded and clipped
 | `cells/` | one SPICE subcircuit per block, with the reason for each size beside the device |
 | `layout/` | the Magic script that draws the residue core from the kit's generators |
 | `rtl/` | the output logic and its single-vector wrapper for d_cosim |
-| `benches/` | the benches that `signoff` runs: ramp, residue, noise and power |
-| `scripts/` | deck writers, the figure code of the benches, the cosim build and synthesis |
+| `model/` | the behavioural model of the converter in real-number SystemVerilog, and its list-driven testbench |
+| `benches/` | the benches that `signoff` runs: ramp, residue, overrange, noise, power, model, and the output logic's bench and reset test |
+| `flow/` | the script and settings that take the output logic through the kit's stock OpenROAD flow |
+| `scripts/` | deck writers, the characterisation of the model, the figure code of the benches, the weight estimator, the cosim build and synthesis |
 | `tests/` | unit tests of the figure code, the cosim smoke deck, the ramp levels (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the converter's configuration, the drawn residue core's, the locked limits (an unchanged copy) and the pending list |
 | `doc/` | the datasheet (`doc/datasheet.md`), the design review, and a note for every design failure met (`doc/notes/`) |

@@ -2,40 +2,87 @@
 
 ardent-pipe converts a 1.6 Vpp differential input at 20 MS/s to a 10-bit code with a fixed delay of two clock periods. It is a two-stage SAR converter on SKY130 at 1.8 V. The first stage is a 5-bit coarse SAR with one redundant trial, the residue is amplified by 8 in a floating-inverter amplifier, and a 6-bit backend SAR with one bit of overrange resolves it. Both stages step their bits on comparator-ready, and the backend starts as soon as the amplifier reports done, so a conversion takes about 25 ns at the typical corner and the code waits only for the output register.
 
-Every figure here is from the transistor-level schematic, simulated in ngspice by `signoff`, unless it says otherwise. The blocks' schematics carry estimated wire loads, except the residue core's, which is drawn and whose schematic is its LVS reference. Only the section on its layout gives figures from an extracted netlist.
+Each figure says where it comes from. Schematic figures are transistor-level simulations in ngspice by `signoff`, with estimated wire loads on every block except the residue core, which is drawn and whose schematic is its LVS reference. Model figures come from the real-number SystemVerilog model in Icarus, with block parameters that the same bench simulates at the same corner. Only the section on the layout gives figures from an extracted netlist.
 
 ## Characteristics
 
-From `.ci/run` on a clean clone of commit c9eeb59 on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`; schematic, ngspice, with the residue core's schematic, see the section on its layout). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit d72c29c on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
-| Parameter | Condition | tt | ss | ff | Unit |
-|---|---|---|---|---|---|
-| Resolution | | 10 | | | bit |
-| Sample rate | | 20 | | | MS/s |
-| Full scale | differential | 1.6 | | | Vpp |
-| Latency, sampling edge to backend done | worst of 64 levels | 24.9 | 36.7 | 18.2 | ns |
-| Code delay | | 2 | | | clk periods |
-| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 24.0 | 38.7 | ns |
-| Amplifier idle before the next handover | shortest of 64 levels | 26.4 | 13.0 | 33.8 | ns |
-| Local INL over each 8-level part of the ramp | nominal trim | 2.13 | 0.64 | 1.04 | LSB |
-| Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV |
-| Residue gain | +-50 mV sweep | 8.39 | 7.91 | 7.43 | V/V |
-| Residue gain, 8 mismatch samples | least to greatest | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | V/V |
-| Residue INL | share of 800 mV | 0.07 | 0.17 | 0.09 | % |
-| Residue memory, +-40 mV then zero, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.000) | 0.016 (0.040) | 0.000 (0.000) | % |
-| Residue input offset | sample sigma of 8 mismatch samples | 3.2 | 3.2 | 3.2 | mV |
-| Amplifier handover to done | nominal (8 mismatch samples) | 7.4 (6.9 to 8.7) | 13.7 (12.7 to 17.3) | 4.0 (3.9 to 4.5) | ns |
-| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | mV |
-| Input-referred noise, estimate | 25 C / 85 C | 98.4 / 108.6 | | | uV rms |
-| Power, vdd and references and logic | 20 MS/s | 0.495 | | | mW |
+| Parameter | Condition | tt | ss | ff | Unit | Source |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 | | | bit | |
+| Sample rate | | 20 | | | MS/s | |
+| Full scale | differential | 1.6 | | | Vpp | |
+| Latency, sampling edge to backend done | worst of 64 levels | 24.9 | 36.7 | 18.3 | ns | schematic |
+| Code delay | | 2 | | | clk periods | schematic |
+| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 24.0 | 38.7 | ns | schematic |
+| Amplifier idle before the next handover | shortest of 64 levels | 26.4 | 13.0 | 33.8 | ns | schematic |
+| Local INL over each 8-level part of the ramp | nominal trim, worst part | 2.22 | 0.64 | 1.04 | LSB | schematic |
+| Model against transistors on the ramp | same trim, worst code | 1 | 1 | 1 | LSB | model, schematic |
+| Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV | schematic |
+| Residue gain | +-50 mV sweep | 8.39 | 7.91 | 7.43 | V/V | schematic |
+| Residue gain, 8 mismatch samples | least to greatest | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | V/V | schematic |
+| Residue INL | share of 800 mV | 0.07 | 0.17 | 0.09 | % | schematic |
+| Residue memory, +-40 mV then zero, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.000) | 0.016 (0.040) | 0.000 (0.000) | % | schematic |
+| Residue input offset | sample sigma of 8 mismatch samples | 3.2 | 3.2 | 3.2 | mV | schematic |
+| Amplifier handover to done | nominal (8 mismatch samples) | 7.4 (6.9 to 8.7) | 13.7 (12.7 to 17.3) | 4.0 (3.9 to 4.5) | ns | schematic |
+| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | mV | schematic |
+| SNDR, 2 MHz, -0.5 dBFS, after trim | nominal | 58.73 | 54.15 | 57.90 | dB | model |
+| SNDR, 8 mismatch samples | least to greatest | 58.31 to 58.92 | 52.17 to 55.17 | 56.62 to 59.36 | dB | model |
+| SFDR | nominal | 77.6 | 65.9 | 72.7 | dB | model |
+| ENOB | nominal | 9.46 | 8.70 | 9.33 | bit | model |
+| Trim word found by the estimator | nominal | 686 | 684 | 510 | | model |
+| Input-referred noise, estimate | 25 C / 85 C | 98.4 / 108.6 | | | uV rms | schematic |
+| Power, vdd and references and logic | 20 MS/s | 0.499 | | | mW | schematic |
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates (86.9 uV at 25 C), the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
+Power is 0.385 mW for the analog part (0.332 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. SNDR misses the specification's 55 dB at ss, nominal and in six of eight mismatch samples, because the residue gain drifts between the trim condition and the corner (see the last section).
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates, the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
 ![Code error along the 64-step ramp](img/ramp_code_error.png)
 
 ![Residue amplifier transfer](img/residue_transfer.png)
 
-Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`). The ramp plot shows the code against the ideal straight line, so full-scale error appears as a slope. At ss the slope is the 50.74 mV coarse step and at ff the 49.17 mV one. The scatter about each line is the sawtooth that a residue gain other than 8 leaves under nominal trim (8.39 at tt, 7.43 at ff).
+The ramp plot shows each code against the ideal straight line, so a full-scale error appears as a slope, and the scatter about the line is the sawtooth that a residue gain other than 8 leaves under nominal trim. Both plots come from the same run and are drawn by `scripts/plot_datasheet.py` (`make plots`).
+
+## Dynamic performance
+
+SNDR comes from the behavioural model, trimmed as a production test would trim a part. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+
+| Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
+|---|---|---|---|---|---|---|---|
+| tt | 8.312 | 8.312 | 686 | 58.73 dB | 77.6 dB | 9.46 | 21.1 mV |
+| ss | 8.360 | 7.837 | 684 | 54.15 dB | 65.9 dB | 8.70 | 24.3 mV |
+| ff | 7.586 | 7.324 | 510 | 57.90 dB | 72.7 dB | 9.33 | 26.4 mV |
+
+The gains are the model's amplifier gains from the two characterisations of each corner's run. The weight trims the backend's own step as well as the gain, so what sets the sawtooth is the ratio of the two. At ss that ratio falls by about 6 % from the trim condition to 1.71 V and 0 C, which costs about 4.6 dB against tt. The overrange margin is the backend range left at the input after half a coarse step and the three offsets of that run's parameters.
+
+![Output spectrum of the model at the worst corner](img/model_spectrum.png)
+
+The spectrum is the model's tone at ss, the corner with the lowest SNDR in the run, drawn by `scripts/plot_datasheet.py`. The skirts around the tone and its third harmonic are the sawtooth of the residual gain error, which follows the input through the coarse codes.
+
+The figures of merit below use the tt SNDR of the model and the tt power of the schematic from the same run. The Walden figure is P / (2^ENOB f_s) and the Schreier figure SNDR + 10 log10(f_s / 2 / P).
+
+| Figure of merit | tt |
+|---|---|
+| Walden, P / (2^ENOB f_s) | 35.4 fJ/conversion-step |
+| Schreier, SNDR + 10 log10(f_s / 2P) | 161.7 dB |
+
+## Comparison
+
+| | ardent-pipe (this block) | "A 200MS/s, 77dB-DR Two-Stage SAR ADC with Asynchronous Pipelining and Reference Snubbers", Table I | "An 11b 60MS/s 2.1mW Two-Step Time-Interleaved SAR-ADC with Reused S&H", Table I |
+|---|---|---|---|
+| Process | SKY130, 1.8 V | 40 nm CMOS | 65 nm CMOS |
+| Architecture | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-channel two-step SAR sharing one op-amp |
+| Resolution, sample rate | 10 bit, 20 MS/s | 200 MS/s | 11 bit, 60 MS/s |
+| Latency | 24.9 ns at tt, 36.7 ns at ss (schematic) | 8 ns | not given |
+| SNDR | 58.7 dB at tt, 54.2 dB at ss (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
+| Power | 0.50 mW (schematic, tt) | 5.8 mW | 2.1 mW |
+| Walden figure of merit | 35.4 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
+| Schreier figure of merit | 161.7 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
+| Source | CI run of commit d72c29c | measured silicon | measured silicon |
+
+Both references are measured silicon in much faster processes, so their figures are anchors rather than targets. Latency is the time from the sampling edge to the finished code inside the converter, before the output register.
 
 ## Operation
 
@@ -55,17 +102,38 @@ D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded to nearest and clipped to 0..1023
 
 ## Weight trim
 
-The weight is measured in test mode. With `test_mode` high the six coarse trial latches take `force_code` instead of the comparator, and `raw` shows R's bits and B for every sample. The tester applies DC inputs spread across one output LSB near +25 mV, converts each with `force_code` set to R = 16 (100000) and then to R = 17 (100001), and averages the difference B(16) - B(17) over the inputs. That average is W, and trim = 64 (W - 24), rounded. At a residue gain of exactly 8 the difference is 32 and the trim is 512. The estimator that turns raw test-mode codes into a trim word is not built yet.
+The weight is measured in test mode. With `test_mode` high the six coarse trial latches take `force_code` instead of the comparator, and `raw` shows R's bits and B for every sample. The tester applies DC inputs spread evenly across one output LSB around +25 mV (32 of them in the model bench), converts each with `force_code` set to R = 16 (100000) and then to R = 17 (100001), and averages the difference B(16) - B(17) over the inputs. That average is W, and trim = 64 (W - 24), rounded. At a residue gain of exactly 8 the difference is 32 and the trim is 512.
+
+`scripts/weight_estimator.py` does this arithmetic from a list of forced codes and raw words (`python3 scripts/weight_estimator.py RECORDS`, one `forced_code raw` pair of decimal numbers a line). It refuses a raw word that does not carry the forced coarse bits, a backend code at either end of its range (it may be clipped), unpaired records, fewer than two inputs, a weight that does not rise with the coarse step, and a trim outside 0 to 1023. The weight trims the backend's own step along with the amplifier's gain, because B counts backend steps.
+
+## Behavioural model
+
+`model/ardent_model.sv` is a real-number SystemVerilog model of the converter that drives the product's `rtl/output_logic.sv`, so codes, `valid` and the two-period delay come from the real logic. At each sampling edge it takes the input with the input path's error near full scale and its kT/C and amplifier noise, runs the six coarse trials on the measured array steps against a comparator with offset and noise, amplifies the residue by the measured cubic, and runs the six backend trials the same way. The sequencer delays place coarse done, handover, amplifier done and backend done in time, with the handover interlock.
+
+`scripts/characterise.py` takes its 27 parameters from three short ngspice decks at the bench's own corner, through the same header and netlist as the transistor runs: one block transient (array steps, comparator offsets, a five-step amplifier staircase and two forced conversions near full scale), one timing transient of the two loops and clock_gen, and one `.noise` deck. Under a mismatch sample each instance carries its own draw. The ramp bench runs the model on its own eight levels with the same trim word and prints the largest code difference (`model_error_lsb`).
+
+## Verification of the output logic
+
+| Check | Bench | Result |
+|---|---|---|
+| Self-checking bench around the model, failed checks | `logic` | 0 of 515 checks (`logic_bench`) |
+| Reset test in Icarus, unknown output bits | `logic` | 0 (`logic_reset`) |
+| Stock OpenROAD flow, worst setup slack, slow and fast, 5 % derate | `flow` | 0.070 ns at ss 100 C 1.60 V, 0.419 ns at ff -40 C 1.95 V |
+| Worst hold slack | `flow` | 0.917 ns slow, 0.275 ns fast |
+| Routing violations | `flow` | 0 |
+| Planted clip off by one in the logic | fault | caught by `logic_bench` |
+
+The logic bench is a self-checking SystemVerilog bench around the model (`benches/logic_tb.sv`) with 38 cases: reset released at twelve phases of `clk`, latencies from 3 to 90 ns, a missing `done` in five forms, trim changed while converting, gains of 7.5 and 8.5 with their trims, inputs beyond full scale, and test mode with `raw`. The reset test holds `rst_n` low from time zero with every flop unknown, and counts unknown output bits. The flow takes `rtl/output_logic.sv` through the kit's stock OpenROAD flow (`flow/run_flow.sh`), with the slow and fast Liberty corners, a 5 % derate, `clk` at 20 MHz, and `done` as a clock that rises 10 ns before the edge that reads its entry.
 
 ## Layout of the residue core
 
-The residue core (amplifier, reservoir and bias, reset switches, done latch and the backend StrongARM) is drawn in Magic by `layout/residue_core.tcl` from the kit's device generators (`make layout`). It covers 121,357 um2 (`residue_core.area_um2`), most of it the four 840-unit degeneration arrays and the 5.2 pF reservoir. The amplifier's input pairs and the comparator's pair are common-centroid with dummies at both ends, each input nfet sits in its own deep n-well with its body on its source, and the comparator's rows are mirrored about its tail. In the clean-clone CI run of commit c9eeb59 it has zero errors in the kit's KLayout deck and in Magic's full rules, and it matches its schematic in netgen (`signoff run signoff/residue_core.toml`). Its extraction, capacitance only, carries 4.29 pF of wiring and array parasitics.
+The residue core (amplifier, reservoir and bias, reset switches, done latch and the backend StrongARM) is drawn in Magic by `layout/residue_core.tcl` from the kit's device generators (`make layout`). It covers 121,357 um2 (`residue_core.area_um2`), most of it the four 840-unit degeneration arrays and the 5.2 pF reservoir. The amplifier's input pairs and the comparator's pair are common-centroid with dummies at both ends, each input nfet sits in its own deep n-well with its body on its source, and the comparator's rows are mirrored about its tail. In the same CI run it has zero errors in the kit's KLayout deck and in Magic's full rules, it matches its schematic in netgen, and LVS catches its planted layout fault (`signoff run signoff/residue_core.toml`). Its extraction, capacitance only, carries 4.26 pF of wiring and array parasitics.
+
+Simulated extracted in its own configuration, with its coarse and backend arrays as schematics, the core amplifies by 8.85 at tt and 8.08 at ff (INL 0.21 and 0.25 %), but at ss done never comes within the bench's window, because the drawn capacitances slow the settling tail below the schematic's done reference. A reference four to six times wider gives the extraction its done at ss (8.53, 7.27 and 7.92 in scratch runs) but takes the schematic's gain at ss to 7.11. With the extraction in the converter, the backend loop at ss took 46 ns from handover to done. The converter's figures on this page therefore come from the core's schematic, which has no wire estimates since LVS compares it with the drawing, and `signoff/pending` lists the drawn core's rows.
 
 ![Drawn residue core](img/residue_core_layout.png)
 
 The rows to the left are the transistors, with their tracks and the trunks beside them. The column to the right holds the degeneration arrays, the reservoir and the bias capacitors. The picture is drawn by `scripts/plot_layout.py` (`make plots`).
-
-Simulated extracted, with its coarse and backend arrays as schematics, the core amplifies by 8.85 at tt and 8.08 at ff (INL 0.21 and 0.25 %), but at ss done never comes within the bench's window, because the drawn capacitances slow the settling tail below the schematic's done reference. In the converter the extracted core also slowed the backend comparator threefold. The converter's figures on this page therefore come from the core's schematic, which has no wire estimates since LVS compares it with the drawing, and `signoff/pending` lists the drawn core's rows.
 
 ## Pins
 
@@ -81,6 +149,12 @@ Simulated extracted, with its coarse and backend arrays as schematics, the core 
 | raw11..raw0 | out | test mode: trial bits 11:6, backend code 5:0 |
 | vdd, vss | supply | 1.71 to 1.89 V, 0 to 85 C |
 
-## What is not characterised yet
+## What is not met
 
-The residue core is drawn and passes DRC and LVS, but the converter still simulates its schematic, so every row that the specification holds on the extracted core is judged here on the schematic (see the section on its layout). The behavioural model, and with it SNDR and the model's agreement with the transistors, is not built. Neither are the output logic's own testbench, its reset test or its trip through the OpenROAD flow. The residue gain still moved with supply and temperature by 4.8 to 6.5 % at one process (`make drift` on the schematic of bb7dfac, not rerun since), against the 3 % that a single trim at 1.80 V and 25 C needs for the SNDR budget, with done held low its gain curve has no flat plateau yet at tt and ss (`make plateau`), and at the fast corner with 1.71 V and 85 C the gain fell to 6.56 (`make crossings`, same schematic). `signoff/pending` lists each of these with its reason.
+`signoff/pending` lists each of these with its best figure and reason.
+
+- SNDR at ss is 54.15 dB against 55 dB, and 52.17 to 55.17 dB over the mismatch samples. The residue gain over the backend step falls by about 6 % between the trim at 1.80 V and 25 C and the corner's 1.71 V and 0 C, and 55 dB needs about 4 %. The drift notes record 27 attempts on the done reference.
+- The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core's own gain row has no done at ss.
+- With done held low the amplifier's gain still rises through the window in which done falls, by more than the plan's 1 %, and at the fast corner with 1.71 V and 85 C its gain fell to 6.56 (`make plateau` and `make crossings`, schematic of an earlier commit, not rerun).
+- The amplifier's input offset is 3.2 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
+- CI took 71.7 minutes on 8 cores against the 30 minutes that the specification aims at.

@@ -30,3 +30,17 @@ The converter deck now runs at `xtrtol=3` and writes `set ng_nomodcheck` and `se
 The ramp rows are scratch copies of the bench and `signoff sim signoff/ardent_pipe.toml ramp --corner tt,ss --at part=4 -j 2` (ss at `xtrtol=1`) and `--corner ff --at part=4 -j 1` (ff), the power rows `signoff sim signoff/ardent_pipe.toml power --corner tt`, all schematic. A ramp part needs about 27 % fewer iterations, and each part saves about another 12 s in reading the models. Scaled from the CI run of bb7dfac, the ramp would take about 150 instead of 209 CPU minutes, the power bench about 10 instead of 17, and the whole CI run about 230 instead of 295 CPU minutes. That is still above the 200 minutes we aimed for, before the extracted residue core adds its own cost. The residue and overrange benches (about 70 CPU minutes together) were not changed.
 
 The clean-clone CI run of commit c9eeb59 (`.ci/run`, 2026-12-21) took 46.8 minutes of wall time and 272 minutes of user CPU time on 8 cores. Two other single-thread simulations ran beside it for its first ten minutes, and the machine was otherwise idle. It now runs two sign-off runs. The drawn residue core's own run (`signoff run signoff/residue_core.toml`) took about 13 minutes of wall time: about 1 minute for DRC, LVS and extraction, 7.6 minutes for its three residue runs on Magic's netlist, in which every capacitor unit is an instance of its own, and 1.5 minutes for its planted fault. The converter's run spent 2148 s in the specification check. Its ramp parts took 424 to 475 s at tt, 364 to 444 s at ss and 361 to 402 s at ff (ngspice's elapsed time, with the deck at `xtrtol=3` and the model-reading settings), against 469 to 566 s in the run of bb7dfac. The residue bench grew by about a third, because its windows are 10 ns longer and it makes two memory runs.
+
+## With the model, the logic bench and the flow
+
+The clean-clone CI run of commit d72c29c (`.ci/run`, 2026-12-21) took 71.7 minutes of wall time and 460 minutes of user CPU time on 8 cores (650 % of one core on average). Four single-thread ramp simulations of an earlier scratch run finished beside it in its first few minutes, and the machine was otherwise idle. The drawn core's own run took about 10 minutes, and the converter's spent 3365 s in the specification check and 332 s on its three planted faults.
+
+| Bench | Runs | Time of one run | Source of the figure |
+|---|---|---|---|
+| ramp, one part | 24 | transistors 312 to 338 s at tt, 361 to 388 s at ss, 405 to 417 s at ff, then the model's characterisation 75 to 83, 87 to 104 and 99 to 120 s | ngspice's elapsed time in each run's log, and the characterisation's own times in the bench's output |
+| model | 27 (3 nominal, 24 mismatch samples) | characterisation 117 to 158 s at tt (once), 194 to 267 s at ss and 218 to 294 s at ff (twice), 92 CPU minutes in all; the Icarus runs take a few seconds | sum of ngspice's elapsed times of each run's decks |
+| flow | 1 | 10.4 minutes of wall time, 17.5 CPU minutes on two threads | the flow note's run with the same files |
+| logic | 1 | about 2 s | `signoff sim signoff/ardent_pipe.toml logic --corner tt` |
+| planted faults | 3 | 332 s in all: three overrange runs, three residue runs and one logic run | the sign-off log |
+
+The model's characterisation added about 40 CPU minutes to the ramp and the model bench about 92, the flow 17.5 and the two circuit faults about 10, so the run grew from 272 to 460 CPU minutes. At that CPU time 8 cores cannot finish in under about 58 minutes.
