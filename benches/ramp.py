@@ -47,11 +47,11 @@ def part_levels(root, part):
 
 def model_errors(transistor_codes, transistor_valid, model_codes):
     """Code difference of each level in LSB; a code that is not valid on either side is a miss."""
+    if len(model_codes) != len(transistor_codes) or len(transistor_valid) != len(transistor_codes):
+        raise cd.BenchError(f"{len(model_codes)} model codes for {len(transistor_codes)} levels")
     errors = []
     for code, valid, (model_code, model_valid, _) in zip(transistor_codes, transistor_valid, model_codes):
         errors.append(abs(int(code) - int(model_code)) if valid and model_valid else MISSED_CODE_LSB)
-    if len(errors) != len(transistor_codes) or len(model_codes) != len(transistor_codes):
-        raise cd.BenchError(f"{len(model_codes)} model codes for {len(transistor_codes)} levels")
     return errors
 
 

@@ -47,7 +47,7 @@ The ramp plot shows each code against the ideal straight line, so a full-scale e
 
 ## Dynamic performance
 
-SNDR comes from the behavioural model, trimmed as a production test would trim a part. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit d72c29c. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
 
 | Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
 |---|---|---|---|---|---|---|---|
@@ -113,6 +113,8 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 `scripts/characterise.py` takes its 27 parameters from three short ngspice decks at the bench's own corner, through the same header and netlist as the transistor runs: one block transient (array steps, comparator offsets, a five-step amplifier staircase and two forced conversions near full scale), one timing transient of the two loops and clock_gen, and one `.noise` deck. Under a mismatch sample each instance carries its own draw. The ramp bench runs the model on its own eight levels with the same trim word and prints the largest code difference (`model_error_lsb`).
 
 ## Verification of the output logic
+
+From the same CI run of commit d72c29c.
 
 | Check | Bench | Result |
 |---|---|---|
