@@ -57,7 +57,7 @@ XBO1P bt1 bt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 XBO2N bdd bt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBO2P bdd bt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* handover request: coarse done, not yet handed over, amplifier idle and backend reset over
+* handover request: coarse done, not yet handed over, amplifier idle long enough and backend reset over
 * Without hov the request would fire again when the backend resets, because coarse done stays
 * high until tracking starts.
 XHCN cdoneb cdone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -69,7 +69,25 @@ XH4N sa hov vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XH1P sa cdoneb h1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XH2P h1 al h2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XH3P h2 bdd h3 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XH4P h3 hov vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XH5N sa busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XH4P h3 hov h4 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XH5P h4 busy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; at the rail end, busy settles long before cdone
+
+* amplifier idle timer
+* A late amplifier or backend done can end amp only a few gate delays before the next request,
+* which would cut the residue reset short. busy holds the request off until amp has been low for
+* at least 5 ns and is set again at once when amp rises. The ramp is discharged by a starved nfet,
+* not charged by a starved pfet as bt is, because the nfet's delay spreads less over the corners
+* (5.2 ns at ff to 8.2 ns at ss, where a pfet copy of bt gave 4.9 to 10.9 ns).
+XIT1N timer_in amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT1P timer_in amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XITN timer timer_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved discharge, at least 5 ns at ff with XITC
+XITP timer timer_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; strong restore as amp rises
+XITC timer vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF
+XIT2N timer_out timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT2P timer_out timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIT3N busy timer_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT3P busy timer_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * amp latch, cleared by the delayed backend done or reset
 XRA1N rab bdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
