@@ -8,7 +8,7 @@ COSIM := build/cosim/output_logic_cosim.so
 LOGIC_NETLIST := build/logic/output_logic.spice
 LEVELS := tests/cases/ramp_levels.csv
 
-.PHONY: all setup layout demo test unit signoff plots crossings plateau drift flow clean
+.PHONY: all setup layout demo test unit signoff plots crossings plateau drift idle flow clean
 
 LAYOUT := build/layout/residue_core.mag
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -88,6 +88,10 @@ plateau:
 
 drift:
 	$(PYTHON) scripts/residue_drift.py
+
+# clock_gen's idle timer with a late backend done, outside CI
+idle:
+	$(PYTHON) tests/clock_gen_idle.py
 
 # output logic through the stock OpenROAD flow, with slack at both corners and the route's DRC count
 flow:

@@ -118,7 +118,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - Wider amplifier inputs move the coarse step. The step is A/(A + Att + P), the MIM cell moves by +22 % and -19 % between the cap corners while P (about 45 fF of gates and wiring) does not, which gave 51.2 mV at ss and 49.7 mV at ff.
      - Blocks the 2 % coarse step and the full scale
      - Larger coarse cells (2.6 um, for the redesigned amplifier's 41 fF of idle gates), so the fixed load is about 6 % of the top plate, with the attenuation capacitor reset for 50 mV.
-     - ``coarse_step`` row of our own on the ramp's figure at every corner.
+     - ``coarse_step`` row of our own on the overrange bench's figure at every corner.
    * - 19
      - A locked row without samples runs without mismatch, so the model's characterisation would find zero offsets and equal units and print a margin of +19 mV where the sampled row reads about 0.
      - Hides array and offset errors from the SNDR row
@@ -139,3 +139,43 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - First command fails
      - The bench reads its part as a whole number and refuses anything else.
      - Unit tests of the part parsing; ``make demo`` on a clean clone.
+   * - 23
+     - A single diode for both replicas carries the sum of the two sides' currents. At ss the early current still holds the whole input, so at +-50 mV that sum is 1.32 times its value at zero input, against 1.03 at done. Done then comes early at the ends of the range and puts about 1.5 % of cubic error on the residue.
+     - Blocks residue linearity
+     - One diode on each side, and the early value taken from the average of the two diode voltages, which follows the geometric mean of the currents and does not depend on the input.
+     - Not built yet: the detector is listed as ``ratio_done`` in ``signoff/pending``. The screened attempts average the diodes through two equal MIM capacitors (the note on done on a current ratio).
+   * - 24
+     - An ideal ratio detector at K = 8, sampled 0.8 ns after handover, still leaves 3.5 % of drift at ss, and the SNDR row at ss needs about 4 % in all. Each millivolt of detector error is about 0.9 % of gain.
+     - Blocks the SNDR row at ss
+     - K and the early value are chosen on the repeated-handover screen, with at most 2 % for the ideal detector before any sizing, and a larger K where the drift needs it, inside the latency and margin budgets.
+     - Not built yet (``ratio_done``). The ideal table on the new bias string is in the note on done on a current ratio; ``sndr`` and ``sndr_mismatch`` stay listed.
+   * - 25
+     - In the 1/t tail the done time follows the sampling instant multiplied by K, so at K = 8 a 60 fF load that slows the sampling edge by 0.3 ns moves done by 2.4 ns.
+     - Latency at ss and robustness to layout
+     - Prefer the held peak, which has no timing node, or make the sampling edge regenerate and budget its error.
+     - Not built yet (``ratio_done``). The attempts so far sample at a delay of 0.53 to 0.79 ns over the screened points.
+   * - 26
+     - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
+     - Memory and tracking at ss
+     - The request also waits for a starved timer that runs only while ``amp`` is low, 5.2 ns at ff and 8.2 ns at ss (``clock_gen``).
+     - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 5 ns idle.
+   * - 27
+     - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
+     - Gain under mismatch and latency at ss
+     - Detector offset at most 1.5 mV sigma, hold pedestal included, in the residue core's budget and in its mismatch runs.
+     - Not built yet (``ratio_done``). The best attempt so far missed it by far under the fixed-seed samples at ss, with gains from 6.97 to 8.66 and three samples without done.
+   * - 28
+     - The replica and reference currents of today's detector differ by only 0.2 to 0.4 uA through the whole amplification, so the sense node creeps down to its trip level. With 60 fF more on it, done at tt moved from 7.40 to 17.26 ns and at ss did not come within 32 ns.
+     - Blocks the drawn core in the converter
+     - A regenerative detector whose node capacitance does not set the time.
+     - Not built yet (``ratio_done``); the drawn core's gain row is listed as ``residue_core:spec:residue_gain_drawn``.
+   * - 29
+     - The replicas are not slices of the loop. Their drains sit near the trip level (0.8 to 1.0 V) while the input pfet drains sit at 1.23 to 1.38 V, so the main-to-replica current ratio at done is 4.4 to 7.9 over the conditions, against 22.6 by sizing.
+     - Drift
+     - Replicas cascoded from the pfet cascode gate.
+     - Not built yet (``ratio_done``). With the cascode the ratio ran from 22 at the sample to 15 at done at both tt and ss in the screened attempts.
+   * - 30
+     - The ratio alone does not hold the hot end at low supply. The ideal held peak at K = 13 gives -7.3 % at (ss, 1.71 V, 85 C) and a gain of 6.72 at (ff, 1.71 V, 85 C), because the input nfets keep only 0.08 to 0.14 V from drain to source there and the current falls partly through the drain when hot.
+     - Blocks the drift target and the crossing gain
+     - Split the nfet stack's voltage first, with ``gcn`` at about 0.7 vdd, and make K grow with temperature only if the crossings still need it. The drift table includes the combined ends.
+     - ``make drift`` now runs the combined ends (the note on done on a current ratio has today's table). Not built in the cell yet: the new string only helps together with the new detector, so it stays with ``ratio_done``.

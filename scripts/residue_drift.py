@@ -11,7 +11,7 @@ import residue_plateau as plateau  # noqa: E402
 
 SETTLE_AFTER_DONE = 0.5e-9
 REFERENCE = (1.8, 25)
-CONDITIONS = [(1.71, 25), (1.89, 25), (1.8, 0), (1.8, 85)]
+CONDITIONS = [(1.71, 25), (1.89, 25), (1.8, 0), (1.8, 85), (1.71, 0), (1.71, 85), (1.89, 0), (1.89, 85)]
 
 
 def done_time(wave):

@@ -109,3 +109,12 @@ The reference later moved from the cascode gate to a tap of the bias string at 0
 supply. The attempts and their drift tables are in the note "gain drift over supply and
 temperature". Done now falls earlier at tt and ff and about where it was at ss, so the
 windows above and in `make plateau` describe the previous reference.
+
+## Retired
+
+The plateau target (a gain flat within +-1 % over the window in which done can fall, with done
+held low) is retired. Once the inverters reach weak inversion the loop current falls only as
+1/t, so no plateau comes within the time the latency allows, as the runs above show. Its place
+is taken by the target of a done that fires on a ratio of the loop current to its own early
+value, which holds the settled share instead of waiting for the curve to flatten (the note on
+done on a current ratio). `make plateau` stays as a diagnostic.

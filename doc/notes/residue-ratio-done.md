@@ -1,0 +1,75 @@
+# Residue amplifier: done on a current ratio, first attempts
+
+The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
+
+## How the attempts were screened
+
+Every figure here is from the schematic, from scratch wrappers (not kept) around the functions of `scripts/residue_plateau.py` and `scripts/residue_drift.py`: the residue amplifier with its coarse arrays as source and its backend arrays as load, a single handover, +-20 mV, the gain read 0.5 ns after each run's own done. Seven points were run, one ngspice thread each:
+
+| Point | Process | Supply | Temperature |
+|---|---|---|---|
+| tt | tt | 1.80 V | 25 C |
+| ss trim | ss | 1.80 V | 25 C |
+| ss corner | ss | 1.71 V | 0 C |
+| ss hot | ss | 1.71 V | 85 C |
+| ff trim | ff | 1.80 V | 25 C |
+| ff corner | ff | 1.89 V | 85 C |
+| ff hot | ff | 1.71 V | 85 C |
+
+The drifts below are ss corner and ss hot against ss trim, then ff corner and ff hot against ff trim. A screen of all seven points takes about 25 s of wall time on seven cores.
+
+## The bias string first
+
+The cascode string was changed as the headroom probe suggested (`XRb1` 43 um, `XRb3` 40 um, the done tap removed), so that `gcn` sits at about 0.7 vdd and the input nfets keep 0.19 to 0.26 V. With today's fixed-current detector left in place this alone makes ss worse, not better: the gain at the ss corner falls from 7.96 to 7.17 (-9.2 % from the ss trim point), because the reference's weakness at low supply no longer matches the faster loop.
+
+## Ideal detectors on the new string
+
+With done cut, the loop current was taken from the reservoir's voltage, as the geometric mean of the +20 and -20 mV runs, and an ideal detector was applied afterwards.
+
+| Early value | K | tt | ss trim | ss corner | ff corner | done at ss corner | drifts (%) |
+|---|---|---|---|---|---|---|---|
+| peak | 8 | 7.93 | 8.10 | 7.94 | 7.12 | 10.2 ns | -2.1, -0.6, -2.4, -2.3 |
+| peak | 13 | 8.35 | 8.65 | 8.47 | 7.36 | 16.8 ns | -2.1, -0.4, -2.4, -1.7 |
+| sample at 0.5 ns | 8 | 8.08 | 8.28 | 7.94 | 7.25 | 10.3 ns | -4.1, -2.5, -2.4, -2.6 |
+| sample at 0.6 ns | 8 | 8.16 | 8.35 | 8.16 | 7.34 | 12.3 ns | -2.3, -1.7, -2.3, -2.5 |
+| sample at 0.8 ns | 8 | 8.35 | 8.49 | 8.21 | 7.46 | 12.8 ns | -3.4, -1.6, -2.4, -2.2 |
+
+The loop current peaks 0.35 to 0.6 ns after handover (500 uA at tt, 112 uA at the ss corner, 1270 uA at the ff corner) and then falls about as 1/t, to about 10 uA at 20 ns at every corner. A sample near 0.6 ns sits on the broad ss peak, so its timing error costs little there, and it holds every drift within 2.5 %.
+
+A threshold on the voltage of the main devices' own nodes does not work. Done when the mean of `spa` and `spb`, or of the cascode sources less `gcp`, has fallen by m thermal voltages from its running maximum gave ff drifts of -7 to -11 % for every m from 2 to 10, because those devices are in strong inversion at the peak. The log conversion has to be made in a device of its own.
+
+## Transistor attempts
+
+All attempts use cascoded pfet replicas of the input pfets (gate `gcp`) into lvt nfet diodes, one per side, and a node `vm` that averages the two diode voltages through two equal MIM capacitors, so that it follows the log of the geometric mean of the two currents and not the input. A switch copies `vm` onto a held node `vh` until a delay of about 0.6 ns after `amp`, and done comes when `vm` falls back below `vh`.
+
+| Attempt | What changed | Result |
+|---|---|---|
+| 1 | 1/23 replicas, diodes reset to vss, pfet pair with a 1 to 6 width ratio for K | No trip within 20 ns. Starting from 0 V the diode nodes took about 1 ns at tt to reach their level, the lvt sample switch leaked, and the pair's source swing pushed `vh` up by 60 mV. |
+| 2 | K made in the diodes instead: eight fingers, seven cut at the sample, so `vm` steps up by the log of K and the comparison needs no offset; diodes kept warm between handovers by a pfet on `amp`; `vh` given the same capacitance as `vm`; cross-coupled comparator loads | At equal inputs the comparator's state was random, so it tripped at enable, and with a built-in offset its hysteresis of about 80 mV delayed done to 17 ns at ff. |
+| 3 | pfet pair with a mirror load and a tail on `gbp`, K = 3 to 5 | The first design that trips on the threshold at all seven points. K = 3 gave +0.4, -4.2, -7.3 and -4.0 %. The comparator's own delay was 0.8 to 6.5 ns and moved with supply and temperature more than the crossing did, and the seven extra fingers were one wide device, so the kit's width bins broke the ratio. |
+| 4 | Identical fingers; `vm` and `vh` reset to `gbp` so that lvt switches conduct at ss; diode loads on the pair, so the output swing no longer reaches `vh` through the drain overlap; tail mirrored from the live diode, eight times its current; output held high until the sample | `vm` now crossed `vh` within 0.1 ns of the ideal at tt, ff and ss hot. K = 6 gave -0.6, -1.8, -6.8 and -2.7 %, K = 8 gave -0.5, -1.6, -7.3 and -2.3 %. The 1/11 replicas pulled the output common mode down to 0.82 V, which cost the ff corner 9 % of gain through the nfet cascode's headroom. |
+| 5 | nfet replicas of the same share on each side, so that both halves lose the same charge | Output common mode back at 0.89 V. K = 8 gave -0.1, -2.0, -3.5 and -2.9 %, with gains of 8.12 (tt), 8.59 (ss trim), 8.58 (ss corner) and 6.94 (ff corner), and done at the ss corner at 28 ns. |
+
+Attempt 5 then went through the residue bench with the fixed-seed mismatch samples at ss (`signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 6` in a scratch worktree, 8.8 minutes of wall time and 35 minutes of CPU time). Five samples gave gains from 6.97 to 8.66, with done from 7.2 to 30.1 ns, and three gave no done within the bench's 34 ns. The nominal run gave 8.56 with 0.11 % of INL.
+
+## What the attempts show
+
+- The replica current is small. A 1/23 slice carries 2.4 uA at the ss peak and 0.2 to 0.4 uA at done, so every node it drives moves slowly. A 1/11 slice on both halves is fast enough, but together with its nfet partner it costs about 9 % of gain, which takes the ff corner below 7.04.
+- The detector's offset is far above the 1.5 mV sigma that the plan allows. The K ratio rests on one 1 x 0.15 um lvt finger against seven others, and the comparison on a 2 x 0.5 um pair. Devices large enough for that budget add tens of femtofarads to nodes driven by a fraction of a microampere, which brings the lag back.
+- A comparator whose delay does not scale with the done time turns into drift. Biasing it from the live diode was the best of what was tried, and its delay was still 1 to 6 ns.
+- The cascode makes the replicas follow the loop much better than today's. Measured through a zero-volt source in a copy of attempt 3, the loop-to-replica current ratio ran from 22 at the sample to 15 at done, alike at tt and at the ss corner.
+- The sample instant from four inverters moved from 0.53 ns at the ff corner to 0.79 ns at ss hot, which the ideal table tolerates.
+
+So the next attempt needs current for the detector that does not come out of the loop's gain, large devices for the comparison, and a comparator that is fast against the shortest done (about 3 ns at ff). The same screens, the mismatch run at ss, the model bench at ss and the drift table with the combined ends are the checks for it.
+
+## Today's drift table
+
+`make drift` now also runs the combined ends. On today's cell (schematic, with the amplifier idle interlock in clock_gen, which the amplifier bench does not contain), it took 1.8 minutes of wall time and 7.2 minutes of CPU time with `--jobs 6`:
+
+| process | 1.80 V 25 C | 1.71 V 25 C | 1.89 V 25 C | 1.80 V 0 C | 1.80 V 85 C | 1.71 V 0 C | 1.71 V 85 C | 1.89 V 0 C | 1.89 V 85 C | drift |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.405 | 8.105 | 8.499 | 8.448 | 8.159 | 8.172 | 7.736 | 8.547 | 8.271 | 7.96 % |
+| ss | 8.474 | 8.067 | 8.639 | 8.400 | 8.401 | 7.960 | 7.909 | 8.605 | 8.552 | 6.67 % |
+| ff | 7.648 | 7.433 | 7.708 | 7.712 | 7.371 | 7.527 | 7.054 | 7.770 | 7.444 | 7.77 % |
+
+The combined low-supply hot end is the worst at every process.
