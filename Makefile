@@ -62,7 +62,7 @@ signoff: setup all
 
 test: unit signoff
 
-# block benches and one ramp part at the corner crossings, outside CI
+# block benches, one ramp part and the model's SNDR at the corner crossings, outside CI
 # Both halves always run, so that a miss in the blocks still leaves the ramp's figures.
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low
 CROSSING_BENCHES := residue overrange
@@ -72,6 +72,7 @@ crossings: setup all
 	set -o pipefail; status=0; \
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 | tee build/crossings_blocks.log || status=1; \
 	signoff sim benches/crossings.toml ramp --corner $(CROSSINGS) --at part=4 | tee build/crossings_ramp.log || status=1; \
+	signoff sim benches/crossings.toml model --corner ss_hot,ff_low_hot --samples 0 | tee build/crossings_model.log || status=1; \
 	exit $$status
 
 # datasheet plots from the last whole sign-off run, and the drawn core

@@ -39,3 +39,17 @@ From `nice -n 19 signoff sim benches/crossings.toml ramp --corner ss_hot,ff_cold
 | tt_rc_low | 1.26 LSB | 24.1 ns | 34.2 ns | 28.0 ns | 49.33 mV |
 
 The converter keeps every ramp row at all five crossings. At ff_low_hot the low residue gain shows as a larger sawtooth under nominal trim (2.04 LSB against 0.50 LSB at ff_cold), but still within 3 LSB.
+
+## Rerun on commit 2985697
+
+`make crossings` was rerun on the cells of commit 2985697 (schematic, no mismatch), which has the bias and reference of the drift note's attempt 8 and the amplifier idle interlock in clock_gen. It now also runs the model bench at the two low-supply hot crossings. The block benches took about 2 minutes, the five ramp parts about 8 minutes on five cores, and the two model runs 3.5 minutes of wall time and 6.7 minutes of CPU time.
+
+| Crossing | Residue gain | Residue INL | Done | Coarse step | Ramp local INL | Latency | Handover margin | Model error | SNDR (model) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 7.86 | 0.160 % | 10.5 ns | 50.62 mV | 0.64 LSB | 33.1 ns | 27.7 ns | 1 LSB | **53.08 dB** |
+| ff_cold | 7.76 | 0.038 % | 4.9 ns | 49.21 mV | 0.50 LSB | 18.7 ns | 38.0 ns | 1 LSB | |
+| ff_low_hot | **7.00** | 0.192 % | 5.9 ns | 49.25 mV | 0.85 LSB | 22.1 ns | 35.7 ns | 1 LSB | **53.81 dB** |
+| tt_rc_high | 8.36 | 0.067 % | 8.7 ns | 50.58 mV | 0.79 LSB | 26.0 ns | 32.4 ns | 1 LSB | |
+| tt_rc_low | 8.36 | 0.069 % | 6.2 ns | 49.29 mV | 1.60 LSB | 23.5 ns | 34.8 ns | **2 LSB** | |
+
+Three things miss. The gain at ff_low_hot is still below 7.04, for the reason above. The model's SNDR misses 55 dB at both low-supply hot crossings, because the trim at 1.80 V and 25 C leaves the gain drift of the drift table (the low-supply hot end is the worst at every process). And at tt_rc_low the model and the transistors differ by 2 LSB at +659.75 mV (941 against 939), against 1.5. The model's input-path error near full scale is characterised from forced conversions at +-0.75 V at the same corner, and the other seven levels agree within 1 LSB, so the miss is at the top of the range with low capacitors. It is listed with the crossings and was not mended this round.

@@ -1,6 +1,6 @@
 # Residue amplifier: done on a current ratio, first attempts
 
-The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
+The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first six attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
 
 ## How the attempts were screened
 
@@ -49,13 +49,23 @@ All attempts use cascoded pfet replicas of the input pfets (gate `gcp`) into lvt
 | 3 | pfet pair with a mirror load and a tail on `gbp`, K = 3 to 5 | The first design that trips on the threshold at all seven points. K = 3 gave +0.4, -4.2, -7.3 and -4.0 %. The comparator's own delay was 0.8 to 6.5 ns and moved with supply and temperature more than the crossing did, and the seven extra fingers were one wide device, so the kit's width bins broke the ratio. |
 | 4 | Identical fingers; `vm` and `vh` reset to `gbp` so that lvt switches conduct at ss; diode loads on the pair, so the output swing no longer reaches `vh` through the drain overlap; tail mirrored from the live diode, eight times its current; output held high until the sample | `vm` now crossed `vh` within 0.1 ns of the ideal at tt, ff and ss hot. K = 6 gave -0.6, -1.8, -6.8 and -2.7 %, K = 8 gave -0.5, -1.6, -7.3 and -2.3 %. The 1/11 replicas pulled the output common mode down to 0.82 V, which cost the ff corner 9 % of gain through the nfet cascode's headroom. |
 | 5 | nfet replicas of the same share on each side, so that both halves lose the same charge | Output common mode back at 0.89 V. K = 8 gave -0.1, -2.0, -3.5 and -2.9 %, with gains of 8.12 (tt), 8.59 (ss trim), 8.58 (ss corner) and 6.94 (ff corner), and done at the ss corner at 28 ns. |
+| 6 | A second design, made in parallel: the 1/23 replicas of today's cell into 2 x 0.5 um diodes, averaged onto `vm` by two 18 fF capacitors, the diodes kept biased by a gated trickle of 0.3 to 0.6 uA between handovers. A copy of the mean current is tracked by a diode-connected pfet of five units until a delay after handover and then held on its gate. One unit of that pfet feeds a fifth of the held current into a diode matched to the copy, which gives the reference, and a two-stage comparator sets `trd` when `vm` falls below it | Threshold trips at every point, with drifts of +0.27, -0.60, -2.61 and -1.62 % and gains of 8.13 (tt), 8.52, 8.54, 8.47 (ss) and 7.31, 7.12, 7.19 (ff). Done at the ss corner at 18.4 ns. INL 0.11 % at the ss corner and 0.36 % at the ff corner. About 16 uA flows all the time. |
 
-Attempt 5 then went through the residue bench with the fixed-seed mismatch samples at ss (`signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 6` in a scratch worktree, 8.8 minutes of wall time and 35 minutes of CPU time). Five samples gave gains from 6.97 to 8.66, with done from 7.2 to 30.1 ns, and three gave no done within the bench's 34 ns. The nominal run gave 8.56 with 0.11 % of INL.
+Attempt 6 was also checked for robustness at the ss corner. With 60 fF added, done moved by 0.02 to 0.18 ns on three nodes (`vm`, the comparator tail, the trickle node), by 2 to 11 ns on nine others, and never came within 40 ns with 60 fF on the copy node, the held gate or the first comparator output. Over three handovers 5 ns apart done came at 18.35, 18.75 and 19.11 ns at the ss corner (0.06 ns at tt and 0.02 ns at ff), because the diodes do not recover within 5 ns at sub-microampere currents. The ss result also moves with the hold instant: a delay stage of 0.4 or 0.65 um instead of 0.5 um gave ss corner drifts of +1.30 and -3.34 %. Of its 13 earlier versions, a one-way peak hold failed twice (the held pfet's overlap raised the held gate by 35 mV, and a one-way device's leakage let the held current fall from 2.4 to 1.1 uA over 15 ns), and a faster comparator made the drifts worse (+2.27, -1.24, -3.85, -2.26 %).
+
+Attempts 5 and 6 then went through the residue bench with the fixed-seed mismatch samples at ss (`signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 6` in a scratch worktree, 8.8 and 10.2 minutes of wall time, 35 and 38 minutes of CPU time).
+
+| Attempt | Nominal gain, INL | Samples with done | Gains | Done |
+|---|---|---|---|---|
+| 5 | 8.56, 0.11 % | 5 of 8 | 6.97 to 8.66 | 7.2 to 30.1 ns |
+| 6 | 8.50, 0.11 % | 6 of 8 | 8.42 to 8.81 | 17.3 to 27.1 ns |
+
+In the other samples done never came within the bench's 34 ns, and the timeout did not fire within it either.
 
 ## What the attempts show
 
 - The replica current is small. A 1/23 slice carries 2.4 uA at the ss peak and 0.2 to 0.4 uA at done, so every node it drives moves slowly. A 1/11 slice on both halves is fast enough, but together with its nfet partner it costs about 9 % of gain, which takes the ff corner below 7.04.
-- The detector's offset is far above the 1.5 mV sigma that the plan allows. The K ratio rests on one 1 x 0.15 um lvt finger against seven others, and the comparison on a 2 x 0.5 um pair. Devices large enough for that budget add tens of femtofarads to nodes driven by a fraction of a microampere, which brings the lag back.
+- The detector's offset is far above the 1.5 mV sigma that the plan allows. In attempt 5 the K ratio rests on one 1 x 0.15 um lvt finger against seven others and the comparison on a 2 x 0.5 um pair, and in attempt 6 on a one-unit pfet against five and a comparator of similar size. Devices large enough for that budget add tens of femtofarads to nodes driven by a fraction of a microampere, which brings the lag back.
 - A comparator whose delay does not scale with the done time turns into drift. Biasing it from the live diode was the best of what was tried, and its delay was still 1 to 6 ns.
 - The cascode makes the replicas follow the loop much better than today's. Measured through a zero-volt source in a copy of attempt 3, the loop-to-replica current ratio ran from 22 at the sample to 15 at done, alike at tt and at the ss corner.
 - The sample instant from four inverters moved from 0.53 ns at the ff corner to 0.79 ns at ss hot, which the ideal table tolerates.
