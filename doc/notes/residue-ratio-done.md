@@ -1,6 +1,6 @@
 # Residue amplifier: done on a current ratio, first attempts
 
-The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first six attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
+The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first seven attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
 
 ## How the attempts were screened
 
@@ -70,7 +70,17 @@ In the other samples done never came within the bench's 34 ns, and the timeout d
 - The cascode makes the replicas follow the loop much better than today's. Measured through a zero-volt source in a copy of attempt 3, the loop-to-replica current ratio ran from 22 at the sample to 15 at done, alike at tt and at the ss corner.
 - The sample instant from four inverters moved from 0.53 ns at the ff corner to 0.79 ns at ss hot, which the ideal table tolerates.
 
-So the next attempt needs current for the detector that does not come out of the loop's gain, large devices for the comparison, and a comparator that is fast against the shortest done (about 3 ns at ff). The same screens, the mismatch run at ss, the model bench at ss and the drift table with the combined ends are the checks for it.
+## What the next attempt needs
+
+Large devices cannot sit on nodes that a sub-microampere replica drives, so the offset has to be removed by the structure rather than by area. We think three rules follow from the runs above.
+
+- The held value and the live value pass through the same devices. The diodes, the averaging capacitors and the first comparator device then carry their own mismatch into both values, and it cancels. Attempts 5 and 6 broke this rule twice: the K ratio came from different fingers or pfet units, and the comparison from two different devices.
+- K comes from a ratio of MIM capacitors and a step of n UT ln N taken from a static reference of large devices, injected at the sample instant. MIM units match far better than small transistors, and a static reference may be slow.
+- The comparator's offset is stored at the sample instant (an auto-zeroed, capacitively coupled stage), and its bias follows the replica current, so that its delay stays a fixed share of the done time, as it did when the tail was mirrored from the live diode in attempt 4.
+
+The shortest done is about 3 ns at ff, so the comparator must decide within a few hundred picoseconds there.
+
+A first try at these rules (attempt 7, screened only, two simulation threads beside a CI run) kept today's 1/23 replicas, one 1 x 0.5 um diode on each side, kept warm between handovers, and the averaging capacitors. `vm` drives a chain of two capacitively coupled inverters, skewed so that their threshold sits near 0.6 V, where an nfet can short each one's input to its output until the sample instant. A static pair of lvt diodes, one unit and eight units of 4 x 1 um on the same bias current, gives a step of about 80 mV at ss and 25 C, which a 19 fF MIM capacitor moves onto the first inverter's input after both inverters have been released. Four things went wrong in turn. lvt auto-zero switches leaked enough to move the held inputs by tens of millivolts over 15 ns, which regular nfets stopped. The step's charge pulled the reference diode's node down and it took 15 ns to recover, which 200 fF on each reference node stopped. With a reference current of about 10 uA the reference diodes left weak inversion and the step grew to 130 mV, so they went back to about 1.5 uA on 4 um devices. And the skewed inverters were too slow: the first input crossed its threshold about 5 ns before the trip at ss and 25 C. In one screen the enable came before the comparator had settled after the step, so done fired at 1.8 ns at the ss corner, and the ff corner drifted -6.1 %. A third inverter with a low threshold then held the waiting state, and at the ss corner done came from the threshold, but at 19.5 ns, although the first input had crossed its threshold at about 8 ns. The first input moves by only about 2 mV/ns there, after the capacitive divider, and two starved inverters of gain 10 to 20 took 11 ns to turn that into a logic edge. No mismatch run was made. The structure still looks right to us, but the comparator needs about a thousand of gain within a few hundred picoseconds, and that costs current in three or four stages. The same screens, the mismatch run at ss, the model bench at ss and the drift table with the combined ends are the checks for it.
 
 ## Today's drift table
 
