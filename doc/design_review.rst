@@ -108,7 +108,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - The residue gain was a point on three different curves picked by a timer. With done held off, tt settled at 11.3, ss still rose at 38 ns and ff peaked at 8.2 and fell to 7.6, so the timer gave 8.09, 5.69 and 7.40.
      - Blocks the residue gain and corner rows
      - The degeneration capacitors now set a ratio near 10.7 against the backend plate instead of 15.6, the sources idle at the rails, and done follows the loop current rather than a timer, so a slow corner amplifies for longer. The gain now lies between 7.16 and 8.41 at every corner and mismatch sample, but the curve still rises through the done window by more than 1 %, which stays listed.
-     - Residue rows; ``make plateau`` and ``make drift`` (recorded in the residue notes); ``residue_plateau`` and ``residue_drift`` in ``signoff/pending``.
+     - Residue rows; ``make plateau`` and ``make drift`` (recorded in the residue notes); ``residue_drift`` and ``ratio_done`` in ``signoff/pending``. The flat-plateau target is retired, because no plateau comes within the time the latency allows, and the done on a current ratio replaces it.
    * - 17
      - Memory was measured at a fixed 14.5 ns idle. The reset starts only after the delayed backend done, so the idle is the handover margin less that delay, and a reset that meets 0.5 % in 14.5 ns leaves 16 % in 5 ns.
      - Blocks the corner rows once the amplifier takes longer

@@ -17,13 +17,13 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit d72c29c on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (71.7 minutes on 8 cores, 460 CPU minutes; four single-thread ramp simulations of an earlier scratch run finished beside it in its first minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the converter still simulates its schematic, which has no wire estimates because it is the drawing's LVS reference, so the rows that the specification holds on the extracted core are judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 71b662d on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (74.7 minutes on 8 cores; two single-thread scratch simulations ran beside it for about 15 of its first minutes, and the machine was otherwise idle). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the converter still simulates its schematic, which has no wire estimates because it is the drawing's LVS reference, so the rows that the specification holds on the extracted core are judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.22 | 0.64 | 1.04 | schematic | met |
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.22 | 0.64 | 0.96 | schematic | met |
 | Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.9 | 36.7 | 18.3 | schematic | met |
-| Handover margin | at least 5 ns | 33.5 | 24.0 | 38.7 | schematic | met |
+| Handover margin | at least 5 ns | 33.5 | 24.0 | 38.6 | schematic | met |
 | Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
 | Residue gain | 7.04 to 8.96 | 8.39 | 7.91 | 7.43 | schematic | met |
 | Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | schematic | met |
@@ -34,13 +34,15 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit d72c
 | SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.73 | 54.15 | 57.90 | model | open at ss |
 | SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.31 to 58.92 | 52.17 to 55.17 | 56.62 to 59.36 | model | open at ss |
 | Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.4 (25 C), 108.6 (85 C) | | | schematic | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.499 | | | schematic | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.506 | | | schematic | met |
 | Output logic bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | | Icarus | met |
 | Output logic in the stock flow, slow and fast, 5 % derate | setup and hold slack at least 0, no route violation | 0.070 ns, 0.275 ns, 0 | | | OpenROAD | met |
 | Drawn residue core: DRC, LVS | zero errors, match | pass | | | layout | met |
 | Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | 8.85 | no done | 8.08 | extracted | open |
 
-Power is 0.385 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The four planted faults (two in cells, one of which moves the model's first coarse step, one in the logic and one in the layout script) were each caught. SNDR misses at ss because the residue gain drifts by about 6 % between the trim at 1.80 V and 25 C and the corner, where 55 dB needs about 4 %. The drawn core is 121,357 um2. Simulated extracted it gives no done at ss within its bench, and in the converter its backend loop at ss was too slow, so it is not yet what the converter simulates (see the note on the drawn residue core). The amplifier's gain has no flat plateau with done held low, and at the fast corner with 1.71 V and 85 C its gain fell below 7.04. All of these are listed in `signoff/pending`.
+Power is 0.391 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The four planted faults (two in cells, one of which moves the model's first coarse step, one in the logic and one in the layout script) were each caught. SNDR misses at ss because the residue gain drifts by about 6 % between the trim at 1.80 V and 25 C and the corner, where 55 dB needs about 4 %. The detector that is to fix this, a done that fires on a ratio of the loop current to its own early value, is not built yet: seven attempts on the schematic are recorded in the note on done on a current ratio, and the best two held every drift within 3 % but failed under the fixed-seed mismatch samples. The drawn core is 121,357 um2. Simulated extracted it gives no done at ss within its bench, and in the converter its backend loop at ss was too slow, so it is not yet what the converter simulates (see the note on the drawn residue core). At the fast corner with 1.71 V and 85 C the amplifier's gain is 7.00, below 7.04 (`make crossings`). All of these are listed in `signoff/pending`.
+
+Since the previous run, clock_gen also holds each handover until `amp` has been low for at least 5 ns (5.2 ns at ff to 8.2 ns at ss), so that a late amplifier or backend done cannot cut the amplifier's reset short. It does not bind in normal conversion, and only the ramp and power figures moved, by at most the amount that a changed netlist gives.
 
 ## Getting started
 
@@ -53,7 +55,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes, latency
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. It took 7.6 minutes of one core on the clean clone of d72c29c (local INL 1.35 LSB, the model within 1 LSB of every code), after that clone's CI run had built its tools. `make test` is what CI runs (`.ci/run`), and took 71.7 minutes on 8 cores on a clean clone of d72c29c (460 CPU minutes), almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of c6b4907 with an empty HOME it took 9.3 minutes, about 2 of them building the cosim library, the synthesised logic and the layout, and printed a local INL of 1.29 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 74.7 minutes on 8 cores on a clean clone of 71b662d, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
 
 ## Ports
 

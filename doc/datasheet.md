@@ -6,7 +6,7 @@ Each figure says where it comes from. Schematic figures are transistor-level sim
 
 ## Characteristics
 
-From `.ci/run` on a clean clone of commit d72c29c on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit 71b662d on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -15,9 +15,9 @@ From `.ci/run` on a clean clone of commit d72c29c on 2026-12-21, which runs both
 | Full scale | differential | 1.6 | | | Vpp | |
 | Latency, sampling edge to backend done | worst of 64 levels | 24.9 | 36.7 | 18.3 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
-| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 24.0 | 38.7 | ns | schematic |
-| Amplifier idle before the next handover | shortest of 64 levels | 26.4 | 13.0 | 33.8 | ns | schematic |
-| Local INL over each 8-level part of the ramp | nominal trim, worst part | 2.22 | 0.64 | 1.04 | LSB | schematic |
+| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 24.0 | 38.6 | ns | schematic |
+| Amplifier idle before the next handover | shortest of 64 levels | 26.5 | 13.0 | 33.8 | ns | schematic |
+| Local INL over each 8-level part of the ramp | nominal trim, worst part | 2.22 | 0.64 | 0.96 | LSB | schematic |
 | Model against transistors on the ramp | same trim, worst code | 1 | 1 | 1 | LSB | model, schematic |
 | Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV | schematic |
 | Residue gain | +-50 mV sweep | 8.39 | 7.91 | 7.43 | V/V | schematic |
@@ -33,9 +33,9 @@ From `.ci/run` on a clean clone of commit d72c29c on 2026-12-21, which runs both
 | ENOB | nominal | 9.46 | 8.70 | 9.33 | bit | model |
 | Trim word found by the estimator | nominal | 686 | 684 | 510 | | model |
 | Input-referred noise, estimate | 25 C / 85 C | 98.4 / 108.6 | | | uV rms | schematic |
-| Power, vdd and references and logic | 20 MS/s | 0.499 | | | mW | schematic |
+| Power, vdd and references and logic | 20 MS/s | 0.506 | | | mW | schematic |
 
-Power is 0.385 mW for the analog part (0.332 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. SNDR misses the specification's 55 dB at ss, nominal and in six of eight mismatch samples, because the residue gain drifts between the trim condition and the corner (see the last section).
+Power is 0.391 mW for the analog part (0.338 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. SNDR misses the specification's 55 dB at ss, nominal and in six of eight mismatch samples, because the residue gain drifts between the trim condition and the corner (see the last section).
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates, the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
@@ -47,7 +47,7 @@ The ramp plot shows each code against the ideal straight line, so a full-scale e
 
 ## Dynamic performance
 
-SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit d72c29c. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit 71b662d. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
 
 | Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 
 | Figure of merit | tt |
 |---|---|
-| Walden, P / (2^ENOB f_s) | 35.4 fJ/conversion-step |
+| Walden, P / (2^ENOB f_s) | 35.8 fJ/conversion-step |
 | Schreier, SNDR + 10 log10(f_s / 2P) | 161.7 dB |
 
 ## Comparison
@@ -77,10 +77,10 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 | Resolution, sample rate | 10 bit, 20 MS/s | 200 MS/s | 11 bit, 60 MS/s |
 | Latency | 24.9 ns at tt, 36.7 ns at ss (schematic) | 8 ns | not given |
 | SNDR | 58.7 dB at tt, 54.2 dB at ss (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
-| Power | 0.50 mW (schematic, tt) | 5.8 mW | 2.1 mW |
-| Walden figure of merit | 35.4 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
+| Power | 0.51 mW (schematic, tt) | 5.8 mW | 2.1 mW |
+| Walden figure of merit | 35.8 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
 | Schreier figure of merit | 161.7 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
-| Source | CI run of commit d72c29c | measured silicon | measured silicon |
+| Source | CI run of commit 71b662d | measured silicon | measured silicon |
 
 Both references are measured silicon in much faster processes, so their figures are anchors rather than targets. Latency is the time from the sampling edge to the finished code inside the converter, before the output register.
 
@@ -114,7 +114,7 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## Verification of the output logic
 
-From the same CI run of commit d72c29c.
+From the same CI run of commit 71b662d.
 
 | Check | Bench | Result |
 |---|---|---|
@@ -157,6 +157,7 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 
 - SNDR at ss is 54.15 dB against 55 dB, and 52.17 to 55.17 dB over the mismatch samples. The residue gain over the backend step falls by about 6 % between the trim at 1.80 V and 25 C and the corner's 1.71 V and 0 C, and 55 dB needs about 4 %. The drift notes record 27 attempts on the done reference.
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core's own gain row has no done at ss.
-- With done held low the amplifier's gain still rises through the window in which done falls, by more than the plan's 1 %, and at the fast corner with 1.71 V and 85 C its gain fell to 6.56 (`make plateau` and `make crossings`, schematic of an earlier commit, not rerun).
+- The done that is to hold the gain over supply and temperature, on a ratio of the loop current to its own early value, is not built. Seven attempts on the schematic are recorded in the note on done on a current ratio. The best two held every drift within 3 % at the screened points but gave no done in two and three of eight mismatch samples at ss. The older target of a flat plateau with done held low is retired.
+- Over the supply and temperature ranges at one process the gain drifts by 7.96 % at tt, 6.67 % at ss and 7.77 % at ff (`make drift` with the combined ends), against 3 %. At the fast corner with 1.71 V and 85 C it is 7.00, below 7.04, and the model's SNDR is 53.1 dB at ss and 53.8 dB at ff with 1.71 V and 85 C (`make crossings`, both on commit 2985697, whose cells equal this run's). At tt with low R and C the model and the transistors differ by 2 LSB at +659.75 mV.
 - The amplifier's input offset is 3.2 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
-- CI took 71.7 minutes on 8 cores against the 30 minutes that the specification aims at.
+- CI took 74.7 minutes on 8 cores against the 30 minutes that the specification aims at.

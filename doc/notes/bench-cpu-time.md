@@ -44,3 +44,15 @@ The clean-clone CI run of commit d72c29c (`.ci/run`, 2026-12-21) took 71.7 minut
 | planted faults | 3 | 332 s in all: three overrange runs, three residue runs and one logic run | the sign-off log |
 
 The model's characterisation added about 40 CPU minutes to the ramp and the model bench about 92, the flow 17.5 and the two circuit faults about 10, so the run grew from 272 to 460 CPU minutes. At that CPU time 8 cores cannot finish in under about 58 minutes.
+
+## With the amplifier idle interlock
+
+The clean-clone CI run of commit 71b662d (`.ci/run`, 2026-12-21) took 74.7 minutes of wall time on 8 cores. For about its first 15 minutes two single-thread scratch simulations of the residue amplifier ran beside it, and the machine was otherwise idle. The drawn core's own run took about 11 minutes (DRC 23 s, LVS 15 s, extraction 15 s, its three residue runs 549 s, its planted fault 82 s). The converter's run spent 3399 s in the specification check and 342 s on its three planted faults. The whole run's CPU time was not taken this time, so the table gives ngspice's own elapsed times where the runs print them.
+
+| Bench | Runs | Time of one run | Source of the figure |
+|---|---|---|---|
+| ramp, one part | 24, 209 CPU minutes in all | transistor deck 429 to 450 s at tt, 366 to 396 s at ss, 411 to 449 s at ff; with the model's characterisation 477 to 557 s | ngspice's elapsed times in each run folder |
+| model | 27, 88 CPU minutes in all | 111 to 291 s of characterisation; the Icarus runs take a few seconds | ngspice's elapsed times in each run folder |
+| power, converter part | 1 | 254 s | ngspice's elapsed time |
+
+The transistor decks of the ramp took about a third longer than in the run of d72c29c (312 to 338 s at tt), although part 4 at tt took 389 and 388 s before and after the clock_gen change when the two corners ran alone (the note on the amplifier idle after a late done). We did not find out whether the difference is the new timer's nodes or the machine. The residue and overrange decks print no elapsed time, and their share was last measured in the run of 4e7d1dd above.
