@@ -163,7 +163,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
      - Gain under mismatch and latency at ss
      - Detector offset at most 1.5 mV sigma, hold pedestal included, in the residue core's budget and in its mismatch runs.
-     - Not built yet (``ratio_done``). The best attempt so far missed it by far under the fixed-seed samples at ss, with gains from 6.97 to 8.66 and three samples without done.
+     - Not built yet (``ratio_done``). Attempts 5 and 6 missed it by far under the fixed-seed samples at ss, with three and two samples without done. Attempt 8, which stores the comparator's offset at the sample and takes K from a MIM ratio, gave a done in every ss sample, with gains of 8.05 to 8.81 (the note on done on a current ratio).
    * - 28
      - The replica and reference currents of today's detector differ by only 0.2 to 0.4 uA through the whole amplification, so the sense node creeps down to its trip level. With 60 fF more on it, done at tt moved from 7.40 to 17.26 ns and at ss did not come within 32 ns.
      - Blocks the drawn core in the converter

@@ -40,7 +40,7 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 71b6
 | Drawn residue core: DRC, LVS | zero errors, match | pass | | | layout | met |
 | Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | 8.85 | no done | 8.08 | extracted | open |
 
-Power is 0.391 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The four planted faults (two in cells, one of which moves the model's first coarse step, one in the logic and one in the layout script) were each caught. SNDR misses at ss because the residue gain drifts by about 6 % between the trim at 1.80 V and 25 C and the corner, where 55 dB needs about 4 %. The detector that is to fix this, a done that fires on a ratio of the loop current to its own early value, is not built yet: seven attempts on the schematic are recorded in the note on done on a current ratio, and the best two held every drift within 3 % but failed under the fixed-seed mismatch samples. The drawn core is 121,357 um2. Simulated extracted it gives no done at ss within its bench, and in the converter its backend loop at ss was too slow, so it is not yet what the converter simulates (see the note on the drawn residue core). At the fast corner with 1.71 V and 85 C the amplifier's gain is 7.00, below 7.04 (`make crossings`). All of these are listed in `signoff/pending`.
+Power is 0.391 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The four planted faults (two in cells, one of which moves the model's first coarse step, one in the logic and one in the layout script) were each caught. SNDR misses at ss because the residue gain drifts by about 6 % between the trim at 1.80 V and 25 C and the corner, where 55 dB needs about 4 %. The detector that is to fix this, a done that fires on a ratio of the loop current to its own early value, is not built yet. Eight attempts on the schematic are recorded in the note on done on a current ratio. The latest held every fixed-seed mismatch sample at ss and raised the model's SNDR at ss to 57.08 dB in a scratch run, but at ff its gain and linearity miss the residue rows. The drawn core is 121,357 um2. Simulated extracted it gives no done at ss within its bench, and in the converter its backend loop at ss was too slow, so it is not yet what the converter simulates (see the note on the drawn residue core). At the fast corner with 1.71 V and 85 C the amplifier's gain is 7.00, below 7.04 (`make crossings`). All of these are listed in `signoff/pending`.
 
 Since the previous run, clock_gen also holds each handover until `amp` has been low for at least 5 ns (5.2 ns at ff to 8.2 ns at ss), so that a late amplifier or backend done cannot cut the amplifier's reset short. It does not bind in normal conversion, and only the ramp and power figures moved, by at most the amount that a changed netlist gives.
 

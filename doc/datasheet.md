@@ -157,7 +157,7 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 
 - SNDR at ss is 54.15 dB against 55 dB, and 52.17 to 55.17 dB over the mismatch samples. The residue gain over the backend step falls by about 6 % between the trim at 1.80 V and 25 C and the corner's 1.71 V and 0 C, and 55 dB needs about 4 %. The drift notes record 27 attempts on the done reference.
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core's own gain row has no done at ss.
-- The done that is to hold the gain over supply and temperature, on a ratio of the loop current to its own early value, is not built. Seven attempts on the schematic are recorded in the note on done on a current ratio. The best two held every drift within 3 % at the screened points but gave no done in two and three of eight mismatch samples at ss. The older target of a flat plateau with done held low is retired.
+- The done that is to hold the gain over supply and temperature, on a ratio of the loop current to its own early value, is not built. Eight attempts on the schematic are recorded in the note on done on a current ratio. The latest held every fixed-seed mismatch sample at ss and gave a model SNDR of 57.08 dB at ss in a scratch run, but at ff its gain falls to 6.98 in one sample and its INL to 0.42 % nominal. The older target of a flat plateau with done held low is retired.
 - Over the supply and temperature ranges at one process the gain drifts by 7.96 % at tt, 6.67 % at ss and 7.77 % at ff (`make drift` with the combined ends), against 3 %. At the fast corner with 1.71 V and 85 C it is 7.00, below 7.04, and the model's SNDR is 53.1 dB at ss and 53.8 dB at ff with 1.71 V and 85 C (`make crossings`, both on commit 2985697, whose cells equal this run's). At tt with low R and C the model and the transistors differ by 2 LSB at +659.75 mV.
 - The amplifier's input offset is 3.2 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
 - CI took 74.7 minutes on 8 cores against the 30 minutes that the specification aims at.

@@ -1,6 +1,6 @@
 # Residue amplifier: done on a current ratio, first attempts
 
-The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first seven attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
+The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first eight attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
 
 ## How the attempts were screened
 
@@ -82,6 +82,31 @@ The shortest done is about 3 ns at ff, so the comparator must decide within a fe
 
 A first try at these rules (attempt 7, screened only, two simulation threads beside a CI run) kept today's 1/23 replicas, one 1 x 0.5 um diode on each side, kept warm between handovers, and the averaging capacitors. `vm` drives a chain of two capacitively coupled inverters, skewed so that their threshold sits near 0.6 V, where an nfet can short each one's input to its output until the sample instant. A static pair of lvt diodes, one unit and eight units of 4 x 1 um on the same bias current, gives a step of about 80 mV at ss and 25 C, which a 19 fF MIM capacitor moves onto the first inverter's input after both inverters have been released. Four things went wrong in turn. lvt auto-zero switches leaked enough to move the held inputs by tens of millivolts over 15 ns, which regular nfets stopped. The step's charge pulled the reference diode's node down and it took 15 ns to recover, which 200 fF on each reference node stopped. With a reference current of about 10 uA the reference diodes left weak inversion and the step grew to 130 mV, so they went back to about 1.5 uA on 4 um devices. And the skewed inverters were too slow: the first input crossed its threshold about 5 ns before the trip at ss and 25 C. In one screen the enable came before the comparator had settled after the step, so done fired at 1.8 ns at the ss corner, and the ff corner drifted -6.1 %. A third inverter with a low threshold then held the waiting state, and at the ss corner done came from the threshold, but at 19.5 ns, although the first input had crossed its threshold at about 8 ns. The first input moves by only about 2 mV/ns there, after the capacitive divider, and two starved inverters of gain 10 to 20 took 11 ns to turn that into a logic edge. No mismatch run was made. The structure still looks right to us, but the comparator needs about a thousand of gain within a few hundred picoseconds, and that costs current in three or four stages. The same screens, the mismatch run at ss, the model bench at ss and the drift table with the combined ends are the checks for it.
 
+## Attempt 8, the first that holds under mismatch at ss
+
+Attempt 8 follows the three rules, again screened in scratch copies and not in the cell. The changes from attempt 7 are wide lvt diodes (5 x 0.5 um), which stay in weak inversion at the ff peak, so that their log slope matches the step reference's; three auto-zeroed stages of lvt-nfet inverters with 1 um pfets, whose threshold sits near 0.71 V at ss; the step of the reference moved onto the first stage's input through a 2.8 um MIM cell only after all three stages have been released; and a fourth inverter with a low threshold, so that the waiting state is clear before the trip is enabled about 1 ns after the sample. The delay chain is fifteen inverters from `ampd`. The netlist is at the end of this note.
+
+| Point | Gain | Done | Loop-to-replica current ratio from the last release to done |
+|---|---|---|---|
+| tt | 8.33 | 6.3 ns | 4.3 |
+| ss trim | 8.76 | 10.8 ns | 5.0 |
+| ss corner | 8.60 | 19.6 ns | 5.9 |
+| ss hot | 8.71 | 12.1 ns | 5.3 |
+| ff trim | 7.50 | 4.3 ns | 4.1 |
+| ff corner | 7.22 | 3.6 ns | 4.1 |
+| ff hot | 7.36 | 4.9 ns | 4.5 |
+
+The drifts are -1.7, -0.5, -3.8 and -1.9 %. The current ratio in the last column comes from a zero-volt source in the replica of the otherwise equal run with a 2.6 um step capacitor, and it is now nearly the same at every point, so the comparison itself holds. The effective sample is the last stage's release, because each later release absorbs what the earlier stages saw until then. The ff corner still drifts 3.8 % with the same ratio as at ff trim, which the replica sampled at 0.8 ns gives there, against 2.4 % for the ideal held peak of the loop current.
+
+The residue bench with the fixed-seed samples (scratch worktree, `signoff sim signoff/ardent_pipe.toml residue --corner ss --samples 8 -j 8`, 7.5 minutes of wall time and 37 minutes of CPU time, and the same at ff with `-j 6`, 7.9 and 35 minutes) gave:
+
+| Corner | Nominal gain, INL, done | Gains over 8 samples | INL over 8 samples | Done over 8 samples |
+|---|---|---|---|---|
+| ss | 8.58, 0.10 %, 19.6 ns | 8.05 to 8.81 | 0.11 to 0.29 % | 12.1 to 25.3 ns |
+| ff | 7.08, **0.42 %**, 3.5 ns | **6.98** to 7.14 | **0.49 to 0.70 %** | 2.8 to 4.1 ns |
+
+Every sample gave a done from the threshold, so the structure removes most of the offset that sank attempts 5 and 6. The model bench at ss on the same cell (`signoff sim signoff/ardent_pipe.toml model --corner ss --samples 0`, 3.6 minutes) gave **57.08 dB** against today's 54.15 dB, with a trim word of 714, so the ratio does what the plan expects of it at ss. It is not in the cell because ff fails: done comes at 3.5 ns, on the steep part of the ff gain curve, where the gain is low and the residue's settling still depends on the input. The next step is a later done at ff without a later done at ss, for example a sample taken at the loop's own peak instead of after a delay chain that is short at ff, and a smaller spread of done over the samples at ss (12.1 to 25.3 ns), which the latency at ss must absorb.
+
 ## Today's drift table
 
 `make drift` now also runs the combined ends. On today's cell (schematic, with the amplifier idle interlock in clock_gen, which the amplifier bench does not contain), it took 1.8 minutes of wall time and 7.2 minutes of CPU time with `--jobs 6`:
@@ -93,3 +118,87 @@ A first try at these rules (attempt 7, screened only, two simulation threads bes
 | ff | 7.648 | 7.433 | 7.708 | 7.712 | 7.371 | 7.527 | 7.054 | 7.770 | 7.444 | 7.77 % |
 
 The combined low-supply hot end is the worst at every process.
+
+## Netlist of attempt 8
+
+The lines that replace today's done reference (from `* reservoir current sense` to the timeout), with the bias string they were screened with. The lines below are copied from the scratch cell, which is not kept.
+
+```
+XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=43 $ gbn at about 0.6 vdd, 10 uA in the string
+XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=60 $ middle of the string
+XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=40 $ sets gbp
+
+* done on a current ratio
+XMra rda cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrb rdb cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrca da gcp rda vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrcb db gcp rdb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMda da da vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdb db db vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMwa da amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwb db amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMzvm vm ampb gbp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCva da vm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCvb db vm sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMq1n q1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq1p q1 ampd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq2n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq2p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq3p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq4n q4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq4p q4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq5n q5 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq5p q5 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq6n q6 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq6p q6 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq7n q7 q6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq7p q7 q6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq8n q8 q7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq8p q8 q7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq9n q9 q8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq9p q9 q8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq10n q10 q9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq10p q10 q9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq11n q11 q10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq11p q11 q10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq12n q12 q11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq12p q12 q11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq13n q13 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq13p q13 q12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq14n q14 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq14p q14 q13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq15n q15 q14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq15p q15 q14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ptat step
+XMg1s g1 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg8s g8 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMg1 g1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg8 g8 g8 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCg8 g8 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMkl kst q7 g8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMkh kst q8 g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCk kst x1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+* stage 1
+XC1 vm x1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMi1n y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi1p y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMaz1 x1 q3 y1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 2
+XC2 y1 x2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMi2n y2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi2p y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMaz2 x2 q5 y2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 3 and trip
+XC3 y2 x3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMi3n y3 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi3p y3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMaz3 x3 q7 y3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi4n y4 y3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi4p y4 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt1n trd y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt2n trd q15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMt1p tr1 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt2p trd q15 tr1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+```
