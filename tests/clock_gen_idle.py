@@ -53,9 +53,16 @@ def run(corner, cell, folder):
         out.write(deck(corner, cell))
     with open(os.path.join(folder, ".spiceinit"), "w") as out:
         out.write("set ng_nomodcheck\nset skywaterpdk\n")
-    log = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True).stdout
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(path[:-3] + ".log", "w") as out:
-        out.write(log)
+        out.write(result.stdout)
+    if result.returncode != 0:
+        return {name: None for name in MEASURES}
+    return read_measures(result.stdout)
+
+
+def read_measures(log):
+    """Each measure's value in seconds, or None where ngspice printed none."""
     found = {}
     for name in MEASURES:
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
