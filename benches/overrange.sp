@@ -75,7 +75,8 @@ let vin = v(cinp) - v(cinn)
 wrdata overrange_comparator.txt vin v(clk) v(coutp) v(coutn)
 
 * amplifier line, one transient per DC input
-* Each run lasts 22 ns after the handover so that a done up to 20 ns late is still seen.
+* Each run lasts 34.5 ns after the handover so that a done up to 32 ns late is still seen;
+* the done on a current ratio comes at up to about 27 ns in the mismatch samples at ss.
 alterparam span = 0
 alterparam clock = 0
 alterparam track_end = 5e-9
@@ -83,7 +84,7 @@ alterparam amp_on = 5.5e-9
 foreach input -0.03 -0.015 0 0.015 0.03
   alterparam vd = $input
   reset
-  tran 50p 28n
+  tran 50p 40n
   let vin = v(cinp) - v(cinn)
   let vout = v(btp) - v(btn)
   wrdata overrange_amplifier_{$&index}.txt vin vout v(amp) v(done)

@@ -45,17 +45,24 @@ XPS2P ps1 clki pd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 Cwpar par vss 2f
 
 * backend reset 5 ns after backend done
-* A starved pull-up ramps bt while bdone is high and a strong pull-down clears it at once, so
-* only the rising edge is delayed.
+* A starved nfet discharges bt while bdone is high and a strong pfet restores it at once, so
+* only the rising edge of bdd is delayed. It was a starved pfet charging bt, which gave 5.0 ns
+* at ff but 11.3 ns at ss; the long nfet spreads less over the corners (5.2 ns at ff, 6.1 at tt
+* and 8.3 at ss in the timing characterisation), as in the idle timer below, and the 3 ns it
+* saves at ss is what lets the later done on a current ratio fit the 50 ns period.
 XBIN bdb bdone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBIP bdb bdone vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBTP bt bdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved charge, at least 5 ns at ff with XBTC
-XBTN bt bdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBI2N bdo bdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBI2P bdo bdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBTN bt bdo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved discharge, at least 5 ns at ff with XBTC
+XBTP bt bdo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; strong restore as bdone falls
 XBTC bt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF
 XBO1N bt1 bt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBO1P bt1 bt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBO2N bdd bt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBO2P bdd bt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBO2N bt2 bt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBO2P bt2 bt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBO3N bdd bt2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBO3P bdd bt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * handover request: coarse done, not yet handed over, amplifier idle long enough and backend reset over
 * Without hov the request would fire again when the backend resets, because coarse done stays

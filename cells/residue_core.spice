@@ -5,13 +5,22 @@
 * common mode stays near vcm. The differential charge on btp/btn heads for
 * (Cdn + Cdp) x (cinp - cinn), so the gain is a MIM unit ratio (four 840-unit capacitors
 * against the 144-unit backend plate) times the share settled when done comes. The
-* capacitor corner cancels in the ratio, and supply and temperature move the settled share.
-* The drawn core's extraction adds about a fifth to the degeneration and an eighth to the
-* load, and is not yet what the converter simulates (see the note on the drawn core).
-* Done waits until the loop current, seen through two replicas, falls below a reference
-* biased close to threshold from the cascode string, so it is weaker at ss and much weaker
-* at low supply, and a slow corner amplifies for longer. It still stops 4 to 7 % short at
-* 1.71 V, and at 85 C it stops up to 5 % short, because the reference grows when hot.
+* capacitor corner cancels in the ratio.
+*
+* Why the gain holds over process, supply and temperature: the share left unsettled goes
+* as (I_done/I_0)^k with k about 0.7, where I_0 is the loop current early in the
+* amplification, because one transconductance sets both the decay of the loop current and
+* the differential settling. Done therefore fires when the loop current, seen through
+* two cascoded 1/23 replicas, has fallen to 1/K of its own value at an instant about
+* 1 ns after the handover, and not at a fixed current. Process, supply and temperature
+* move I_0 and I_done together, so the settled share stays put. K is a ratio of MIM units
+* times a step of n UT ln 16 from a static pair of lvt diodes of the same kind as the
+* replica diodes, and the comparison is auto-zeroed at that instant, so its offset is
+* stored and not compared. The cascode string gives the input nfets about 0.2 V of drain
+* voltage at 1.71 V and 85 C; at ff the gain is held by the output headroom, not by the
+* settling, and a later done would gain little there.
+* The drawn core (layout/residue_core.tcl) still has the fixed-current detector this
+* replaced, and is not what the converter simulates (see the note on the drawn core).
 * The sources idle at the rails with the cascodes off, because mid-rail switches cannot
 * clear the degeneration capacitors at ss.
 .subckt residue_core cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss
@@ -31,13 +40,11 @@ XMcnb btp gcn dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784
 XMcpb btp gcp dpb vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ matches XMcpa
 
 * cascode bias
-XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=70 $ gbn at about 0.6 vdd, 10 uA in the string
-XRb2 gbn gbr vss sky130_fd_pr__res_high_po_0p35 l=30 $ upper half of the old 60 um leg
-XRb4 gbr gbp vss sky130_fd_pr__res_high_po_0p35 l=30 $ gbr at about 0.44 vdd for the done reference, gbp stays at 0.28 vdd
-XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ sets gbp
+XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=50 $ gbn at 2/3 vdd, so the input nfets keep about 0.2 V at 1.71 V and 85 C; higher costs ff its output headroom and linearity
+XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=58 $ middle of the string, about 12 uA at tt
+XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=42 $ sets gbp at 0.28 vdd
 XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, against about 100 fF of drawn cascode gates and wiring that the switch connects
 XCgbp gbp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ same as XCgbn
-XCgbr gbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, holds gbr while sense falls
 XMgn gcn enb gbn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the upper bias
 XMgnn gcn en gbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with XMgn a transmission gate, fast at ss
 XMgno gcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the nfet cascodes off
@@ -74,21 +81,82 @@ XMznn btn ampb vcm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd
 XMznp btn ampd vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMzpp
 XMzeq btp ampb btn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equalizes the plates, which sets the memory at ss
 
-* reservoir current sense
-* The replicas hold sense high while the loop current is above the reference, so done
-* comes when the settling tail is small. Their charge never reaches the outputs and
-* costs about 2 % of gain, the same at every corner.
-XMra sense cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a 1/23 slice of XMpa, gate and source shared
-XMrb sense cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
-* The reference gate sits on gbr, not far above threshold, so its current
-* falls steeply with the supply and done comes later at 1.71 V, where the loop is slow.
-XMsr sense gbr srs vss sky130_fd_pr__nfet_01v8 w=2.5 l=2.6 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ reference, long for matching, width sets done at tt
-XMse srs gcn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ enables the reference with the nfet cascodes
-XMsp sense amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge
-XMs1n trd sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMs1p trd sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+* done on a current ratio
+* The replicas share gate and source with the input pfets and have cascodes on gcp, so
+* their drains follow the loop's and they stay 1/23 slices through the amplification.
+XMra rda cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a 1/23 slice of XMpa; larger slices pull the output common mode down and cost ff its gain
+XMrb rdb cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
+XMrca da gcp rda vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cascode, same size as the replica
+XMrcb db gcp rdb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMrca
+XMda da da vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ log of the replica current, wide to stay near weak inversion at the ff peak (55 uA)
+XMdb db db vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMda
+XMwa da amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the diode warm between handovers, a microampere or less
+XMwb db amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMwa
+* Both diodes couple onto x1 through equal capacitors, so x1 follows the mean of their
+* voltages, the log of the geometric mean of the two currents, and not the input.
+XCva da x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2 $ two units of the step's unit cell, so K does not move with the capacitor corner
+XCvb db x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2 $ matches XCva
+XMq1n q1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay chain from ampd; the first two are long so that the first release comes about 0.4 ns after the handover at tt
+XMq1p q1 ampd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq2n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMq1n
+XMq2p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ each later stage about 60 ps at tt, 0.2 ns at ss
+XMq3p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq4n q4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq4p q4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq5n q5 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq5p q5 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq6n q6 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq6p q6 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq7n q7 q6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq7p q7 q6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq8n q8 q7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq8p q8 q7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq9n q9 q8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq9p q9 q8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq10n q10 q9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq10p q10 q9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq11n q11 q10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq11p q11 q10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq12n q12 q11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq12p q12 q11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq13n q13 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq13p q13 q12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq14n q14 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq14p q14 q13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq15n q15 q14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMq15p q15 q14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* step of n UT ln 16 from two static lvt diodes on equal currents
+XMg1s g1 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.5 uA, deep weak inversion in XMg1
+XMg8s g8 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMg1s
+XMg1 g1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit; 4 um2 for matching
+XMg8 g8 g8 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ sixteen units, so g1 - g8 = n UT ln 16
+XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so the step's charge does not pull g1 down
+XCg8 g8 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same as XCg1
+XMkl kst q7 g8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kst on g8 until the last stage is released
+XMkh kst q8 g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ then on g1, one gate delay later
+XCk kst x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4 $ four units against the four of XCva and XCvb, so x1 must fall by the whole step
+* three auto-zeroed inverter stages, released one after the other
+XMi1n y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the threshold sits near 0.7 V, where the zeroing nfet conducts at ss
+XMi1p y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain of the stage at its threshold
+XMaz1 x1 q3 y1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ zeroes stage 1 until about 0.6 ns; regular vt, as lvt leaks tens of mV off x1 in 15 ns
+XC2 y1 x2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ couples stage 1 to stage 2
+XMi2n y2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMi1n
+XMi2p y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMi1p
+XMaz2 x2 q5 y2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ released after stage 1, absorbing its release step
+XC3 y2 x3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ couples stage 2 to stage 3
+XMi3n y3 x3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMi1n
+XMi3p y3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMi1p
+XMaz3 x3 q7 y3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the last release is the effective sample of the early current
+XMi4n y4 y3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so the waiting state is clear before the trip is enabled
+XMi4p y4 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with XMi4n
+* trip: y4 low once x1 has fallen by the step, enabled when q15 falls
+XMt1n trd y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMt2n trd q15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMt1p tr1 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
+XMt2p trd q15 tr1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMt1p
 
-* timeout, set only if the sense never trips
+* timeout, set only if the ratio never trips
 XMtop tor ampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XRto tor to vss sky130_fd_pr__res_high_po_0p35 l=300 $ guard only, about 30 ns at tt
 XCto to vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF

@@ -108,7 +108,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - The residue gain was a point on three different curves picked by a timer. With done held off, tt settled at 11.3, ss still rose at 38 ns and ff peaked at 8.2 and fell to 7.6, so the timer gave 8.09, 5.69 and 7.40.
      - Blocks the residue gain and corner rows
      - The degeneration capacitors now set a ratio near 10.7 against the backend plate instead of 15.6, the sources idle at the rails, and done follows the loop current rather than a timer, so a slow corner amplifies for longer. The gain now lies between 7.16 and 8.41 at every corner and mismatch sample, but the curve still rises through the done window by more than 1 %, which stays listed.
-     - Residue rows; ``make plateau`` and ``make drift`` (recorded in the residue notes); ``residue_drift`` and ``ratio_done`` in ``signoff/pending``. The flat-plateau target is retired, because no plateau comes within the time the latency allows, and the done on a current ratio replaces it.
+     - Residue rows; ``make plateau`` and ``make drift`` (recorded in the residue notes); ``residue_drift`` in ``signoff/pending``. The flat-plateau target is retired, because no plateau comes within the time the latency allows, and the done on a current ratio, now in the cell, replaces it.
    * - 17
      - Memory was measured at a fixed 14.5 ns idle. The reset starts only after the delayed backend done, so the idle is the handover margin less that delay, and a reset that meets 0.5 % in 14.5 ns leaves 16 % in 5 ns.
      - Blocks the corner rows once the amplifier takes longer
@@ -143,17 +143,17 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - A single diode for both replicas carries the sum of the two sides' currents. At ss the early current still holds the whole input, so at +-50 mV that sum is 1.32 times its value at zero input, against 1.03 at done. Done then comes early at the ends of the range and puts about 1.5 % of cubic error on the residue.
      - Blocks residue linearity
      - One diode on each side, and the early value taken from the average of the two diode voltages, which follows the geometric mean of the currents and does not depend on the input.
-     - Not built yet: the detector is listed as ``ratio_done`` in ``signoff/pending``. The screened attempts average the diodes through two equal MIM capacitors (the note on done on a current ratio).
+     - In the cell: each diode couples onto the comparator's first input through two MIM units, so that input follows the mean of the two diode voltages. ``residue_linearity`` row (0.09 % at ss and 0.30 % at ff in the residue bench on the schematic).
    * - 24
      - An ideal ratio detector at K = 8, sampled 0.8 ns after handover, still leaves 3.5 % of drift at ss, and the SNDR row at ss needs about 4 % in all. Each millivolt of detector error is about 0.9 % of gain.
      - Blocks the SNDR row at ss
      - K and the early value are chosen on the repeated-handover screen, with at most 2 % for the ideal detector before any sizing, and a larger K where the drift needs it, inside the latency and margin budgets.
-     - Not built yet (``ratio_done``). The ideal table on the new bias string is in the note on done on a current ratio; ``sndr`` and ``sndr_mismatch`` stay listed.
+     - In the cell, with K from a step of n UT ln 16 and MIM units, chosen on single-handover screens (drifts -2.35, -1.42, -2.63 and -2.91 % at the screened points); ``make drift``; ``sndr`` and ``sndr_mismatch`` rows. The repeated-handover screen shows that a single handover and a steady sequence differ at ss (row 28 and the note on done on a current ratio).
    * - 25
      - In the 1/t tail the done time follows the sampling instant multiplied by K, so at K = 8 a 60 fF load that slows the sampling edge by 0.3 ns moves done by 2.4 ns.
      - Latency at ss and robustness to layout
      - Prefer the held peak, which has no timing node, or make the sampling edge regenerate and budget its error.
-     - Not built yet (``ratio_done``). The attempts so far sample at a delay of 0.53 to 0.79 ns over the screened points.
+     - Not met. The cell samples at the release of the last auto-zeroed stage, after a delay chain, and 60 fF on a node of that chain moves done by up to 18 ns at ss. ``residue_done_load`` row of our own (60 fF on ``q8``, the most sensitive node in the proof run), listed in ``signoff/pending`` with its figure.
    * - 26
      - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
      - Memory and tracking at ss
@@ -163,19 +163,19 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
      - Gain under mismatch and latency at ss
      - Detector offset at most 1.5 mV sigma, hold pedestal included, in the residue core's budget and in its mismatch runs.
-     - Not built yet (``ratio_done``). Attempts 5 and 6 missed it by far under the fixed-seed samples at ss, with three and two samples without done. Attempt 8, which stores the comparator's offset at the sample and takes K from a MIM ratio, gave a done in every ss sample, with gains of 8.05 to 8.81 (the note on done on a current ratio).
+     - The comparator's offset is stored at the sample by three auto-zeroed stages, and K comes from MIM units and a static diode pair. The residue bench's eight samples at ss all give a done from the threshold, with gains of 8.48 to 8.78, but done spreads from 18.5 to 28.3 ns, more than 1.5 mV sigma would give; the replicas' own mismatch is the likely share, which no run has separated yet. Residue rows with samples; ``sndr_mismatch``.
    * - 28
      - The replica and reference currents of today's detector differ by only 0.2 to 0.4 uA through the whole amplification, so the sense node creeps down to its trip level. With 60 fF more on it, done at tt moved from 7.40 to 17.26 ns and at ss did not come within 32 ns.
      - Blocks the drawn core in the converter
      - A regenerative detector whose node capacitance does not set the time.
-     - Not built yet (``ratio_done``); the drawn core's gain row is listed as ``residue_core:spec:residue_gain_drawn``.
+     - The sense node is gone; done comes from auto-zeroed inverter stages. Their own nodes still move done with 60 fF (row 25). The drawn core still has the old detector, so its LVS against the schematic is listed, with its gain row ``residue_core:spec:residue_gain_drawn``.
    * - 29
      - The replicas are not slices of the loop. Their drains sit near the trip level (0.8 to 1.0 V) while the input pfet drains sit at 1.23 to 1.38 V, so the main-to-replica current ratio at done is 4.4 to 7.9 over the conditions, against 22.6 by sizing.
      - Drift
      - Replicas cascoded from the pfet cascode gate.
-     - Not built yet (``ratio_done``). With the cascode the ratio ran from 22 at the sample to 15 at done at both tt and ss in the screened attempts.
+     - In the cell: the replicas have cascodes on ``gcp``. With the cascode the ratio ran from 22 at the sample to 15 at done at both tt and ss in the screened attempts.
    * - 30
      - The ratio alone does not hold the hot end at low supply. The ideal held peak at K = 13 gives -7.3 % at (ss, 1.71 V, 85 C) and a gain of 6.72 at (ff, 1.71 V, 85 C), because the input nfets keep only 0.08 to 0.14 V from drain to source there and the current falls partly through the drain when hot.
      - Blocks the drift target and the crossing gain
      - Split the nfet stack's voltage first, with ``gcn`` at about 0.7 vdd, and make K grow with temperature only if the crossings still need it. The drift table includes the combined ends.
-     - ``make drift`` now runs the combined ends (the note on done on a current ratio has today's table). Not built in the cell yet: the new string only helps together with the new detector, so it stays with ``ratio_done``.
+     - In the cell: ``gcn`` at 2/3 of the supply, chosen between four strings for the hot end and the ff INL (the note on done on a current ratio). ``make drift`` runs the combined ends; ``residue_drift`` in ``signoff/pending`` holds its figures.

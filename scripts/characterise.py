@@ -38,7 +38,9 @@ RAMP_DECISIONS = 40
 RAMP_PERIOD_NS = 1.0
 RAMP_HIGH_NS = 0.5
 TRACK_NS = 3.0
-AMP_WINDOW_NS = 20.0
+# Each handover is held for 32 ns: the done on a current ratio comes at up to about 27 ns in
+# the mismatch samples at ss (the residue bench), and the converter allows it.
+AMP_WINDOW_NS = 32.0
 RESET_NS = 5.5
 BACKEND_EDGE_SPACING_NS = 1.2
 # The injection capacitors load each backend plate by about 0.5 %, the same for the amplified

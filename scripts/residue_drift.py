@@ -47,7 +47,7 @@ def main(argv):
     parser.add_argument("--processes", default="tt,ss,ff")
     parser.add_argument("--cell", default=os.path.join(plateau.ROOT, "cells", "residue_core.spice"))
     parser.add_argument("--out", default=os.path.join(plateau.ROOT, "build", "drift"))
-    parser.add_argument("--stop", type=float, default=26e-9)
+    parser.add_argument("--stop", type=float, default=40e-9)
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv[1:])
 

@@ -42,3 +42,7 @@ Note that the model's `handover_wait_ns` grew from 8.07 to 14.07 ns at tt and fr
 ## Not run
 
 The ff ramp, the other ramp parts and corners, the residue testbench, mismatch samples and a full `signoff run` were not run. The whole converter was not simulated with a late done, since the ramp has no way to force one. clock_gen is not drawn, so the timer capacitor and its wiring have no extracted parasitics.
+
+## Later change
+
+The backend reset delay (`bt`) now uses the same starved-nfet structure as the idle timer, which took 3 ns out of the wait at ss so that the later done on a current ratio fits the 50 ns period (the note on the conversion cycle at ss).

@@ -53,3 +53,17 @@ The converter keeps every ramp row at all five crossings. At ff_low_hot the low 
 | tt_rc_low | 8.36 | 0.069 % | 6.2 ns | 49.29 mV | 1.60 LSB | 23.5 ns | 34.8 ns | **2 LSB** | |
 
 Three things miss. The gain at ff_low_hot is still below 7.04, for the reason above. The model's SNDR misses 55 dB at both low-supply hot crossings, because the trim at 1.80 V and 25 C leaves the gain drift of the drift table (the low-supply hot end is the worst at every process). And at tt_rc_low the model and the transistors differ by 2 LSB at +659.75 mV (941 against 939), against 1.5. The model's input-path error near full scale is characterised from forced conversions at +-0.75 V at the same corner, and the other seven levels agree within 1 LSB, so the miss is at the top of the range with low capacitors. It is listed with the crossings and was not mended this round.
+
+## Rerun with the done on a current ratio
+
+`make crossings` was rerun on the cells with the done on a current ratio and the nfet-timed backend reset delay in clock_gen (schematic, no mismatch), in a scratch worktree of the working tree before its commit, at `nice 10` beside the end of a whole sign-off run. It took 18.2 minutes of wall time and 74.5 minutes of CPU time.
+
+| Crossing | Residue gain | Residue INL | Done | Coarse step | Ramp local INL | Latency | Handover margin | Model error | SNDR (model) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 8.74 | 0.079 % | 14.5 ns | 50.62 mV | 1.21 LSB | 37.7 ns | 23.1 ns | 1 LSB | 57.22 dB |
+| ff_cold | 7.53 | 0.150 % | 3.8 ns | 49.21 mV | 0.59 LSB | 18.2 ns | 38.5 ns | 1 LSB | |
+| ff_low_hot | 7.26 | 0.131 % | 5.1 ns | 49.25 mV | 0.95 LSB | 21.7 ns | 36.1 ns | 1 LSB | 56.35 dB |
+| tt_rc_high | 8.38 | 0.060 % | 8.6 ns | 50.58 mV | 0.79 LSB | 26.4 ns | 32.0 ns | 1 LSB | |
+| tt_rc_low | 8.35 | 0.063 % | 6.1 ns | 49.29 mV | 1.50 LSB | 24.0 ns | 34.4 ns | 1 LSB | |
+
+Every row holds at all five crossings now. The gain at ff_low_hot is 7.26 (7.00 before), the model's SNDR at the two low-supply hot crossings is 57.22 and 56.35 dB (53.08 and 53.81 before), and the model agrees with the transistors within 1 LSB at tt_rc_low. The overrange margins at the crossings are 20.5 to 29.7 mV (nominal, no mismatch). The `corner_crossings` pending row is gone.

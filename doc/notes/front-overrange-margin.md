@@ -21,7 +21,7 @@ The cells are instantiated by name with the residue bench's references (10 ohm) 
 | Comparator trip | switches on, input ramp from -20 to +20 mV over 200 ns, comparator clocked every 2 ns | `offset_coarse_mv`, halfway between the highest input decided low and the lowest decided high |
 | Amplifier line | five DC inputs from -30 to +30 mV, handover at 5.5 ns, output read 0.5 ns after done | `gain` and `offset_amp_mv` (Va) from a line fit |
 
-The margins use the fixed 25 mV, not half of the measured coarse step. The ramp moves 0.4 mV for each decision, so the trip point is known to about 0.2 mV. A comparator that does not trip inside +-20 mV, decisions that run against the input or change sign more than three times, a missing done and a gain that is not positive all stop the figure code with an error. Each amplifier run lasts 22.5 ns after the handover, so a done that comes up to 20 ns late is still seen. The bench reads only the residue core's ports.
+The margins use the fixed 25 mV, not half of the measured coarse step. The ramp moves 0.4 mV for each decision, so the trip point is known to about 0.2 mV. A comparator that does not trip inside +-20 mV, decisions that run against the input or change sign more than three times, a missing done and a gain that is not positive all stop the figure code with an error. Each amplifier run lasts 34.5 ns after the handover (22.5 ns before the done on a current ratio, which comes later at ss), so a done that comes up to 32 ns late is still seen. The bench reads only the residue core's ports.
 
 The comparator is measured with its inputs driven through the switches. In the converter the plates float while it decides, and the kickback of one decision is well below 1 uV (see the note on the comparator tail), so we expect the two trip points to agree. We have not compared them.
 

@@ -1,6 +1,6 @@
-# Residue amplifier: done on a current ratio, first attempts
+# Residue amplifier: done on a current ratio
 
-The amplifier's done today compares the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifts about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. This note records the first eight attempts at that detector on the schematic. None of them is in the cell, which is unchanged, and the pending list keeps the SNDR rows at ss and the drift.
+Until attempt 9 the amplifier's done compared the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifted about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. Attempts 1 to 8 were screened in scratch copies and never entered the cell; attempt 9 is the cell's detector now. Its section near the end has the proof runs of the plan, with the two that fail.
 
 ## How the attempts were screened
 
@@ -20,7 +20,7 @@ The drifts below are ss corner and ss hot against ss trim, then ff corner and ff
 
 ## The bias string first
 
-The cascode string was changed as the headroom probe suggested (`XRb1` 43 um, `XRb3` 40 um, the done tap removed), so that `gcn` sits at about 0.7 vdd and the input nfets keep 0.19 to 0.26 V. With today's fixed-current detector left in place this alone makes ss worse, not better: the gain at the ss corner falls from 7.96 to 7.17 (-9.2 % from the ss trim point), because the reference's weakness at low supply no longer matches the faster loop.
+The cascode string was changed as the headroom probe suggested (`XRb1` 43 um, `XRb3` 40 um, the done tap removed), so that `gcn` sits at about 0.7 vdd and the input nfets keep 0.19 to 0.26 V. With the fixed-current detector left in place this alone makes ss worse, not better: the gain at the ss corner falls from 7.96 to 7.17 (-9.2 % from the ss trim point), because the reference's weakness at low supply no longer matches the faster loop.
 
 ## Ideal detectors on the new string
 
@@ -49,7 +49,7 @@ All attempts use cascoded pfet replicas of the input pfets (gate `gcp`) into lvt
 | 3 | pfet pair with a mirror load and a tail on `gbp`, K = 3 to 5 | The first design that trips on the threshold at all seven points. K = 3 gave +0.4, -4.2, -7.3 and -4.0 %. The comparator's own delay was 0.8 to 6.5 ns and moved with supply and temperature more than the crossing did, and the seven extra fingers were one wide device, so the kit's width bins broke the ratio. |
 | 4 | Identical fingers; `vm` and `vh` reset to `gbp` so that lvt switches conduct at ss; diode loads on the pair, so the output swing no longer reaches `vh` through the drain overlap; tail mirrored from the live diode, eight times its current; output held high until the sample | `vm` now crossed `vh` within 0.1 ns of the ideal at tt, ff and ss hot. K = 6 gave -0.6, -1.8, -6.8 and -2.7 %, K = 8 gave -0.5, -1.6, -7.3 and -2.3 %. The 1/11 replicas pulled the output common mode down to 0.82 V, which cost the ff corner 9 % of gain through the nfet cascode's headroom. |
 | 5 | nfet replicas of the same share on each side, so that both halves lose the same charge | Output common mode back at 0.89 V. K = 8 gave -0.1, -2.0, -3.5 and -2.9 %, with gains of 8.12 (tt), 8.59 (ss trim), 8.58 (ss corner) and 6.94 (ff corner), and done at the ss corner at 28 ns. |
-| 6 | A second design, made in parallel: the 1/23 replicas of today's cell into 2 x 0.5 um diodes, averaged onto `vm` by two 18 fF capacitors, the diodes kept biased by a gated trickle of 0.3 to 0.6 uA between handovers. A copy of the mean current is tracked by a diode-connected pfet of five units until a delay after handover and then held on its gate. One unit of that pfet feeds a fifth of the held current into a diode matched to the copy, which gives the reference, and a two-stage comparator sets `trd` when `vm` falls below it | Threshold trips at every point, with drifts of +0.27, -0.60, -2.61 and -1.62 % and gains of 8.13 (tt), 8.52, 8.54, 8.47 (ss) and 7.31, 7.12, 7.19 (ff). Done at the ss corner at 18.4 ns. INL 0.11 % at the ss corner and 0.36 % at the ff corner. About 16 uA flows all the time. |
+| 6 | A second design, made in parallel: the 1/23 replicas of the fixed-current cell into 2 x 0.5 um diodes, averaged onto `vm` by two 18 fF capacitors, the diodes kept biased by a gated trickle of 0.3 to 0.6 uA between handovers. A copy of the mean current is tracked by a diode-connected pfet of five units until a delay after handover and then held on its gate. One unit of that pfet feeds a fifth of the held current into a diode matched to the copy, which gives the reference, and a two-stage comparator sets `trd` when `vm` falls below it | Threshold trips at every point, with drifts of +0.27, -0.60, -2.61 and -1.62 % and gains of 8.13 (tt), 8.52, 8.54, 8.47 (ss) and 7.31, 7.12, 7.19 (ff). Done at the ss corner at 18.4 ns. INL 0.11 % at the ss corner and 0.36 % at the ff corner. About 16 uA flows all the time. |
 
 Attempt 6 was also checked for robustness at the ss corner. With 60 fF added, done moved by 0.02 to 0.18 ns on three nodes (`vm`, the comparator tail, the trickle node), by 2 to 11 ns on nine others, and never came within 40 ns with 60 fF on the copy node, the held gate or the first comparator output. Over three handovers 5 ns apart done came at 18.35, 18.75 and 19.11 ns at the ss corner (0.06 ns at tt and 0.02 ns at ff), because the diodes do not recover within 5 ns at sub-microampere currents. The ss result also moves with the hold instant: a delay stage of 0.4 or 0.65 um instead of 0.5 um gave ss corner drifts of +1.30 and -3.34 %. Of its 13 earlier versions, a one-way peak hold failed twice (the held pfet's overlap raised the held gate by 35 mV, and a one-way device's leakage let the held current fall from 2.4 to 1.1 uA over 15 ns), and a faster comparator made the drifts worse (+2.27, -1.24, -3.85, -2.26 %).
 
@@ -67,7 +67,7 @@ In the other samples done never came within the bench's 34 ns, and the timeout d
 - The replica current is small. A 1/23 slice carries 2.4 uA at the ss peak and 0.2 to 0.4 uA at done, so every node it drives moves slowly. A 1/11 slice on both halves is fast enough, but together with its nfet partner it costs about 9 % of gain, which takes the ff corner below 7.04.
 - The detector's offset is far above the 1.5 mV sigma that the plan allows. In attempt 5 the K ratio rests on one 1 x 0.15 um lvt finger against seven others and the comparison on a 2 x 0.5 um pair, and in attempt 6 on a one-unit pfet against five and a comparator of similar size. Devices large enough for that budget add tens of femtofarads to nodes driven by a fraction of a microampere, which brings the lag back.
 - A comparator whose delay does not scale with the done time turns into drift. Biasing it from the live diode was the best of what was tried, and its delay was still 1 to 6 ns.
-- The cascode makes the replicas follow the loop much better than today's. Measured through a zero-volt source in a copy of attempt 3, the loop-to-replica current ratio ran from 22 at the sample to 15 at done, alike at tt and at the ss corner.
+- The cascode makes the replicas follow the loop much better than the fixed-current cell's. Measured through a zero-volt source in a copy of attempt 3, the loop-to-replica current ratio ran from 22 at the sample to 15 at done, alike at tt and at the ss corner.
 - The sample instant from four inverters moved from 0.53 ns at the ff corner to 0.79 ns at ss hot, which the ideal table tolerates.
 
 ## What the next attempt needs
@@ -80,7 +80,7 @@ Large devices cannot sit on nodes that a sub-microampere replica drives, so the 
 
 The shortest done is about 3 ns at ff, so the comparator must decide within a few hundred picoseconds there.
 
-A first try at these rules (attempt 7, screened only, two simulation threads beside a CI run) kept today's 1/23 replicas, one 1 x 0.5 um diode on each side, kept warm between handovers, and the averaging capacitors. `vm` drives a chain of two capacitively coupled inverters, skewed so that their threshold sits near 0.6 V, where an nfet can short each one's input to its output until the sample instant. A static pair of lvt diodes, one unit and eight units of 4 x 1 um on the same bias current, gives a step of about 80 mV at ss and 25 C, which a 19 fF MIM capacitor moves onto the first inverter's input after both inverters have been released. Four things went wrong in turn. lvt auto-zero switches leaked enough to move the held inputs by tens of millivolts over 15 ns, which regular nfets stopped. The step's charge pulled the reference diode's node down and it took 15 ns to recover, which 200 fF on each reference node stopped. With a reference current of about 10 uA the reference diodes left weak inversion and the step grew to 130 mV, so they went back to about 1.5 uA on 4 um devices. And the skewed inverters were too slow: the first input crossed its threshold about 5 ns before the trip at ss and 25 C. In one screen the enable came before the comparator had settled after the step, so done fired at 1.8 ns at the ss corner, and the ff corner drifted -6.1 %. A third inverter with a low threshold then held the waiting state, and at the ss corner done came from the threshold, but at 19.5 ns, although the first input had crossed its threshold at about 8 ns. The first input moves by only about 2 mV/ns there, after the capacitive divider, and two starved inverters of gain 10 to 20 took 11 ns to turn that into a logic edge. No mismatch run was made. The structure still looks right to us, but the comparator needs about a thousand of gain within a few hundred picoseconds, and that costs current in three or four stages. The same screens, the mismatch run at ss, the model bench at ss and the drift table with the combined ends are the checks for it.
+A first try at these rules (attempt 7, screened only, two simulation threads beside a CI run) kept the 1/23 replicas, one 1 x 0.5 um diode on each side, kept warm between handovers, and the averaging capacitors. `vm` drives a chain of two capacitively coupled inverters, skewed so that their threshold sits near 0.6 V, where an nfet can short each one's input to its output until the sample instant. A static pair of lvt diodes, one unit and eight units of 4 x 1 um on the same bias current, gives a step of about 80 mV at ss and 25 C, which a 19 fF MIM capacitor moves onto the first inverter's input after both inverters have been released. Four things went wrong in turn. lvt auto-zero switches leaked enough to move the held inputs by tens of millivolts over 15 ns, which regular nfets stopped. The step's charge pulled the reference diode's node down and it took 15 ns to recover, which 200 fF on each reference node stopped. With a reference current of about 10 uA the reference diodes left weak inversion and the step grew to 130 mV, so they went back to about 1.5 uA on 4 um devices. And the skewed inverters were too slow: the first input crossed its threshold about 5 ns before the trip at ss and 25 C. In one screen the enable came before the comparator had settled after the step, so done fired at 1.8 ns at the ss corner, and the ff corner drifted -6.1 %. A third inverter with a low threshold then held the waiting state, and at the ss corner done came from the threshold, but at 19.5 ns, although the first input had crossed its threshold at about 8 ns. The first input moves by only about 2 mV/ns there, after the capacitive divider, and two starved inverters of gain 10 to 20 took 11 ns to turn that into a logic edge. No mismatch run was made. The structure still looks right to us, but the comparator needs about a thousand of gain within a few hundred picoseconds, and that costs current in three or four stages. The same screens, the mismatch run at ss, the model bench at ss and the drift table with the combined ends are the checks for it.
 
 ## Attempt 8, the first that holds under mismatch at ss
 
@@ -105,11 +105,68 @@ The residue bench with the fixed-seed samples (scratch worktree, `signoff sim si
 | ss | 8.58, 0.10 %, 19.6 ns | 8.05 to 8.81 | 0.11 to 0.29 % | 12.1 to 25.3 ns |
 | ff | 7.08, **0.42 %**, 3.5 ns | **6.98** to 7.14 | **0.49 to 0.70 %** | 2.8 to 4.1 ns |
 
-Every sample gave a done from the threshold, so the structure removes most of the offset that sank attempts 5 and 6. The model bench at ss on the same cell (`signoff sim signoff/ardent_pipe.toml model --corner ss --samples 0`, 3.6 minutes) gave **57.08 dB** against today's 54.15 dB, with a trim word of 714, so the ratio does what the plan expects of it at ss. It is not in the cell because ff fails: done comes at 3.5 ns, on the steep part of the ff gain curve, where the gain is low and the residue's settling still depends on the input. The next step is a later done at ff without a later done at ss, for example a sample taken at the loop's own peak instead of after a delay chain that is short at ff, and a smaller spread of done over the samples at ss (12.1 to 25.3 ns), which the latency at ss must absorb.
+Every sample gave a done from the threshold, so the structure removes most of the offset that sank attempts 5 and 6. The model bench at ss on the same cell (`signoff sim signoff/ardent_pipe.toml model --corner ss --samples 0`, 3.6 minutes) gave **57.08 dB** against 54.15 dB for the fixed-current cell, with a trim word of 714, so the ratio does what the plan expects of it at ss. It is not in the cell because ff fails: done comes at 3.5 ns, on the steep part of the ff gain curve, where the gain is low and the residue's settling still depends on the input. The next step is a later done at ff without a later done at ss, for example a sample taken at the loop's own peak instead of after a delay chain that is short at ff, and a smaller spread of done over the samples at ss (12.1 to 25.3 ns), which the latency at ss must absorb.
 
-## Today's drift table
+## Attempt 9, the detector in the cell
 
-`make drift` now also runs the combined ends. On today's cell (schematic, with the amplifier idle interlock in clock_gen, which the amplifier bench does not contain), it took 1.8 minutes of wall time and 7.2 minutes of CPU time with `--jobs 6`:
+Attempt 8 missed ff (done at 3.5 ns, INL 0.42 %, gain 6.98 in one sample). Three bias strings were screened with its detector, and the residue bench run at ff (scratch worktrees, `signoff sim signoff/ardent_pipe.toml residue --corner ff --samples 0 -j 1`, about 4 minutes of CPU time each):
+
+| String (`XRb1`, `XRb2`, `XRb3`, um) | `gbn` | Drifts (%) | ff gain, INL |
+|---|---|---|---|
+| 70, 60, 50 (the old string without its tap) | 0.61 vdd | -3.17, -7.50, -1.79, -8.74 | 7.18, 0.10 % |
+| 56, 56, 44 | 0.64 vdd | -1.97, -2.87, -2.21, -4.60 | 7.24, 0.17 % |
+| 50, 58, 42 | 0.67 vdd | -1.74, -1.35, -2.55, -2.94 | 7.22, 0.29 % |
+| 43, 60, 40 (attempt 8) | 0.70 vdd | -1.7, -0.5, -3.8, -1.9 | 7.08, 0.42 % |
+
+A higher `gcn` gives the input nfets their headroom when hot at low supply, and takes it from the output at ff, where the low-going output pushes the nfet cascode towards triode over a wide residue. `gbn` at 2/3 of the supply is the only string of the four that holds every screened drift within 3 % and the ff INL within 0.4 %.
+
+With that string, the averaging node `vm` was removed: the two diodes couple onto the first stage's input `x1` directly, through two units each of a 1.5 um MIM cell, and the step through four units of the same cell, so that K no longer rests on a divider with a node of its own (60 fF on `vm` had stopped done altogether) and does not move with the capacitor corner. To keep K, the step's diode ratio went from 8 to 16. The screen gave gains of 8.40 (tt), 8.88, 8.67, 8.76 (ss) and 7.51, 7.31, 7.29 (ff), with done at the ss corner at 22.7 ns and drifts of -2.35, -1.42, -2.63 and -2.91 %. A ratio of 12 gave done at 17.9 ns at the ss corner but drifts of -2.57, -1.45, -2.85 and -3.20 %, and two stages of the delay chain made shorter (0.3 um instead of 0.5 um) gave a later done and -3.50 % at the ss corner. That is the cell's detector, with the bias string above.
+
+### The proof runs
+
+| Run | Condition | Must show | Result |
+|---|---|---|---|
+| 1 | ss, 1.71 V, 0 C | done within the budgets, gain at least 7.9, INL at most 0.4 %, no timeout | Residue bench at the ss corner: gain 8.65, INL 0.09 %, done 22.8 ns, no timeout. In the ramp at ss (nominal; the ramp has no mismatch samples): latency 48.4 ns against 60, handover margin 12.3 ns against 10, from a whole sign-off run of the working tree before its commit. The handover margin in each mismatch sample was not measured; the model's sample 2 at ss runs out of its 50 ns cycle (the note on the conversion cycle at ss) |
+| 2 | ss, 1.80 V, 25 C | gain within 3 % of run 1 | 8.88 against 8.67 at the ss corner, -2.35 %, on the single-handover screen. The repeated-handover screen was not made for the gain, and run 5 shows that a single handover and a steady sequence differ at ss |
+| 3 | ff, 1.89 V, 85 C against 1.80 V, 25 C | within 3 %, at least 7.3 | 7.31 against 7.51, -2.63 % |
+| 4 | ff and ss at 1.71 V, 85 C | within 3 % of the trim points, at least 7.04 | ff 7.29 (-2.91 %), ss 8.76 (-1.42 %) |
+| 5 | repeated handovers at the ss corner | done spread under 0.3 ns | **Missed: 3.99 ns.** Five handovers 50 ns apart with 8 ns of idle (`benches/done_timing.sp`): 22.72, 19.78, 19.02, 18.80 and 18.73 ns |
+| 6 | 60 fF on each detector node in turn, ss corner | done moves less than 0.5 ns | **Missed on 17 of 20 nodes** (single handovers, one thread each). The largest moves: `q8` -18.2 ns (done at 4.5 ns), `q6` +12.4 ns, `rda` -11.0 ns, `kst` -6.2 ns, `db` +4.1 ns, `da` +3.4 ns, `q5` +3.1 ns, `y2` +2.8 ns; under 0.5 ns only `g8` (0.02 ns), `q7` (0.18 ns) and `q15` (0.00 ns), with `g1` at 0.50 ns |
+
+The residue bench with the fixed-seed samples (scratch worktree, `signoff sim signoff/ardent_pipe.toml residue --corner ss,ff --samples 8 -j 5`, 18.9 minutes of wall time and 75 minutes of CPU time on a loaded machine) gave:
+
+| Corner | Nominal gain, INL, done | Gains over 8 samples | INL over 8 samples | Done over 8 samples |
+|---|---|---|---|---|
+| ss | 8.65, 0.09 %, 22.8 ns | 8.48 to 8.78 | 0.10 to 0.20 % | 18.5 to 28.3 ns |
+| ff | 7.23, 0.30 %, 3.6 ns | 7.19 to 7.27 | 0.31 to 0.52 % | 3.3 to 4.0 ns |
+
+The INL row holds at ss and ff without samples, as the specification sets it.
+
+### Why the repeated handovers miss
+
+Probes of the five-handover run (scratch copy of the bench deck, not kept) show the step of the reference shrinking from 96.8 mV before the first handover to 88.2 mV before the fifth, while the bias nodes `gbp` and `gbn` moved by 9 mV and 5 mV. Forcing `gbp` from a source left the pattern as it was (23.43, 20.49, 19.75, 19.56, 19.51 ns), and a 20 ns idle instead of 8 ns hardly changed it. The step capacitor is switched from `g8` to `g1` and back once per handover, which moves about 2 fC from `g1` to `g8` each time, an average of about 40 nA at one handover every 50 ns. The two reference diodes carry only 0.29 uA at the ss corner (their pfets sit on `gbp` with W/L = 0.42/4), so that current shifts their ratio, and with it K, until a steady state is reached after three or four handovers. A scratch variant with 1 x 1 um pfets (2.0 uA at the ss corner, 8.3 uA at ff, 1.89 V, 85 C) and twice the diode units, with the ratio cut to 11 to keep done, gave 21.37, 20.24, 20.33, 20.37 and 20.38 ns (spread 1.13 ns), and its screened drifts were -2.99, -1.57, -2.26 and -3.11 %. It was not taken, because its steady done at ss is 1.6 ns later than the cell's, which the 50 ns cycle at ss cannot spare (the note on the conversion cycle at ss), and because one ff drift passed 3 %. The remaining 1.1 ns comes from about 1.5 mV that `g1` still loses over the first handovers; near done at ss the first stage's input moves by only about 0.8 mV/ns, so 0.3 ns needs the step held within about 0.3 mV.
+
+The first handover after a long idle is therefore about 4 ns later at the ss corner than the following ones, and its gain correspondingly higher; the model's characterisation, whose five handovers start from a long idle, averages over both.
+
+### Why 60 fF moves done so far
+
+Every node whose load moves done by more than 0.5 ns is one of three kinds. The delay chain (`q3` to `q8`) sets the instants at which the stages are released and the step is applied; 60 fF on a minimum inverter's output delays everything after it by nanoseconds at ss, and on `q6` or `q8` it lets the step come after the trip is enabled. The diodes and the replica drains (`da`, `db`, `rda`, `rdb`) are driven by 0.2 to 0.4 uA near done, so an extra 60 fF makes the diode voltage lag the falling current by about C n UT / (I t), a change of K by a fifth. The comparator's stages (`y1` to `y3`) are slowed by the load while the first input moves by less than a millivolt per nanosecond. Meeting 0.5 ns by sizing would take a chain that drives 60 fF within about 0.5 ns at ss, a replica current an order of magnitude larger, or comparator stages an order of magnitude faster; none of these was tried. The drawn core will give each node its real load, and the row stays listed until a structure meets it.
+
+### The drift table of the cell
+
+`make drift` on the cell (schematic, single handover, `python3 scripts/residue_drift.py --jobs 1 --stop 45e-9` beside other runs, 12.0 minutes of wall time and 11.5 minutes of CPU time):
+
+| process | 1.80 V 25 C | 1.71 V 25 C | 1.89 V 25 C | 1.80 V 0 C | 1.80 V 85 C | 1.71 V 0 C | 1.71 V 85 C | 1.89 V 0 C | 1.89 V 85 C | drift |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.399 | 8.332 | 8.403 | 8.424 | 8.268 | 8.340 | 8.203 | 8.450 | 8.240 | 2.33 % |
+| ss | 8.883 | 8.779 | 8.906 | 8.858 | 8.816 | 8.674 | 8.757 | 8.924 | 8.789 | 2.35 % |
+| ff | 7.510 | 7.444 | 7.513 | 7.545 | 7.354 | 7.466 | 7.292 | 7.565 | 7.313 | 2.91 % |
+
+Every process now holds the 3 % of the plan over the whole range with the combined ends, against 7.96, 6.67 and 7.77 % for the fixed-current cell. These are single handovers from a long idle; run 5 shows that at ss the steady sequence comes about 4 ns earlier, which this table does not see.
+
+## The drift table of the fixed-current cell
+
+`make drift` now also runs the combined ends. On the cell with the fixed-current detector (schematic, with the amplifier idle interlock in clock_gen, which the amplifier bench does not contain), it took 1.8 minutes of wall time and 7.2 minutes of CPU time with `--jobs 6`:
 
 | process | 1.80 V 25 C | 1.71 V 25 C | 1.89 V 25 C | 1.80 V 0 C | 1.80 V 85 C | 1.71 V 0 C | 1.71 V 85 C | 1.89 V 0 C | 1.89 V 85 C | drift |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -121,7 +178,7 @@ The combined low-supply hot end is the worst at every process.
 
 ## Netlist of attempt 8
 
-The lines that replace today's done reference (from `* reservoir current sense` to the timeout), with the bias string they were screened with. The lines below are copied from the scratch cell, which is not kept.
+The lines that replaced the fixed-current done reference (from `* reservoir current sense` to the timeout), with the bias string they were screened with. The lines below are copied from the scratch cell, which is not kept.
 
 ```
 XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=43 $ gbn at about 0.6 vdd, 10 uA in the string
