@@ -157,7 +157,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 26
      - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
      - Memory and tracking at ss
-     - The request also waits for a starved timer that runs only while ``amp`` is low, 5.2 ns at ff and 8.2 ns at ss (``clock_gen``).
+     - The request also waits for a starved timer that runs only while ``amp`` is low, 5.2 ns at ff and 8.2 ns at ss (``clock_gen``). The backend reset delay before it now uses the same starved nfet (8.3 ns at ss instead of 11.3 ns), so that the later done on a current ratio still fits the 50 ns period at ss.
      - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 5 ns idle.
    * - 27
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.

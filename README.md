@@ -17,32 +17,35 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 71b662d on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (74.7 minutes on 8 cores; two single-thread scratch simulations ran beside it for about 15 of its first minutes, and the machine was otherwise idle). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the converter still simulates its schematic, which has no wire estimates because it is the drawing's LVS reference, so the rows that the specification holds on the extracted core are judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ca69f27 on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (66.8 minutes of wall time and 439 minutes of user CPU time on 8 cores, with nothing else running beside it). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 2.22 | 0.64 | 0.96 | schematic | met |
-| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.9 | 36.7 | 18.3 | schematic | met |
-| Handover margin | at least 5 ns | 33.5 | 24.0 | 38.6 | schematic | met |
-| Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
-| Residue gain | 7.04 to 8.96 | 8.39 | 7.91 | 7.43 | schematic | met |
-| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | schematic | met |
-| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.07 | 0.17 | 0.09 | schematic | met |
-| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.016 | 0.000 | schematic | met |
-| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | schematic | met |
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.80 | 1.57 | 1.04 | schematic | met |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 25.2 | 48.4 | 18.4 | schematic | met |
+| Handover margin | at least 5 ns | 33.2 | 12.3 | 38.5 | schematic | met |
+| Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 2 | 1 | 1 | model, schematic | open at tt |
+| Residue gain | 7.04 to 8.96 | 8.38 | 8.65 | 7.23 | schematic | met |
+| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.28 to 8.45 | 8.48 to 8.78 | 7.19 to 7.27 | schematic | met |
+| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.06 | 0.09 | 0.30 | schematic | met |
+| Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.004 | 0.000 | schematic | met |
+| Amplifier done spread over five handovers | at most 0.3 ns (our row, ss) | | 3.99 | | schematic | open |
+| Amplifier done shift with 60 fF on its most sensitive node | at most 0.5 ns (our row, ss) | | 18.3 | | schematic | open |
+| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 11.5, 14.8 | 9.7, 13.2 | 18.9, 22.5 | schematic | met |
 | Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | schematic | met |
-| SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.73 | 54.15 | 57.90 | model | open at ss |
-| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.31 to 58.92 | 52.17 to 55.17 | 56.62 to 59.36 | model | open at ss |
+| SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.98 | 55.89 | 56.77 | model | met |
+| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.32 to 58.85 | 55.05 to 57.04 in six, two without a figure | 55.48 to 57.61 | model | open at ss |
 | Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.4 (25 C), 108.6 (85 C) | | | schematic | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.506 | | | schematic | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.674 | | | schematic | met |
 | Output logic bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | | Icarus | met |
 | Output logic in the stock flow, slow and fast, 5 % derate | setup and hold slack at least 0, no route violation | 0.070 ns, 0.275 ns, 0 | | | OpenROAD | met |
-| Drawn residue core: DRC, LVS | zero errors, match | pass | | | layout | met |
-| Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | 8.85 | no done | 8.08 | extracted | open |
+| Drawn residue core: DRC | zero errors | pass | | | layout | met |
+| Drawn residue core: LVS against the schematic | match | fails: the drawing has the old detector | | | layout | open |
+| Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | no figure | no figure | no figure | extracted | open |
 
-Power is 0.391 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The four planted faults (two in cells, one of which moves the model's first coarse step, one in the logic and one in the layout script) were each caught. SNDR misses at ss because the residue gain drifts by about 6 % between the trim at 1.80 V and 25 C and the corner, where 55 dB needs about 4 %. The detector that is to fix this, a done that fires on a ratio of the loop current to its own early value, is not built yet. Eight attempts on the schematic are recorded in the note on done on a current ratio. The latest held every fixed-seed mismatch sample at ss and raised the model's SNDR at ss to 57.08 dB in a scratch run, but at ff its gain and linearity miss the residue rows. The drawn core is 121,357 um2. Simulated extracted it gives no done at ss within its bench, and in the converter its backend loop at ss was too slow, so it is not yet what the converter simulates (see the note on the drawn residue core). At the fast corner with 1.71 V and 85 C the amplifier's gain is 7.00, below 7.04 (`make crossings`). All of these are listed in `signoff/pending`.
+The amplifier's done now fires when its loop current has fallen to a fixed fraction of its own early value, instead of at a fixed current (the note on done on a current ratio). Over supply and temperature the residue gain now drifts by 2.33 % at tt, 2.35 % at ss and 2.91 % at ff after the trim at 1.80 V and 25 C (`make drift` on the cells of ca69f27, single handovers), against 8.0, 6.7 and 7.8 % before, and every row holds at the five corner crossings (`make crossings`), so SNDR meets 55 dB at every corner. Its costs are a later done at ss (22.8 ns against 13.7 ns) and 0.17 mW more power: 0.560 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The backend reset delay in clock_gen was rebuilt so that the later done still fits the 50 ns period at ss (the note on the conversion cycle at ss).
 
-Since the previous run, clock_gen also holds each handover until `amp` has been low for at least 5 ns (5.2 ns at ff to 8.2 ns at ss), so that a late amplifier or backend done cannot cut the amplifier's reset short. It does not bind in normal conversion, and only the ramp and power figures moved, by at most the amount that a changed netlist gives.
+What is open: two mismatch samples at ss give no SNDR, one because its conversion cycle is 0.5 ns too long and one because the model's characterisation finds no backend comparator trip in its ramp; the model and the transistors differ by 2 LSB at one level at tt; the detector's done moves by 4 ns between the first handover after a long idle and the following ones at ss, and by up to 18 ns with 60 fF on a node of its delay chain; and the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -55,7 +58,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes, latency
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of c6b4907 with an empty HOME it took 9.3 minutes, about 2 of them building the cosim library, the synthesised logic and the layout, and printed a local INL of 1.29 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 74.7 minutes on 8 cores on a clean clone of 71b662d, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of c6b4907 with an empty HOME it took 9.3 minutes, about 2 of them building the cosim library, the synthesised logic and the layout, and printed a local INL of 1.29 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 66.8 minutes on 8 cores on a clean clone of ca69f27, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
 
 ## Ports
 

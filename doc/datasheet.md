@@ -6,36 +6,38 @@ Each figure says where it comes from. Schematic figures are transistor-level sim
 
 ## Characteristics
 
-From `.ci/run` on a clean clone of commit 71b662d on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit ca69f27 on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | | bit | |
 | Sample rate | | 20 | | | MS/s | |
 | Full scale | differential | 1.6 | | | Vpp | |
-| Latency, sampling edge to backend done | worst of 64 levels | 24.9 | 36.7 | 18.3 | ns | schematic |
+| Latency, sampling edge to backend done | worst of 64 levels | 25.2 | 48.4 | 18.4 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
-| Handover margin, backend done to next handover | worst of 64 levels | 33.5 | 24.0 | 38.6 | ns | schematic |
-| Amplifier idle before the next handover | shortest of 64 levels | 26.5 | 13.0 | 33.8 | ns | schematic |
-| Local INL over each 8-level part of the ramp | nominal trim, worst part | 2.22 | 0.64 | 0.96 | LSB | schematic |
-| Model against transistors on the ramp | same trim, worst code | 1 | 1 | 1 | LSB | model, schematic |
+| Handover margin, backend done to next handover | worst of 64 levels | 33.2 | 12.3 | 38.5 | ns | schematic |
+| Amplifier idle before the next handover | shortest of 64 levels | 27.2 | 8.9 | 33.4 | ns | schematic |
+| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.80 | 1.57 | 1.04 | LSB | schematic |
+| Model against transistors on the ramp | same trim, worst code | 2 | 1 | 1 | LSB | model, schematic |
 | Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV | schematic |
-| Residue gain | +-50 mV sweep | 8.39 | 7.91 | 7.43 | V/V | schematic |
-| Residue gain, 8 mismatch samples | least to greatest | 8.32 to 8.51 | 7.79 to 8.17 | 7.39 to 7.51 | V/V | schematic |
-| Residue INL | share of 800 mV | 0.07 | 0.17 | 0.09 | % | schematic |
-| Residue memory, +-40 mV then zero, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.000) | 0.016 (0.040) | 0.000 (0.000) | % | schematic |
-| Residue input offset | sample sigma of 8 mismatch samples | 3.2 | 3.2 | 3.2 | mV | schematic |
-| Amplifier handover to done | nominal (8 mismatch samples) | 7.4 (6.9 to 8.7) | 13.7 (12.7 to 17.3) | 4.0 (3.9 to 4.5) | ns | schematic |
-| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 11.2, 15.0 | 13.1, 17.4 | 17.6, 21.5 | mV | schematic |
-| SNDR, 2 MHz, -0.5 dBFS, after trim | nominal | 58.73 | 54.15 | 57.90 | dB | model |
-| SNDR, 8 mismatch samples | least to greatest | 58.31 to 58.92 | 52.17 to 55.17 | 56.62 to 59.36 | dB | model |
-| SFDR | nominal | 77.6 | 65.9 | 72.7 | dB | model |
-| ENOB | nominal | 9.46 | 8.70 | 9.33 | bit | model |
-| Trim word found by the estimator | nominal | 686 | 684 | 510 | | model |
+| Residue gain | +-50 mV sweep | 8.38 | 8.65 | 7.23 | V/V | schematic |
+| Residue gain, 8 mismatch samples | least to greatest | 8.28 to 8.45 | 8.48 to 8.78 | 7.19 to 7.27 | V/V | schematic |
+| Residue INL | share of 800 mV | 0.06 | 0.09 | 0.30 | % | schematic |
+| Residue memory, +-40 mV then zero, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.000) | 0.004 (0.007) | 0.000 (0.000) | % | schematic |
+| Residue input offset | sample sigma of 8 mismatch samples | 3.25 | 3.34 | 3.14 | mV | schematic |
+| Amplifier handover to done, first handover | nominal (8 mismatch samples) | 7.2 (6.2 to 8.2) | 22.8 (18.5 to 28.3) | 3.6 (3.3 to 4.0) | ns | schematic |
+| Amplifier done spread over five handovers 50 ns apart | nominal | | 3.99 | | ns | schematic |
+| Amplifier done shift with 60 fF on `q8` | nominal | | 18.3 | | ns | schematic |
+| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 11.5, 14.8 | 9.7, 13.2 | 18.9, 22.5 | mV | schematic |
+| SNDR, 2 MHz, -0.5 dBFS, after trim | nominal | 58.98 | 55.89 | 56.77 | dB | model |
+| SNDR, 8 mismatch samples | least to greatest | 58.32 to 58.85 | 55.05 to 57.04 (six; two give no figure) | 55.48 to 57.61 | dB | model |
+| SFDR | nominal | 76.3 | 69.0 | 71.5 | dB | model |
+| ENOB | nominal | 9.51 | 8.99 | 9.14 | bit | model |
+| Trim word found by the estimator | nominal | 662 | 766 | 482 | | model |
 | Input-referred noise, estimate | 25 C / 85 C | 98.4 / 108.6 | | | uV rms | schematic |
-| Power, vdd and references and logic | 20 MS/s | 0.506 | | | mW | schematic |
+| Power, vdd and references and logic | 20 MS/s | 0.674 | | | mW | schematic |
 
-Power is 0.391 mW for the analog part (0.338 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The amplifier's done came from its reservoir-current threshold at every corner and in every mismatch sample. SNDR misses the specification's 55 dB at ss, nominal and in six of eight mismatch samples, because the residue gain drifts between the trim condition and the corner (see the last section).
+Power is 0.560 mW for the analog part (0.506 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The analog part rose by 0.17 mW with the done on a current ratio, whose auto-zeroed inverter stages idle at their thresholds. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner nominally; at ss two of the eight mismatch samples give no figure (see the last section).
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates, the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
@@ -47,15 +49,15 @@ The ramp plot shows each code against the ideal straight line, so a full-scale e
 
 ## Dynamic performance
 
-SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit 71b662d. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit ca69f27. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
 
 | Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
 |---|---|---|---|---|---|---|---|
-| tt | 8.312 | 8.312 | 686 | 58.73 dB | 77.6 dB | 9.46 | 21.1 mV |
-| ss | 8.360 | 7.837 | 684 | 54.15 dB | 65.9 dB | 8.70 | 24.3 mV |
-| ff | 7.586 | 7.324 | 510 | 57.90 dB | 72.7 dB | 9.33 | 26.4 mV |
+| tt | 8.256 | 8.256 | 662 | 58.98 dB | 76.3 dB | 9.51 | 21.4 mV |
+| ss | 8.644 | 8.329 | 766 | 55.89 dB | 69.0 dB | 8.99 | 21.3 mV |
+| ff | 7.519 | 7.279 | 482 | 56.77 dB | 71.5 dB | 9.14 | 26.8 mV |
 
-The gains are the model's amplifier gains from the two characterisations of each corner's run. The weight trims the backend's own step as well as the gain, so what sets the sawtooth is the ratio of the two. At ss that ratio falls by about 6 % from the trim condition to 1.71 V and 0 C, which costs about 4.6 dB against tt. The overrange margin is the backend range left at the input after half a coarse step and the three offsets of that run's parameters.
+The gains are the model's amplifier gains from the two characterisations of each corner's run. The weight trims the backend's own step as well as the gain, so what sets the sawtooth is the ratio of the two. At ss that ratio falls by about 3.6 % from the trim condition to 1.71 V and 0 C and at ff by about 3.2 %, which costs about 3.1 and 2.2 dB against tt; with the fixed-current done it fell by about 6 % at ss. The overrange margin is the backend range left at the input after half a coarse step and the three offsets of that run's parameters.
 
 ![Output spectrum of the model at the worst corner](img/model_spectrum.png)
 
@@ -65,8 +67,8 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 
 | Figure of merit | tt |
 |---|---|
-| Walden, P / (2^ENOB f_s) | 35.8 fJ/conversion-step |
-| Schreier, SNDR + 10 log10(f_s / 2P) | 161.7 dB |
+| Walden, P / (2^ENOB f_s) | 46.4 fJ/conversion-step |
+| Schreier, SNDR + 10 log10(f_s / 2P) | 160.7 dB |
 
 ## Comparison
 
@@ -75,12 +77,12 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 | Process | SKY130, 1.8 V | 40 nm CMOS | 65 nm CMOS |
 | Architecture | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-channel two-step SAR sharing one op-amp |
 | Resolution, sample rate | 10 bit, 20 MS/s | 200 MS/s | 11 bit, 60 MS/s |
-| Latency | 24.9 ns at tt, 36.7 ns at ss (schematic) | 8 ns | not given |
-| SNDR | 58.7 dB at tt, 54.2 dB at ss (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
-| Power | 0.51 mW (schematic, tt) | 5.8 mW | 2.1 mW |
-| Walden figure of merit | 35.8 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
-| Schreier figure of merit | 161.7 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
-| Source | CI run of commit 71b662d | measured silicon | measured silicon |
+| Latency | 25.2 ns at tt, 48.4 ns at ss (schematic) | 8 ns | not given |
+| SNDR | 59.0 dB at tt, 55.9 dB at ss (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
+| Power | 0.67 mW (schematic, tt) | 5.8 mW | 2.1 mW |
+| Walden figure of merit | 46.4 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
+| Schreier figure of merit | 160.7 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
+| Source | CI run of commit ca69f27 | measured silicon | measured silicon |
 
 Both references are measured silicon in much faster processes, so their figures are anchors rather than targets. Latency is the time from the sampling edge to the finished code inside the converter, before the output register.
 
@@ -88,7 +90,7 @@ Both references are measured silicon in much faster processes, so their figures 
 
 The rising edge of `clk` samples the input on the top plates of the coarse arrays through bootstrapped switches, and the coarse comparator fires as soon as the switches are off. Each trial switches one half of a split capacitor pair between `vrefp` and `vrefn`, so the top-plate common mode stays at the input's. The six trials move the residue by 16, 8, 4, 2, 1 and 1 units of 25 mV (differential). The last trial repeats the smallest step, which gives 25 mV of redundancy to the earlier trials.
 
-Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small replicas of the input pfets, falls below a reference that is weaker at the slow corner and at low supply, so a slow amplifier is given longer. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset, and only then may the next handover start. The next handover also waits until `amp` has been low for at least 5 ns, so a late done cannot shorten the amplifier's reset.
+Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small cascoded replicas of the input pfets, has fallen to a fixed fraction of its own value about a nanosecond after handover. The share left unsettled depends on that ratio and not on the current itself, so the gain holds over supply and temperature. The fraction comes from MIM units and a step between two static diodes, and three auto-zeroed inverter stages compare it, storing their own offset at the start. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later (a starved-nfet delay, 5.2 ns at ff to 8.3 ns at ss) the backend and the amplifier are reset, and only then may the next handover start. The next handover also waits until `amp` has been low for at least 5 ns, so a late done cannot shorten the amplifier's reset.
 
 Tracking starts at the later of `clk` falling and amplifier done. `rst_n` may be released at any time. One synchroniser in clock_gen releases it on the second falling `clk` edge after it rises, and that one signal resets both the analog control and the output logic, so the first sampling edge is the rising edge that follows and its code is read two periods later. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
 
@@ -114,7 +116,7 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## Verification of the output logic
 
-From the same CI run of commit 71b662d.
+From the same CI run of commit ca69f27.
 
 | Check | Bench | Result |
 |---|---|---|
@@ -129,9 +131,9 @@ The logic bench is a self-checking SystemVerilog bench around the model (`benche
 
 ## Layout of the residue core
 
-The residue core (amplifier, reservoir and bias, reset switches, done latch and the backend StrongARM) is drawn in Magic by `layout/residue_core.tcl` from the kit's device generators (`make layout`). It covers 121,357 um2 (`residue_core.area_um2`), most of it the four 840-unit degeneration arrays and the 5.2 pF reservoir. The amplifier's input pairs and the comparator's pair are common-centroid with dummies at both ends, each input nfet sits in its own deep n-well with its body on its source, and the comparator's rows are mirrored about its tail. In the same CI run it has zero errors in the kit's KLayout deck and in Magic's full rules, it matches its schematic in netgen, and LVS catches its planted layout fault (`signoff run signoff/residue_core.toml`). Its extraction, capacitance only, carries 4.26 pF of wiring and array parasitics.
+The drawing below is of the core with the fixed-current done detector that the schematic had until commit ca69f27; the core is yet to be redrawn with the done on a current ratio. The residue core (amplifier, reservoir and bias, reset switches, done latch and the backend StrongARM) is drawn in Magic by `layout/residue_core.tcl` from the kit's device generators (`make layout`). It covers 121,357 um2 (`residue_core.area_um2`), most of it the four 840-unit degeneration arrays and the 5.2 pF reservoir. The amplifier's input pairs and the comparator's pair are common-centroid with dummies at both ends, each input nfet sits in its own deep n-well with its body on its source, and the comparator's rows are mirrored about its tail. In the same CI run it has zero errors in the kit's KLayout deck and in Magic's full rules, and its extraction, capacitance only, carries 4.26 pF of wiring and array parasitics; but it no longer matches the schematic in netgen, so LVS cannot catch its planted layout fault and its extracted gain row has no figure (`signoff run signoff/residue_core.toml`).
 
-Simulated extracted in its own configuration, with its coarse and backend arrays as schematics, the core amplifies by 8.85 at tt and 8.08 at ff (INL 0.21 and 0.25 %), but at ss done never comes within the bench's window, because the drawn capacitances slow the settling tail below the schematic's done reference. A reference four to six times wider gives the extraction its done at ss (8.53, 7.27 and 7.92 in scratch runs) but takes the schematic's gain at ss to 7.11. With the extraction in the converter, the backend loop at ss took 46 ns from handover to done. The converter's figures on this page therefore come from the core's schematic, which has no wire estimates since LVS compares it with the drawing, and `signoff/pending` lists the drawn core's rows.
+In earlier CI runs (of d72c29c and 71b662d), when it still matched, the core simulated extracted in its own configuration, with its coarse and backend arrays as schematics, amplified by 8.85 at tt and 8.08 at ff (INL 0.21 and 0.25 %), but at ss done never came within the bench's window, because the drawn capacitances slowed the settling tail below the schematic's done reference. A reference four to six times wider gave the extraction its done at ss (8.53, 7.27 and 7.92 in scratch runs) but took the schematic's gain at ss to 7.11. With the extraction in the converter, the backend loop at ss took 46 ns from handover to done. The converter's figures on this page therefore come from the core's schematic, which has no wire estimates since LVS compares it with the drawing, and `signoff/pending` lists the drawn core's rows.
 
 ![Drawn residue core](img/residue_core_layout.png)
 
@@ -155,9 +157,11 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 
 `signoff/pending` lists each of these with its best figure and reason.
 
-- SNDR at ss is 54.15 dB against 55 dB, and 52.17 to 55.17 dB over the mismatch samples. The residue gain over the backend step falls by about 6 % between the trim at 1.80 V and 25 C and the corner's 1.71 V and 0 C, and 55 dB needs about 4 %. The drift notes record 27 attempts on the done reference.
-- The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core's own gain row has no done at ss.
-- The done that is to hold the gain over supply and temperature, on a ratio of the loop current to its own early value, is not built. Eight attempts on the schematic are recorded in the note on done on a current ratio. The latest held every fixed-seed mismatch sample at ss and gave a model SNDR of 57.08 dB at ss in a scratch run, but at ff its gain falls to 6.98 in one sample and its INL to 0.42 % nominal. The older target of a flat plateau with done held low is retired.
-- Over the supply and temperature ranges at one process the gain drifts by 7.96 % at tt, 6.67 % at ss and 7.77 % at ff (`make drift` with the combined ends), against 3 %. At the fast corner with 1.71 V and 85 C it is 7.00, below 7.04, and the model's SNDR is 53.1 dB at ss and 53.8 dB at ff with 1.71 V and 85 C (`make crossings`, both on commit 2985697, whose cells equal this run's). At tt with low R and C the model and the transistors differ by 2 LSB at +659.75 mV.
-- The amplifier's input offset is 3.2 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
-- CI took 74.7 minutes on 8 cores against the 30 minutes that the specification aims at.
+- SNDR over the mismatch samples at ss: six give 55.05 to 57.04 dB, but sample 2 loses codes because its conversion cycle at ss is 50.5 ns, over the 50 ns period, and in sample 6 the model's characterisation finds no backend comparator trip inside its ramp (the note on the conversion cycle at ss).
+- The model and the transistors differ by 2 LSB at one level of ramp part 5 at tt (-473.05 mV); every other part at every corner agrees within 1 LSB. The cause is not found yet.
+- The amplifier's done moves with its history and its load at ss: over five handovers 50 ns apart it spreads by 3.99 ns, the first after a long idle being the latest, and 60 fF on `q8`, a node of its delay chain, moves it by 18.3 ns; 17 of the 20 detector nodes screened move it by more than 0.5 ns (the note on done on a current ratio).
+- The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core still has the fixed-current detector, so it fails LVS against the schematic, its planted layout fault cannot show, and its gain row has no figure.
+- The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
+- CI took 66.8 minutes on 8 cores (clean clone of ca69f27) against the 30 minutes that the specification aims at.
+
+Met since the previous run: the gain drift over supply and temperature is 2.33 % at tt, 2.35 % at ss and 2.91 % at ff (`make drift` on the cells of ca69f27, single handovers, against 3 %), every row holds at the five corner crossings (`make crossings`, with model SNDR of 57.22 and 56.35 dB at the two low-supply hot crossings), and SNDR meets 55 dB at every corner nominally.

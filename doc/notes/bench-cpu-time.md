@@ -56,3 +56,18 @@ The clean-clone CI run of commit 71b662d (`.ci/run`, 2026-12-21) took 74.7 minut
 | power, converter part | 1 | 254 s | ngspice's elapsed time |
 
 The transistor decks of the ramp took about a third longer than in the run of d72c29c (312 to 338 s at tt), although part 4 at tt took 389 and 388 s before and after the clock_gen change when the two corners ran alone (the note on the amplifier idle after a late done). We did not find out whether the difference is the new timer's nodes or the machine. The residue and overrange decks print no elapsed time, and their share was last measured in the run of 4e7d1dd above.
+
+## The clean-clone run of ca69f27, with the done on a current ratio
+
+`.ci/run` on a clean clone of ca69f27 (2026-12-21, empty HOME, nothing else running on the machine) took 66.8 minutes of wall time and 439 minutes of user CPU time on 8 cores; the converter's specification check took 3157 s and its three planted faults 301 s. The figures below are ngspice's own elapsed times for the command benches and the files' times for the deck benches (from the deck's writing to its log's last write), each run on one thread.
+
+| Bench | Runs | Time |
+|---|---|---|
+| ramp, one part, converter and characterisation | 24 | 447 to 497 s at tt, 448 to 476 s at ss, 517 to 540 s at ff; 195 minutes in all |
+| model, one corner or sample | 27 | 75 minutes in all |
+| residue, one corner or sample | 27 | 186 to 236 s each, 96 minutes in all (about 45 minutes with the fixed-current detector) |
+| overrange, one corner or sample | 27 | 46 to 78 s each, 28 minutes in all |
+| done_timing, ss | 1 | 88 s |
+| power, converter part | 1 | 3.4 minutes |
+
+The residue bench doubled with the new detector's sixty-odd devices. A whole sign-off run of the working tree before the commit took 78.3 minutes with up to three scratch simulations beside it. `make crossings` took 18.2 minutes of wall time and 74.5 minutes of CPU time (partly beside that run), and `make drift` 12.0 minutes on one thread.
