@@ -76,7 +76,7 @@ wrdata overrange_comparator.txt vin v(clk) v(coutp) v(coutn)
 
 * amplifier line, one transient per DC input
 * Each run lasts 34.5 ns after the handover so that a done up to 32 ns late is still seen;
-* the done on a current ratio comes at up to about 27 ns in the mismatch samples at ss.
+* the done on a current ratio comes at up to about 28 ns in the mismatch samples at ss.
 alterparam span = 0
 alterparam clock = 0
 alterparam track_end = 5e-9

@@ -40,8 +40,8 @@ XMcnb btp gcn dnb vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784
 XMcpb btp gcp dpb vdd sky130_fd_pr__pfet_01v8 w=19 l=0.15 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ matches XMcpa
 
 * cascode bias
-XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=50 $ gbn at 2/3 vdd, so the input nfets keep about 0.2 V at 1.71 V and 85 C; higher costs ff its output headroom and linearity
-XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=58 $ middle of the string, about 12 uA at tt
+XRb1 vdd gbn vss sky130_fd_pr__res_high_po_0p35 l=50 $ gbn at 2/3 vdd, for the input nfets' drain voltage when hot at low supply; higher cost ff its INL in the screens
+XRb2 gbn gbp vss sky130_fd_pr__res_high_po_0p35 l=58 $ middle of the string
 XRb3 gbp vss vss sky130_fd_pr__res_high_po_0p35 l=42 $ sets gbp at 0.28 vdd
 XCgbn gbn vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pF, against about 100 fF of drawn cascode gates and wiring that the switch connects
 XCgbp gbp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ same as XCgbn
@@ -88,19 +88,19 @@ XMra rda cinp spa spa sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMrb rdb cinn spb spb sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMra
 XMrca da gcp rda vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ cascode, same size as the replica
 XMrcb db gcp rdb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches XMrca
-XMda da da vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ log of the replica current, wide to stay near weak inversion at the ff peak (55 uA)
+XMda da da vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ log of the replica current; wide, as the replica peaks near 55 uA at ff
 XMdb db db vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMda
-XMwa da amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the diode warm between handovers, a microampere or less
+XMwa da amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the diode warm between handovers
 XMwb db amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMwa
 * Both diodes couple onto x1 through equal capacitors, so x1 follows the mean of their
 * voltages, the log of the geometric mean of the two currents, and not the input.
 XCva da x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2 $ two units of the step's unit cell, so K does not move with the capacitor corner
 XCvb db x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2 $ matches XCva
-XMq1n q1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay chain from ampd; the first two are long so that the first release comes about 0.4 ns after the handover at tt
+XMq1n q1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay chain from ampd; the first two stages are long and set most of the delay to the first release
 XMq1p q1 ampd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq2n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMq1n
 XMq2p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ each later stage about 60 ps at tt, 0.2 ns at ss
+XMq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the later stages are shorter, one release every two stages
 XMq3p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq4n q4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq4p q4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -127,7 +127,7 @@ XMq14p q14 q13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 
 XMq15n q15 q14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMq15p q15 q14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * step of n UT ln 16 from two static lvt diodes on equal currents
-XMg1s g1 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.5 uA, deep weak inversion in XMg1
+XMg1s g1 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.29 uA at the ss corner and 1.0 uA at ff, 1.89 V, 85 C (operating point); more would recover g1 faster between handovers
 XMg8s g8 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMg1s
 XMg1 g1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit; 4 um2 for matching
 XMg8 g8 g8 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ sixteen units, so g1 - g8 = n UT ln 16
@@ -139,7 +139,7 @@ XCk kst x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4 $ four units agains
 * three auto-zeroed inverter stages, released one after the other
 XMi1n y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the threshold sits near 0.7 V, where the zeroing nfet conducts at ss
 XMi1p y1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain of the stage at its threshold
-XMaz1 x1 q3 y1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ zeroes stage 1 until about 0.6 ns; regular vt, as lvt leaks tens of mV off x1 in 15 ns
+XMaz1 x1 q3 y1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ zeroes stage 1 until q3 falls; regular vt, as lvt leaked tens of mV off x1 in 15 ns in the screens
 XC2 y1 x2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ couples stage 1 to stage 2
 XMi2n y2 x2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMi1n
 XMi2p y2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMi1p

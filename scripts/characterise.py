@@ -38,7 +38,7 @@ RAMP_DECISIONS = 40
 RAMP_PERIOD_NS = 1.0
 RAMP_HIGH_NS = 0.5
 TRACK_NS = 3.0
-# Each handover is held for 32 ns: the done on a current ratio comes at up to about 27 ns in
+# Each handover is held for 32 ns: the done on a current ratio comes at up to about 28 ns in
 # the mismatch samples at ss (the residue bench), and the converter allows it.
 AMP_WINDOW_NS = 32.0
 RESET_NS = 5.5

@@ -17,3 +17,10 @@ Fix: the backend reset delay now uses the idle timer's structure, a starved nfet
 ## What is left
 
 The cycle at ss is now about 18.3 + 11.8 + 17.6 = 47.7 ns in the model, with a little over 2 ns to spare, and the samples whose done comes late use that up. The amplifier idle at ss (8.3 ns) is longer than the 5 ns at which the memory row is measured, because the timer spreads 1.6 times over the corners; a timer that spreads less, or a shorter backend, would give the rest.
+
+## Two failures of the same run that are not mended
+
+Both come from the whole sign-off run of the working tree before commit ca69f27 and again, with the same values, from the clean-clone CI run of ca69f27 (schematic, model). Both are listed in `signoff/pending`.
+
+- Mismatch sample 6 at ss gives no SNDR: the characterisation stops with "the comparator does not trip inside the ramp" for the backend comparator. Its zero-residue handover leaves -60.6 mV on the backend plates (an amplifier offset of about 7 mV times a gain of 8.7), and the ramp that starts from there ran from -137.5 to +18.5 mV at the plates without a decision of each sign being found. The cause is not pinned down; a wider backend ramp, or one centred on the comparator rather than on the held output, is the next thing to try.
+- Ramp part 5 at tt: the model gives 209 where the transistors give 207 at -473.05 mV, and is 1 LSB off at four of the part's seven other levels (`model_agreement`). The first handover after a long idle is slower with the new detector (7.00 ns against 6.42 ns steady at tt), so two zero-residue warm-up handovers were put before the characterisation's staircase in a scratch run of this part; the done times became steady (6.45 ns, then 6.42 ns) and the codes stayed the same, so that change was not kept. The cause is still open.
