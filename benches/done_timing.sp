@@ -1,10 +1,11 @@
 Residue amplifier done timing over repeated handovers and with a loaded detector node
 
 * Five handovers 50 ns apart, the converter's cadence at 20 MS/s, each amplifying the same
-* +20 mV residue. amp stays low for 8 ns between them, a little less than the shortest idle
-* that clock_gen allows at ss, so the detector recovers in the least time it is ever given.
-* The second transient repeats the first handover with 60 fF on q8, the detector node whose
-* load moved done most at the ss corner (the note on done on a current ratio, proof run 6).
+* +20 mV residue. amp stays low for 8 ns between them, close to the shortest idle that
+* clock_gen allows at ss (6.8 ns on its timer), so the detector recovers in about the least
+* time it is ever given. The second transient repeats the first handover with 60 fF on rda,
+* the replica drain, which is the detector node whose load moves done most at the ss corner
+* (the note on done on a current ratio, attempts on the two missed rows).
 
 .param vd=0.02 cext=1e-18 period=50e-9 high=42e-9
 
@@ -39,7 +40,7 @@ Xcore cinp cinn btp btn amp done bclk boutp boutn vcm vdd vss residue_core
 Cloadp boutp 0 8f
 Cloadn boutn 0 8f
 * the detector node under test; 1 aF in the first transient
-Cext xcore.q8 0 {cext}
+Cext xcore.rda 0 {cext}
 
 * backend arrays, all controls low
 Xbackp btp vrefp vrefn low low low low low low low low low low vdd vss backend_cdac

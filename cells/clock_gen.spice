@@ -45,19 +45,20 @@ XPS2P ps1 clki pd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 Cwpar par vss 2f
 
 * backend reset 5 ns after backend done
-* A starved nfet discharges bt while bdone is high and a strong pfet restores it at once, so
-* only the rising edge of bdd is delayed. It was a starved pfet charging bt, which gave 5.0 ns
-* at ff but 11.3 ns at ss; the long nfet spreads less over the corners (5.2 ns at ff, 6.1 at tt
-* and 8.3 at ss in the timing characterisation), as in the idle timer below, and the 3 ns it
-* saves at ss is what lets the later done on a current ratio fit the 50 ns period.
+* A minimum nfet discharges bt through a high-resistance poly resistor and a strong pfet restores
+* it at once, so only the rising edge of bdd is delayed. We use gate capacitance rather than MIM
+* because the MIM corners move with the resistor corners and would add about 25 % to the spread.
+* The delay spreads 1.33 times over the corners and crossings, against 2.4 for the starved nfet
+* it replaces, whose delay fell to 4.1 ns at ff and 0 C.
 XBIN bdb bdone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBIP bdb bdone vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBI2N bdo bdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBI2P bdo bdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBTN bt bdo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved discharge, at least 5 ns at ff with XBTC
+XBTN bs bdo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBTR bt bs vss sky130_fd_pr__res_high_po_0p35 l=108 ; about 104 kohm, at least 5 ns at tt with low R and a margin for mismatch
 XBTP bt bdo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; strong restore as bdone falls
-XBTC bt vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF
-XBO1N bt1 bt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBTC vss bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate capacitance, follows the transistor corners only
+XBO1N bt1 bt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, trips near its threshold, which is higher at ss
 XBO1P bt1 bt vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBO2N bt2 bt1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XBO2P bt2 bt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -83,15 +84,15 @@ XH5P h4 busy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 * amplifier idle timer
 * A late amplifier or backend done can end amp only a few gate delays before the next request,
 * which would cut the residue reset short. busy holds the request off until amp has been low for
-* at least 5 ns and is set again at once when amp rises. The ramp is discharged by a starved nfet,
-* not charged by a starved pfet as bt is, because the nfet's delay spreads less over the corners
-* (5.2 ns at ff to 8.2 ns at ss, where a pfet copy of bt gave 4.9 to 10.9 ns).
+* at least 5 ns and is set again at once when amp rises. The ramp is the same resistor and gate
+* capacitance discharge as bt above.
 XIT1N timer_in amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1P timer_in amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XITN timer timer_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; starved discharge, at least 5 ns at ff with XITC
+XITN timer_switch timer_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XITR timer timer_switch vss sky130_fd_pr__res_high_po_0p35 l=108 ; about 104 kohm, at least 5 ns at tt with low R and a margin for mismatch
 XITP timer timer_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; strong restore as amp rises
-XITC timer vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 32 fF
-XIT2N timer_out timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XITC vss timer vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate capacitance, as XBTC
+XIT2N timer_out timer vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide, as XBO1N
 XIT2P timer_out timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIT3N busy timer_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT3P busy timer_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -14,9 +14,10 @@
 * two cascoded 1/23 replicas, has fallen to 1/K of its own value at an instant about
 * 1 ns after the handover, and not at a fixed current. Process, supply and temperature
 * move I_0 and I_done together, so the settled share stays put. K is a ratio of MIM units
-* times a step of n UT ln 16 from a static pair of lvt diodes of the same kind as the
+* times a step of n UT ln 13 from a static pair of lvt diodes of the same kind as the
 * replica diodes, and the comparison is auto-zeroed at that instant, so its offset is
-* stored and not compared. The cascode string gives the input nfets about 0.2 V of drain
+* stored and not compared. The step is applied from low-impedance copies of the pair and
+* only trimmed from the pair itself, so repeated handovers do not pump it down. The cascode string gives the input nfets about 0.2 V of drain
 * voltage at 1.71 V and 85 C; at ff the gain is held by the output headroom, not by the
 * settling, and a later done would gain little there.
 * The drawn core (layout/residue_core.tcl) still has the fixed-current detector this
@@ -96,45 +97,62 @@ XMwb db amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.
 * voltages, the log of the geometric mean of the two currents, and not the input.
 XCva da x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2 $ two units of the step's unit cell, so K does not move with the capacitor corner
 XCvb db x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=2 mult=2 $ matches XCva
-XMq1n q1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ delay chain from ampd; the first two stages are long and set most of the delay to the first release
-XMq1p q1 ampd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq2n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMq1n
-XMq2p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the later stages are shorter, one release every two stages
-XMq3p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq4n q4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq4p q4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq5n q5 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq5p q5 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq6n q6 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq6p q6 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq7n q7 q6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq7p q7 q6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq8n q8 q7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq8p q8 q7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq9n q9 q8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq9p q9 q8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq10n q10 q9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq10p q10 q9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq11n q11 q10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq11p q11 q10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq12n q12 q11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq12p q12 q11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq13n q13 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq13p q13 q12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq14n q14 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq14p q14 q13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq15n q15 q14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq15p q15 q14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* step of n UT ln 16 from two static lvt diodes on equal currents
-XMg1s g1 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.29 uA at the ss corner and 1.0 uA at ff, 1.89 V, 85 C (operating point); more would recover g1 faster between handovers
-XMg8s g8 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMg1s
-XMg1 g1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit; 4 um2 for matching
-XMg8 g8 g8 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 $ sixteen units, so g1 - g8 = n UT ln 16
+XMq1n q1 ampd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ delay chain from ampd, six times minimum, which took the move of done with 60 fF on q3, q5, q6 or q8 under 0.2 ns at ss; the first two stages are long and set most of the delay to the first release
+XMq1p q1 ampd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq2n q2 q1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq2p q2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq3n q3 q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ the later stages are shorter, one release every two stages
+XMq3p q3 q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq4n q4 q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq4p q4 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq5n q5 q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq5p q5 q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq6n q6 q5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq6p q6 q5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq7n q7 q6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq7p q7 q6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq8n q8 q7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq8p q8 q7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq9n q9 q8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq9p q9 q8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq10n q10 q9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq10p q10 q9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq11n q11 q10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq11p q11 q10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq12n q12 q11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq12p q12 q11 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq13n q13 q12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq13p q13 q12 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq14n q14 q13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq14p q14 q13 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq15n q15 q14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ same as the stage before
+XMq15p q15 q14 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+XMq16n q16 q15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ last stage, ends the coarse copy's window on g8c
+XMq16p q16 q15 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ with its nfet
+* step of n UT ln 13 from two static lvt diodes on equal currents
+XMg1s g1 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ four units, 1.2 uA at the ss corner, so g1 recovers the fall of x1 between handovers
+XMg8s g8 gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ matches XMg1s
+XMg1 g1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ four units, so the pair stays in weak inversion at four times the current
+XMg8 g8 g8 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=52 $ thirteen times XMg1, so g1 - g8 = n UT ln 13; 16 gave done 4 ns later at ss
 XCg1 g1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, so the step's charge does not pull g1 down
 XCg8 g8 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same as XCg1
-XMkl kst q7 g8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kst on g8 until the last stage is released
-XMkh kst q8 g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ then on g1, one gate delay later
+* low-impedance copies of the pair, which deliver the step's charge
+XMg1cs g1c gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ same as XMg1s
+XMg8cs g8c gbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ same as XMg8s
+XMg1c g1c g1c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ same as XMg1
+XMg8c g8c g8c vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=52 $ same as XMg8
+XCg1c g1c vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, as XCg1
+XCg8c g8c vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same as XCg1c
+* kst moves to g1c and then to g1 at the step, and back to g8c and then to g8 at the
+* return. Every move between two nodes carries XCk's charge from the higher to the lower,
+* so the copies take it and the pair only sees what x1 moves in between.
+XMkc1 kst q8 k1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ onto g1c from q8 rising until q13 falls; twice minimum to settle within the window
+XMkc1b k1n q13 g1c vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMkc1
+XMkc8 kst q13 k8n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ onto g8c at the return, from q13 rising until q16 falls
+XMkc8b k8n q16 g8c vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMkc8
+XMkl kst q7 kln vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ onto g8 at the return from q15 rising, after the copy; minimum, it only trims
+XMkl2 kln q15 g8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMkl
+XMkh kst q12 g1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ onto g1 from q12, after the copy has delivered the step
 XCk kst x1 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 m=4 mult=4 $ four units against the four of XCva and XCvb, so x1 must fall by the whole step
 * three auto-zeroed inverter stages, released one after the other
 XMi1n y1 x1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the threshold sits near 0.7 V, where the zeroing nfet conducts at ss
@@ -150,11 +168,19 @@ XMi3p y3 x3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMaz3 x3 q7 y3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the last release is the effective sample of the early current
 XMi4n y4 y3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low threshold, so the waiting state is clear before the trip is enabled
 XMi4p y4 y3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with XMi4n
-* trip: y4 low once x1 has fallen by the step, enabled when q15 falls
-XMt1n trd y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMt2n trd q15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMt1p tr1 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice minimum
-XMt2p trd q15 tr1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same as XMt1p
+* trip: y4 low once x1 has fallen by the step, armed when y4 is high after q8
+* Armed by the comparator's own waiting state, not by a later chain stage, so a slow chain
+* cannot enable the trip before the step has come.
+XMt1n trd y4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ four times minimum, so 60 fF on trd moves done by under 0.5 ns
+XMt2n trd armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ same as XMt1n
+XMt1p tr1 y4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 $ series pair, twice the nfets
+XMt2p trd armb tr1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 $ same as XMt1p
+XMap armb q8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 $ holds armb high, the trip off, until q8 rises
+XMan1 armb y4 an vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ arms once y4 is high after q8 rises
+XMan2 an q8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ same as XMan1
+XMain arm armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ inverter for the keeper
+XMaip arm armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 $ with XMain
+XMak armb arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ weak keeper, holds the trip armed when y4 falls
 
 * timeout, set only if the ratio never trips
 XMtop tor ampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -162,15 +188,15 @@ XRto tor to vss sky130_fd_pr__res_high_po_0p35 l=300 $ guard only, about 30 ns a
 XCto to vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
 XMtor to ampb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* done latch, set by either trip and cleared while amp is low
-XMxp x amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-XMxk x done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper the trips must overpower
-XMxa x amp y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ foot, wider than the trips
-XMxt y trd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMxo y to vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMxl y done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x low once set
-XMdn done x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the enable gate
-XMdp done x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ same as XMdn
+* done latch, set by either trip and cleared while amp is low, three times its first size
+XMxp x amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3 $ three times minimum, as the trip's load
+XMxk x done vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 $ weak keeper the trips must overpower
+XMxa x amp y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 $ foot, wider than the trips
+XMxt y trd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 $ minimum, times three
+XMxo y to vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 $ same as XMxt
+XMxl y done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 $ holds x low once set
+XMdn done x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3 $ drives the enable gate
+XMdp done x vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=3 $ same as XMdn
 
 * control
 XMa1n ampb amp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the nfet clamps

@@ -148,22 +148,22 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - An ideal ratio detector at K = 8, sampled 0.8 ns after handover, still leaves 3.5 % of drift at ss, and the SNDR row at ss needs about 4 % in all. Each millivolt of detector error is about 0.9 % of gain.
      - Blocks the SNDR row at ss
      - K and the early value are chosen on the repeated-handover screen, with at most 2 % for the ideal detector before any sizing, and a larger K where the drift needs it, inside the latency and margin budgets.
-     - In the cell, with K from a step of n UT ln 16 and MIM units, chosen on single-handover screens (drifts -2.35, -1.42, -2.63 and -2.91 % at the screened points); ``make drift``; ``sndr`` and ``sndr_mismatch`` rows. The repeated-handover screen shows that a single handover and a steady sequence differ at ss (row 28 and the note on done on a current ratio).
+     - In the cell, with K from a step of n UT ln 13 and MIM units, the step delivered from low-impedance copies of the diode pair so that it holds over repeated handovers (spread 0.26 ns at ss, ``residue_done_spread``). Screened drifts -2.40, -1.33, -2.70 and -2.94 %; ``make drift`` gives 2.27, 2.40 and 2.94 % at tt, ss and ff; the model's five-handover characterisation gives -2.59 % at ss. ``sndr`` and ``sndr_mismatch`` rows. The first detector in the cell lost its step over repeated handovers, so its steady gain fell 3.6 % at ss and one mismatch sample missed 55 dB (the note on done on a current ratio, attempt 10).
    * - 25
      - In the 1/t tail the done time follows the sampling instant multiplied by K, so at K = 8 a 60 fF load that slows the sampling edge by 0.3 ns moves done by 2.4 ns.
      - Latency at ss and robustness to layout
      - Prefer the held peak, which has no timing node, or make the sampling edge regenerate and budget its error.
-     - Not met. The cell samples at the release of the last auto-zeroed stage, after a delay chain, and 60 fF on a node of that chain moves done by up to 18 ns at ss. ``residue_done_load`` row of our own (60 fF on ``q8``, the most sensitive node in the proof run), listed in ``signoff/pending`` with its figure.
+     - Not met. The cell samples at the release of the last auto-zeroed stage, after a delay chain. A chain six times wider and a trip armed by the comparator's own waiting state took the chain from ``q3`` to ``q8`` and the trip under 0.5 ns, but 60 fF on the replica drain ``rda`` still moves done by 10.1 ns at ss, and ten other nodes by more than 0.5 ns. ``residue_done_load`` row of our own (60 fF on ``rda``), listed in ``signoff/pending`` with its figure and six recorded attempts.
    * - 26
      - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
      - Memory and tracking at ss
-     - The request also waits for a starved timer that runs only while ``amp`` is low, 5.2 ns at ff and 8.2 ns at ss (``clock_gen``). The backend reset delay before it now uses the same starved nfet (8.3 ns at ss instead of 11.3 ns), so that the later done on a current ratio still fits the 50 ns period at ss.
+     - The request also waits for a timer that runs only while ``amp`` is low (``clock_gen``). It and the backend reset delay before it discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings (the note on the spread of the clock_gen timers), against 4.1 to 9.9 ns for the starved nfets they replace, so that the later done on a current ratio fits the 50 ns period at ss in every mismatch sample.
      - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 5 ns idle.
    * - 27
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
      - Gain under mismatch and latency at ss
      - Detector offset at most 1.5 mV sigma, hold pedestal included, in the residue core's budget and in its mismatch runs.
-     - The comparator's offset is stored at the sample by three auto-zeroed stages, and K comes from MIM units and a static diode pair. The residue bench's eight samples at ss all give a done from the threshold, with gains of 8.48 to 8.78, but done spreads from 18.5 to 28.3 ns, more than 1.5 mV sigma would give; the replicas' own mismatch is the likely share, which no run has separated yet. Residue rows with samples; ``sndr_mismatch``.
+     - The comparator's offset is stored at the sample by three auto-zeroed stages, and K comes from MIM units and a static diode pair. The residue bench's eight samples at ss all give a done from the threshold, with gains of 8.34 to 8.78, but done spreads from 16.3 to 28.5 ns, more than 1.5 mV sigma would give; the replicas' own mismatch is the likely share, which no run has separated yet. Residue rows with samples; ``sndr_mismatch``.
    * - 28
      - The replica and reference currents of today's detector differ by only 0.2 to 0.4 uA through the whole amplification, so the sense node creeps down to its trip level. With 60 fF more on it, done at tt moved from 7.40 to 17.26 ns and at ss did not come within 32 ns.
      - Blocks the drawn core in the converter

@@ -33,10 +33,16 @@ EDGE_NS = 0.05
 SAMPLE_NS = 5.0
 COARSE_EDGE_SPACING_NS = 1.5
 COARSE_RAMP_V = 0.016
-BACKEND_RAMP_V = 0.096
+BACKEND_RAMP_V = 0.12
 RAMP_DECISIONS = 40
 RAMP_PERIOD_NS = 1.0
 RAMP_HIGH_NS = 0.5
+# The backend comparator regenerates slowly at ss: 0.45 ns after its clock it had resolved only
+# inputs beyond about 40 mV, and in one mismatch sample no decision of one sign was left inside
+# the ramp. Each decision now gets 1.1 ns, and more of them keep the steps near 2 mV.
+BACKEND_RAMP_DECISIONS = 96
+BACKEND_RAMP_PERIOD_NS = 1.5
+BACKEND_RAMP_HIGH_NS = 1.1
 TRACK_NS = 3.0
 # Each handover is held for 32 ns: the done on a current ratio comes at up to about 28 ns in
 # the mismatch samples at ss (the residue bench), and the converter allows it.
@@ -46,7 +52,8 @@ BACKEND_EDGE_SPACING_NS = 1.2
 # The injection capacitors load each backend plate by about 0.5 %, the same for the amplified
 # residue and the backend steps, so their ratio, which sets the code, does not see them. The
 # ramp is wide because it starts from the held output of the zero-residue handover, which
-# carries the amplifier's offset times the gain (up to about 80 mV at 3 sigma).
+# carries the amplifier's offset times the gain (up to about 80 mV at 3 sigma). It spans about
+# 93 mV either side of that output at ss and more at tt and ff, where the plates are lighter.
 INJECTION_F = 2e-15
 BACKEND_PLATE_F = 400e-15
 
@@ -168,7 +175,7 @@ def block_schedule():
     schedule["backend_release"] = at
     schedule["backend_ramp_start"] = at + 1.0
     schedule["backend_clock_start"] = at + 1.5
-    at = schedule["backend_ramp_start"] + RAMP_DECISIONS * RAMP_PERIOD_NS + 1.0
+    at = schedule["backend_ramp_start"] + BACKEND_RAMP_DECISIONS * BACKEND_RAMP_PERIOD_NS + 1.0
     schedule["backend_ramp_stop"] = at
 
     # the amplifier idles again, as it does during a coarse conversion
@@ -237,10 +244,11 @@ def block_deck(header, netlist, vdd):
         backend[name].to(schedule["backend_release"], 0.0)
 
     cclk = Pwl(0.0).pulses(schedule["coarse_clock_start"], RAMP_DECISIONS, RAMP_PERIOD_NS, RAMP_HIGH_NS, high)
-    bclk = Pwl(0.0).pulses(schedule["backend_clock_start"], RAMP_DECISIONS, RAMP_PERIOD_NS, RAMP_HIGH_NS, high)
+    bclk = Pwl(0.0).pulses(schedule["backend_clock_start"], BACKEND_RAMP_DECISIONS, BACKEND_RAMP_PERIOD_NS,
+                           BACKEND_RAMP_HIGH_NS, high)
     swing = BACKEND_RAMP_V * BACKEND_PLATE_F / INJECTION_F / 2
     bramp_start = schedule["backend_ramp_start"]
-    bramp_stop = bramp_start + RAMP_DECISIONS * RAMP_PERIOD_NS
+    bramp_stop = bramp_start + BACKEND_RAMP_DECISIONS * BACKEND_RAMP_PERIOD_NS
     injection_p = Pwl(0.0).to(bramp_start - 0.5, -swing).ramp(bramp_start, bramp_stop, -swing, swing)
     injection_n = Pwl(0.0).to(bramp_start - 0.5, swing).ramp(bramp_start, bramp_stop, swing, -swing)
 

@@ -258,3 +258,17 @@ def test_input_error_needs_two_symmetric_finite_points():
         ch.input_error({-0.5: 0.0, 0.75: 0.001})
     with pytest.raises(ch.CharacteriseError):
         ch.input_error({-0.75: float("nan"), 0.75: 0.001})
+
+
+
+# Backend ramp
+
+def test_backend_ramp_clock_fits_its_window():
+    text, schedule = ch.block_deck("header.spice", "netlist.spice", VDD)
+    line = next(line for line in text.splitlines() if line.startswith("Vbclk "))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    rises = [float(t.rstrip("n")) for t, v, (_, before) in
+             zip(values[2::2], values[3::2], zip(values[0::2], values[1::2])) if float(v) > 0 and float(before) == 0]
+    assert len(rises) == ch.BACKEND_RAMP_DECISIONS
+    assert rises[0] > schedule["backend_ramp_start"]
+    assert rises[-1] + ch.BACKEND_RAMP_HIGH_NS < schedule["backend_ramp_stop"]

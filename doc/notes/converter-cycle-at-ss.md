@@ -14,13 +14,20 @@ A probe of the timing deck at ss (scratch copy, not kept) split the 20.61 ns wai
 
 Fix: the backend reset delay now uses the idle timer's structure, a starved nfet (W = 0.42 um, L = 7.2 um) discharging the same 32 fF, with a strong pfet restore and three inverters. In the timing deck it gives 5.20 ns at ff, 6.10 ns at tt and 8.34 ns at ss (5.00, 7.23 and 11.26 ns before), which cuts the wait at ss from 20.61 to 17.64 ns. A 6 um long nfet gave 4.30 ns at ff, under the 5 ns the logic needs. The same model run at ss then gave valid codes and an SNDR of 55.89 dB (scratch worktree, `signoff sim signoff/ardent_pipe.toml model --corner ss --samples 0`). `make idle` still gives 8.21 ns of amplifier idle at ss, 6.08 at tt and 5.16 at ff.
 
-## What is left
+## Two failures of the CI run of ca69f27
 
-The cycle at ss is now about 18.3 + 11.8 + 17.6 = 47.7 ns in the model, with a little over 2 ns to spare, and the samples whose done comes late use that up. The amplifier idle at ss (8.3 ns) is longer than the 5 ns at which the memory row is measured, because the timer spreads 1.6 times over the corners; a timer that spreads less, or a shorter backend, would give the rest.
+Both come from the whole sign-off run of the working tree before commit ca69f27 and again, with the same values, from the clean-clone CI run of ca69f27 (schematic, model).
 
-## Two failures of the same run that are not mended
-
-Both come from the whole sign-off run of the working tree before commit ca69f27 and again, with the same values, from the clean-clone CI run of ca69f27 (schematic, model). Both are listed in `signoff/pending`.
-
-- Mismatch sample 6 at ss gives no SNDR: the characterisation stops with "the comparator does not trip inside the ramp" for the backend comparator. Its zero-residue handover leaves -60.6 mV on the backend plates (an amplifier offset of about 7 mV times a gain of 8.7), and the ramp that starts from there ran from -137.5 to +18.5 mV at the plates without a decision of each sign being found. The cause is not pinned down; a wider backend ramp, or one centred on the comparator rather than on the held output, is the next thing to try.
+- Mismatch sample 6 at ss gave no SNDR: the characterisation stopped with "the comparator does not trip inside the ramp" for the backend comparator. Its zero-residue handover leaves -60.6 mV on the backend plates (an amplifier offset of about 7 mV times a gain of 8.7), and the ramp that starts from there ran from -137.5 to +18.5 mV at the plates. Reading the decisions of that run's block transient showed the cause. Each decision was read 0.45 ns after the comparator's clock rose, and at ss the backend comparator had resolved only inputs beyond about 40 mV by then (-38.7 mV gave -0.21 V at its outputs in the nominal ss run, -27.6 mV an unresolved +0.04 V). So the trip was taken as the middle of an unresolved band some 80 mV wide, and in sample 6 the band ran past the end of the ramp. The converter's backend waits for its comparator's ready, so this is a fault of the characterisation, not of the circuit. A first fix gave each decision 2 ns with the clock high for 1.5 ns and widened the ramp to about 108 mV either side of the held output. Every decision then resolved to the rails, and sample 6 gave a trip of -1.23 mV, but the ramp's steps were 5.4 mV, which leaves the trip uncertain by a third of a backend step. Two ways of centring the ramp on a zero plate difference failed. Taking the sampled held difference off through the injection capacitors, open loop, centred it at tt and ss but missed by 29 mV at ff, where the plates are lighter, and ff sample 6 then found no trip. An ideal servo that drove the difference to zero before the ramp worked at ss and ff, but at tt the block transient's operating point no longer converged and ngspice ran past its 900 s limit, also with an XSPICE integrator in place of the capacitor. The ramp is now wide again, with 96 decisions 1.5 ns apart and the clock high for 1.1 ns, about 93 mV either side of the held output at ss in steps of 1.95 mV (2.5 mV at tt, 3.2 mV at ff). Scratch reruns of the block transient on the CI run's headers resolved every decision and gave trips of -0.34 mV at tt, -0.20 mV at the ss corner, -1.79 mV in ss sample 6 and -2.76 mV in ff sample 6, each transient taking 66 to 75 s with four running at once. The tt figure matters for the next failure below. With the first fix, the model bench of sample 6 at ss ran its characterisation through, and stopped on the next failure: "20 of 2048 tone codes not valid", because its cycle is 20.65 + 11.69 + 18.18 = 50.52 ns, as sample 2's is (scratch run of `benches/model.py` on sample 6's header and netlist from the CI run, 188 s).
 - Ramp part 5 at tt: the model gives 209 where the transistors give 207 at -473.05 mV, and is 1 LSB off at four of the part's seven other levels (`model_agreement`). The first handover after a long idle is slower with the new detector (7.00 ns against 6.42 ns steady at tt), so two zero-residue warm-up handovers were put before the characterisation's staircase in a scratch run of this part; the done times became steady (6.45 ns, then 6.42 ns) and the codes stayed the same, so that change was not kept. The cause is still open.
+
+## Timers that spread less
+
+The cycle at ss was then about 18.3 + 11.8 + 17.6 = 47.7 ns in the model, with a little over 2 ns to spare, and the mismatch samples whose done comes late used that up: samples 2 and 6 at ss reached 50.5 ns. Most of the wait is the two timers in series, the backend reset delay and the amplifier idle, and both had to give 5 ns at ff, so at ss they gave over 8 ns each. Both now discharge a gate capacitance through a poly resistor (the note on the spread of the clock_gen timers), 6.90 and 6.80 ns at the ss corner and at least 5.31 ns at every corner and crossing. The model bench at ss with its eight fixed-seed samples (`signoff sim signoff/ardent_pipe.toml model --corner ss --samples 8 -j 3` in the working tree, 12.6 minutes of wall time, 35.7 minutes of CPU time beside two other runs) then gave:
+
+| Run | amp_ns | backend_ns | handover_wait_ns | Cycle | SNDR |
+|---|---|---|---|---|---|
+| ss, nominal | 18.30 | 11.90 | 14.82 | 45.0 ns | 56.16 dB |
+| ss, sample 2 | 20.53 | 12.27 | 14.70 | 47.5 ns | 56.66 dB |
+
+Over the eight samples SNDR ran from 55.03 dB (sample 7) to 56.94 dB (sample 8), with sample 6 at 56.03 dB. That run still had the first, wide backend ramp. With the ramp centred on zero open loop, the same run gave 54.95 dB in sample 7, because the gain there fell 5.0 % from the trim point to the ss corner in the characterisation's steady staircase. That loss came from the detector's reference losing its step over repeated handovers, and attempt 10 of the detector mends it (the note on done on a current ratio). With attempt 10 and the same ramp the eight samples at ss gave 56.70 to 58.19 dB, and the longest cycle among them was 48.0 ns (sample 3: 21.16 + 11.90 + 14.97 ns), so about 2 ns are left at ss.

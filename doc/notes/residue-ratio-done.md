@@ -1,6 +1,6 @@
 # Residue amplifier: done on a current ratio
 
-Until attempt 9 the amplifier's done compared the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifted about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. Attempts 1 to 8 were screened in scratch copies and never entered the cell; attempt 9 is the cell's detector now. Its section near the end has the proof runs of the plan, with the two that fail.
+Until attempt 9 the amplifier's done compared the loop current, seen through two replicas, with a reference of fixed current. That reference cannot follow the early loop current over supply and temperature, which is why the gain drifted about 6 % at ss after a trim at 1.80 V and 25 C (the drift note). The plan replaces it with a detector that fires when the loop current has fallen to 1/K of its own early value. Attempts 1 to 8 were screened in scratch copies and never entered the cell. Attempt 9 was the first detector in the cell, and its section has the proof runs of the plan. Attempt 10 (C13 in the section on the two missed rows) replaced it, because attempt 9 lost its reference step over repeated handovers, which raised the gain drift of steady conversion at ss.
 
 ## How the attempts were screened
 
@@ -107,7 +107,7 @@ The residue bench with the fixed-seed samples (scratch worktree, `signoff sim si
 
 Every sample gave a done from the threshold, so the structure removes most of the offset that sank attempts 5 and 6. The model bench at ss on the same cell (`signoff sim signoff/ardent_pipe.toml model --corner ss --samples 0`, 3.6 minutes) gave **57.08 dB** against 54.15 dB for the fixed-current cell, with a trim word of 714, so the ratio does what the plan expects of it at ss. It is not in the cell because ff fails: done comes at 3.5 ns, on the steep part of the ff gain curve, where the gain is low and the residue's settling still depends on the input. The next step is a later done at ff without a later done at ss, for example a sample taken at the loop's own peak instead of after a delay chain that is short at ff, and a smaller spread of done over the samples at ss (12.1 to 25.3 ns), which the latency at ss must absorb.
 
-## Attempt 9, the detector in the cell
+## Attempt 9, the first detector in the cell
 
 Attempt 8 missed ff (done at 3.5 ns, INL 0.42 %, gain 6.98 in one sample). Three bias strings were screened with its detector, and the residue bench run at ff (scratch worktrees, `signoff sim signoff/ardent_pipe.toml residue --corner ff --samples 0 -j 1`, about 4 minutes of CPU time each):
 
@@ -152,7 +152,7 @@ The first handover after a long idle is therefore about 4 ns later at the ss cor
 
 Every node whose load moves done by more than 0.5 ns is one of three kinds. The delay chain (`q3` to `q8`) sets the instants at which the stages are released and the step is applied; 60 fF on a minimum inverter's output delays everything after it by nanoseconds at ss, and on `q6` or `q8` it lets the step come after the trip is enabled. The diodes and the replica drains (`da`, `db`, `rda`, `rdb`) are driven by 0.2 to 0.4 uA near done, so an extra 60 fF makes the diode voltage lag the falling current by about C n UT / (I t), a change of K by a fifth. The comparator's stages (`y1` to `y3`) are slowed by the load while the first input moves by less than a millivolt per nanosecond. Meeting 0.5 ns by sizing would take a chain that drives 60 fF within about 0.5 ns at ss, a replica current an order of magnitude larger, or comparator stages an order of magnitude faster; none of these was tried. The drawn core will give each node its real load, and the row stays listed until a structure meets it.
 
-### The drift table of the cell
+### The drift table of attempt 9
 
 `make drift` on the cell (schematic, single handover, `python3 scripts/residue_drift.py --jobs 1 --stop 45e-9` beside other runs, 12.0 minutes of wall time and 11.5 minutes of CPU time):
 
@@ -163,6 +163,177 @@ Every node whose load moves done by more than 0.5 ns is one of three kinds. The 
 | ff | 7.510 | 7.444 | 7.513 | 7.545 | 7.354 | 7.466 | 7.292 | 7.565 | 7.313 | 2.91 % |
 
 Every process now holds the 3 % of the plan over the whole range with the combined ends, against 7.96, 6.67 and 7.77 % for the fixed-current cell. These are single handovers from a long idle; run 5 shows that at ss the steady sequence comes about 4 ns earlier, which this table does not see.
+
+## Attempts on the two missed rows
+
+Attempt 9 misses `residue_done_spread` (3.99 ns over five handovers at ss) and `residue_done_load` (60 fF on `q8` moves done by 18.2 ns). The attempts below were screened in scratch copies of attempt 9. C13 became attempt 10, the cell's detector now, and the others never entered the cell. Every figure is from the schematic. Four screens were used, each one ngspice thread per run:
+
+| Screen | What it runs | Wall time |
+|---|---|---|
+| Five handovers | A scratch copy of `benches/done_timing.sp` with the kit and cell includes added, at ss, 1.71 V, 0 C. On the cell it gave 22.68, 19.75, 18.99, 18.78 and 18.71 ns (spread 3.97 ns against the bench's 3.99 ns) and -18.26 ns for 60 fF on `q8` | 65 to 95 s, plus about 15 s for the loaded run |
+| Single handover, seven points | The drift screen of attempt 9 (+-20 mV, gain read 0.5 ns after each run's own done) | 80 to 125 s with three or two runs at a time |
+| 60 fF per node | A single handover at the ss corner with 60 fF from one node to `vss`, one run per node | about 20 to 35 s per node |
+| Static current | Operating point with `amp` low and the inputs at 0.9 V, supply current of the core | under a second |
+
+The static current of attempt 9 is 50.7 uA at the ss corner and 287 uA at ff, 1.89 V, 85 C. Most of it flows in the three comparator stages, which sit at their threshold.
+
+### Why the reference loses its step
+
+Probes of the five-handover run on attempt 9 (scratch copy of the deck) show where the charge goes. The step `g1 - g8` before each handover is 96.8, 90.8, 89.0, 88.4 and 88.2 mV. During every handover `g1` first drops by about 5.7 mV when `kst` is moved onto it, and then it recovers only slowly, because the diode carries 0.29 uA. Whatever node `kst` leaves, `XCk` is a switched capacitor between `g1` and `g8`, so it takes charge from the higher node and gives it to the lower one in every cycle, whatever the order of the switches. A dummy capacitor toggled the other way round behaves exactly the same and more than doubles the loss (attempt S3, where the step before the fifth handover is 76.4 mV).
+
+The charge that `g1` has to supply has two parts. The first is `XCk` times the step, which has to be delivered when `kst` moves. The second is `XCk` times the fall of `x1` between the step and the return, because `kst` stays on `g1` while `x1` falls back to its zero. Low-impedance copies of `g1` and `g8` can take the first part, but the second part always comes from `g1`, so the reference itself needs more current as well.
+
+### Attempts on the spread
+
+| Attempt | Change | Spread | Done, handovers 1 to 5 (ns) | Static current added, ss and ff |
+|---|---|---|---|---|
+| Attempt 9 | | 3.97 ns | 22.68, 19.75, 18.99, 18.78, 18.71 | |
+| S1 (recorded earlier) | `XMg1s`, `XMg8s` 1 x 1 um, twice the diode units, ratio 11 | 1.13 ns | 21.37, 20.24, 20.33, 20.37, 20.38 | about 3.4 and 14.6 uA |
+| S2 | `XMkl` split into two series nfets on `q7` and `q9`, so `kst` leaves `g1` before it returns to `g8` | 4.29 ns | 22.54, 19.39, 18.57, 18.33, 18.25 | none |
+| S3 | S2 with a dummy of four units on node `kd`, switched from `g1` to `g8` at the step and back at the return | 7.78 ns | 21.74, 15.67, 14.40, 14.07, 13.96 | none |
+| S4 | Low-impedance copies `g1c` (4 units) and `g8c` (64 units) on four pfets each, each with 200 fF. `kst` goes to `g1c` from `q8` to `q13` and to `g1` from `q12`, then at the return to `g8c` from `q13` to `q16` and to `g8` from `q15` (chain lengthened by `q16`) | 1.54 ns | 23.43, 22.18, 21.93, 21.89, 21.90 | 2.3 and 8.0 uA |
+| S4, ratio 14 | as S4 | 1.28 ns | 20.91, 19.87, 19.67, 19.63, 19.63 | 2.3 and 8.0 uA |
+| S5, ratio 12 | S4 with the reference at four times its current (`XMg1s`, `XMg8s` and `XMg1` m=4, `XMg8` and the copy `XMg8c` four times the ratio) | **0.248 ns** | 19.02, 18.96, 19.09, 19.17, 19.21 | 4.1 and 13.9 uA |
+| S5, ratio 13 | as S5 | **0.287 ns** | 20.42, 20.34, 20.49, 20.58, 20.63 | 4.1 and 13.9 uA |
+| S5, ratio 13, reference at twice its current | as S5 | 0.324 ns | 19.99, 19.67, 19.73, 19.80, 19.84 | 2.9 and 10.0 uA |
+| S5, ratio 14 | as S5 | 0.329 ns | 21.80, 21.71, 21.88, 21.99, 22.04 | 4.1 and 13.9 uA |
+| C13 | S5 at ratio 13 with L1 and L2 below, the chain kept up to `q16` for the copies | **0.261 ns** | 20.31, 20.14, 20.27, 20.36, 20.40 | 4.1 and 14.3 uA |
+| C16 | C13 at ratio 16 | 0.379 ns | 24.42, 24.20, 24.38, 24.51, 24.58 | 4.1 and 14.3 uA |
+
+The first version of S4 used copies at twice the unit current, switches of 0.42 um and a coarse window from `q8` to `q11`. It gave 1.98 ns (1.45 ns at ratio 13, steady done 18.3 ns), because `kst` had not reached `g1c` when the fine switch closed.
+
+The project bench on C13 (scratch worktree, `signoff sim signoff/ardent_pipe.toml done_timing --corner ss -j 1`, 2.6 minutes of wall time) reports a first done of 20.35 ns, a spread of 0.262 ns and a load shift of 0.029 ns, so by its own figures both rows are met. The budgets are not kept, as the single-handover screen shows.
+
+| Attempt | tt | ss trim | ss corner | ss hot | ff trim | ff corner | ff hot | Drifts (%) | Done at ss corner |
+|---|---|---|---|---|---|---|---|---|---|
+| Attempt 9 (note) | 8.40 | 8.88 | 8.67 | 8.76 | 7.51 | 7.31 | 7.29 | -2.35, -1.42, -2.63, -2.91 | 22.7 ns |
+| S2 | 8.409 | 8.877 | 8.669 | 8.749 | 7.523 | 7.333 | 7.308 | -2.33, -1.44, -2.52, -2.86 | 22.59 ns |
+| S3 | 8.371 | 8.843 | 8.637 | 8.720 | 7.493 | 7.302 | 7.278 | -2.32, -1.39, -2.54, -2.86 | 21.79 ns |
+| S4 | 8.430 | 8.910 | 8.702 | 8.790 | 7.530 | 7.345 | 7.322 | -2.34, -1.35, -2.45, -2.76 | 23.47 ns |
+| S5, ratio 12 | 8.275 | 8.734 | 8.514 | 8.616 | 7.429 | **7.236** | 7.206 | -2.52, -1.35, -2.60, **-3.00** | 19.07 ns |
+| S5, ratio 13 | 8.327 | 8.797 | 8.581 | 8.678 | 7.462 | **7.270** | 7.244 | -2.45, -1.35, -2.58, -2.92 | 20.47 ns |
+| C13 | 8.316 | 8.785 | 8.574 | 8.668 | 7.456 | **7.254** | 7.237 | -2.40, -1.33, -2.70, -2.94 | 20.37 ns |
+| C16 | 8.440 | 8.936 | 8.735 | 8.817 | 7.533 | 7.340 | 7.326 | -2.25, -1.32, -2.57, -2.75 | 24.47 ns |
+
+The ff hot drift of S5 at ratio 12 is -3.002 %.
+
+Four more variants tried to bring the spread under 0.3 ns at ratio 15 and 16, where the ff corner keeps its gain. The reference at six times its current gave 0.391 ns at ratio 15 and 0.440 ns at ratio 16, copies at eight times gave 0.377 ns, and reference and copies both at six times gave 0.438 ns. Probes of the ratio 16 run with the reference at six times show the step held within 0.16 mV over the five handovers, while `g1` and `g8` fall together by 2.1 mV as `gbp` climbs from 0.4805 to 0.4899 V, and done comes a little later at every handover. With `gbp` held at 0.4805 V by a source in the deck, that variant gives 26.41, 26.08, 26.09, 26.12 and 26.14 ns, and C13 gives 21.65, 21.31, 21.31, 21.33 and 21.34 ns (0.34 ns). Once the step is held, the first handover after the long idle is still about 0.33 ns late, and the climb of `gbp` works against it. With `gbn` also held (1.1312 V), C13 gives 21.64, 21.21, 21.15, 21.14 and 21.14 ns (0.50 ns), and attempt 9 gives 23.37, 20.36, 19.58, 19.37 and 19.31 ns (4.07 ns). The late first handover therefore comes neither from the step nor from the bias string, and C13 meets 0.3 ns partly because the climb of `gbp` cancels it. We have not yet found which node the first handover starts from differently.
+
+### The spread against the budgets
+
+S5 and C13 meet the spread, and they hold every screened drift within 3 % at ratio 13, but none of them keeps both the steady done at ss (at most 18.7 ns) and a gain of at least 7.3 at the ff corner. The ratio sets both. At ratio 12 the steady done is 19.0 to 19.2 ns and the ff corner gives 7.236, at ratio 13 it is 20.1 to 20.6 ns with 7.254 to 7.270, and at ratio 16 the ff gain comes back but done moves to 24.2 to 24.6 ns and the spread grows to 0.38 ns.
+
+Attempt 9 holds both budgets only because of the loss that the spread row forbids. Five handovers with both inputs (scratch copy of the bench deck with +-20 mV, gain read 0.5 ns after each done, about 3 minutes per run) give these gains:
+
+| Cell | Corner | Done, handovers 1 to 5 (ns) | Gain, handovers 1 to 5 |
+|---|---|---|---|
+| Attempt 9 | ss corner | 22.68, 19.75, 18.99, 18.78, 18.71 | 8.675, 8.543, 8.503, 8.491, 8.487 |
+| Attempt 9 | ff corner | 3.59, 3.50, 3.49, 3.49, 3.49 | 7.309, 7.285, 7.282, 7.281, 7.281 |
+| C13 | ss corner | 20.31, 20.14, 20.27, 20.36, 20.40 | 8.575, 8.559, 8.563, 8.566, 8.568 |
+| C13 | ff corner | 3.32, 3.33, 3.33, 3.33, 3.33 | 7.250, 7.244, 7.243, 7.242, 7.242 |
+
+The 7.31 at the ff corner is a first handover after a long idle, and the 18.7 ns at ss is a steady sequence. In steady operation the cell gives 7.28 at the ff corner. A detector without memory has one K at every corner, and on these runs no K gives both figures. C13 needs up to 1.7 ns of the roughly 2 ns that the ss conversion cycle had to spare, and it gives an ff corner gain of 7.25. The next section says why it went into the cell all the same.
+
+The residue bench on C13 (scratch worktree, `signoff sim signoff/ardent_pipe.toml residue --corner ss,ff --samples 0 -j 2`, 3.1 minutes of wall time, no mismatch samples) gave a gain of 8.547, INL 0.10 % and done at 20.40 ns at ss, and 7.174, INL 0.30 % and done at 3.33 ns at ff. The cell gives 8.65, 0.09 % and 22.8 ns at ss, and 7.23 and 0.30 % at ff.
+
+### Attempts on the load
+
+Done moves with 60 fF on a node for one of four reasons, and each attempt below is aimed at one of them.
+
+| Attempt | Change | Reason | Static current added, ss and ff |
+|---|---|---|---|
+| L1 | The trip is armed by `y4` going high after `q8` (node `armb`, precharged while `q8` is low, with a weak keeper) instead of being enabled by `q15`. `q10` to `q15` removed | With `q8` slow the step came after the enable, so done fired at the enable | none |
+| L2 | L1, with every chain inverter six times wider at the same length, the trip gate four times and the done latch three times | 60 fF on a minimum chain stage delayed `q6` by 2.1 ns (1.09 to 3.19 ns after the handover), and done moves by about 6 ns per ns of release delay at ss | none at ss, 0.3 uA at ff |
+| L3 | L2, with the four comparator inverters three times wider | The stages slow down by ns while `x1` moves by less than 1 mV/ns | 71 and 527 uA |
+| L4 | L2, with the replica cascodes `XMrca`, `XMrcb` on `gbp` instead of `gcp`, so `rda` stays near its working level in idle | `rda` falls by about 0.6 V at every handover, and its charge passes into the diode | 1.0 and 49 uA |
+| L5 | The copies and the stronger reference of S5 | `kst` and `g1` are driven from the reference, so 60 fF there moves the step | as S5 |
+| L6 | C13, with `q1` to `q8` 24 times wider instead of 6 | what L2 left on `q1`, `q2` and `q4` | none |
+
+Shift of done with 60 fF (ns) on a single handover at the ss corner, with the done of the same run without the load:
+
+| Node | Attempt 9 | L1 | L2 | L3 | L4 | L5 (S5, ratio 13) | C13 | L6 |
+|---|---|---|---|---|---|---|---|---|
+| no load, done | 22.73 | 22.73 | 22.67 | 24.75 | 21.67 | 20.47 | 20.37 | 19.81 |
+| `q8` | -18.24 | -0.18 | -0.04 | | | | | |
+| `q6` | +12.44 | +12.46 | -0.08 | | | | | -0.26 |
+| `q5` | +3.14 | +3.14 | -0.06 | | | | | -0.06 |
+| `q4` | | | +2.06 | +2.12 | +2.44 | | +1.80 | +0.66 |
+| `q3` | +2.30 | | +0.18 | | | | | +0.12 |
+| `q2` | | | -1.42 | | | | -1.00 | -0.88 |
+| `q1` | | | -1.96 | -1.78 | -1.32 | | -1.80 | -0.58 |
+| `rda` | -10.96 | -10.96 | | | +11.14 | | -10.08 | |
+| `rdb` | | | | | +12.34 | | | |
+| `da` | +3.42 | +3.44 | | | +1.90 | | +3.30 | |
+| `db` | +4.12 | +4.14 | | | +2.34 | | +3.98 | |
+| `kst` | -6.24 | -6.24 | -6.24 | | | -0.14 | -0.16 | |
+| `g1` | +0.50 | +0.52 | +0.50 | | | +0.08 | +0.10 | |
+| `x1` | +0.60 | | +0.82 | -0.34 | | | +1.24 | |
+| `y1` | +1.84 | | +1.88 | -0.40 | | | +2.08 | |
+| `x2` | +0.64 | | +0.68 | -0.68 | | | | |
+| `y2` | +2.76 | +2.78 | +2.74 | +1.52 | | | +2.70 | |
+| `x3` | +1.18 | | +1.30 | +2.44 | | | +1.22 | |
+| `y3` | +1.96 | | +2.02 | +1.10 | | | +1.98 | |
+| `y4` | +0.60 | +0.60 | +0.50 | +0.66 | | | +0.48 | |
+| `trd` | +1.60 | | +0.44 | +0.48 | | | +0.46 | |
+
+The copies of L5 themselves (`g1c`, `g8c`) and the nodes `g8`, `q12` and `q13` moved done by 0.16 ns or less, and in C13 `armb` and `q9` to `q16` moved it by 0.06 ns or less. On the five-handover deck 60 fF on `q8` moved the first done by -0.20 ns (L1), -0.03 ns (L2), -0.04 ns (L3), -0.03 ns (L4) and +0.03 ns (C13).
+
+| Attempt | Spread | Done, handovers 1 to 5 (ns) | Drifts (%) | ff corner gain |
+|---|---|---|---|---|
+| L1 | 3.91 ns | 22.69, 19.80, 19.05, 18.84, 18.78 | -2.36, -1.42, -2.60, -2.90 | 7.316 |
+| L2 | 4.29 ns | 22.62, 19.47, 18.65, 18.40, 18.33 | -2.29, -1.42, -2.80, -2.95 | 7.294 |
+| L3 | 4.87 ns | 24.70, 21.13, 20.19, 19.92, 19.83 | -1.68, -1.91, -2.52, -2.86 | 7.326 |
+| L4 | 3.74 ns | 21.64, 18.89, 18.17, 17.96, 17.90 | **-0.04**, -1.80, -2.77, **-3.03** | **7.218** |
+
+The seven-point gains of L1 and L2 stay within 0.02 of attempt 9's, but the wider chain of L2 brings the ff corner to 7.294, just under 7.3. L3 gives 8.442, 8.893, 8.744, 8.724, 7.515, 7.326 and 7.300, and L4 gives 8.219, 8.624, 8.620, 8.469, 7.423, 7.218 and 7.198, because the warm cascodes move done at ss trim from 12.9 to 10.2 ns.
+
+### What the load attempts show
+
+L1 and L2 clear the delay chain from `q3` to `q8` and the trip, at no static current, and L5 clears `kst` and `g1`. Three groups of nodes remain.
+
+- The first chain stages (`q1`, `q2`, `q4`) still move done by 0.6 to 0.9 ns even at 24 times the minimum width (L6). A release that comes 0.1 ns later moves done by about 0.6 ns at ss, so the chain would need stages that carry 60 fF within a few tens of picoseconds, or a sample instant on the flat top of the loop current.
+- The replica drain and the diode (`rda`, `rdb`, `da`, `db`) carry 0.2 to 0.4 uA near done. Every node on that path has a time constant of C n UT / I, so 60 fF changes K by about 60 fF n UT / (I t), a fifth to a third at ss. L4 nearly halved the move on the diodes and turned `rda` from -11 ns into +11 ns. Meeting 0.5 ns there needs about seven times the replica charge `I t` at done, and larger replicas cost the ff corner its gain (attempts 4 and 5).
+- The comparator stages slow down by 1 to 3 ns. Three times the width (L3) brought `y1` and `x2` within 0.7 ns but left `y2` at +1.5 ns and `x3` at +2.4 ns, for 71 uA more at ss and 527 uA more at ff, and it moved done 2 ns later.
+
+The bench loads only `q8`. In C13 the most sensitive node is `rda` (-10.1 ns), so the bench reports the row as met (0.029 ns) while eleven screened nodes still miss it (`rda`, `da`, `db`, `x1`, `y1`, `y2`, `x3`, `y3`, `q1`, `q2` and `q4`). The load row is not met by any attempt here. The bench now loads `rda`.
+
+## Attempt 10, the detector in the cell now
+
+C13 became the cell's detector once two other changes had made room for it. The clock_gen timers now spread less over the corners (the note on the spread of the clock_gen timers), which gave the ss conversion cycle about 3 ns more, and the model bench showed that attempt 9's loss of step over repeated handovers was costing SNDR at ss. The model's characterisation converts a staircase of five handovers, as the converter does, so its gain is the steady one, and with attempt 9 that gain fell 3.6 % from the ss trim point to the ss corner (8.644 to 8.329) and 5.0 % in mismatch sample 7, against 2.35 % on the single-handover screen. The model bench at ss with eight fixed-seed samples gave 54.95 dB in sample 7 with attempt 9, and 56.70 to 58.19 dB with C13 (57.48 dB nominal, drift 2.59 %), both in scratch worktrees of the working tree with the new timers and the open-loop centred backend ramp of the characterisation at the time, `signoff sim signoff/ardent_pipe.toml model --corner ss --samples 8 -j 3`, about 12 minutes each. The longest conversion cycle of those samples with C13 was 48.0 ns (sample 3: 21.16 + 11.90 + 14.97 ns).
+
+The bench of the load row now puts its 60 fF on `rda`, which moves done most in C13.
+
+### The proof runs of attempt 10
+
+| Run | Condition | Must show | Result |
+|---|---|---|---|
+| 1 | ss, 1.71 V, 0 C | done within the budgets, gain at least 7.9, INL at most 0.4 %, no timeout | Residue bench at the ss corner: gain 8.547, INL 0.097 %, done 20.40 ns, no timeout. Latency and handover margin come from the ramp at ss in the CI run |
+| 2 | ss, 1.80 V, 25 C | gain within 3 % of run 1 on the repeated-handover screen | The model's characterisation, which converts five handovers in a row: 8.725 at the trim point against 8.499 at the ss corner, -2.59 %. Over the eight mismatch samples the same drift runs from -1.96 to -3.54 % (sample 5); single handovers give -2.40 % |
+| 3 | ff, 1.89 V, 85 C against 1.80 V, 25 C | within 3 %, at least 7.3 | 7.254 against 7.456, -2.70 %. **The 7.3 is missed**; attempt 9's 7.31 was a first handover, and it gave 7.281 in steady operation |
+| 4 | ff and ss at 1.71 V, 85 C | within 3 % of the trim points, at least 7.04 | ff 7.237 (-2.94 %), ss 8.668 (-1.33 %) |
+| 5 | repeated handovers at the ss corner | done spread under 0.3 ns | **Met: 0.262 ns** (`benches/done_timing.sp`: first done 20.35 ns) |
+| 6 | 60 fF on each detector node in turn, ss corner | done moves less than 0.5 ns | **Missed on 11 nodes**; `rda` moves it by 10.1 ns (10.13 ns in the bench). The load attempts above record what was tried |
+
+The residue bench with the fixed-seed samples (`signoff sim signoff/ardent_pipe.toml residue --corner ss,ff --samples 8 -j 3` in the working tree, 26.4 minutes of wall time and 72 minutes of CPU time beside other runs) gave:
+
+| Corner | Nominal gain, INL, done | Gains over 8 samples | INL over 8 samples | Done over 8 samples | Input offset, sample sigma |
+|---|---|---|---|---|---|
+| ss | 8.547, 0.097 %, 20.40 ns | 8.339 to 8.783 | 0.105 to 0.233 % | 16.3 to 28.5 ns | 3.34 mV |
+| ff | 7.174, 0.303 %, 3.33 ns | 7.127 to 7.241 | 0.349 to 0.531 % | 3.11 to 3.88 ns | 3.14 mV |
+
+Memory stayed at 0.007 % or less and no sample reached the timeout. The residue rows hold at ss and ff.
+
+### The drift table of attempt 10
+
+`make drift` on the cell (schematic, single handover, `python3 scripts/residue_drift.py --jobs 3` beside other runs, 4.5 minutes of wall time and 12.5 minutes of CPU time):
+
+| process | 1.80 V 25 C | 1.71 V 25 C | 1.89 V 25 C | 1.80 V 0 C | 1.80 V 85 C | 1.71 V 0 C | 1.71 V 85 C | 1.89 V 0 C | 1.89 V 85 C | drift |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 8.316 | 8.245 | 8.328 | 8.339 | 8.195 | 8.245 | 8.127 | 8.366 | 8.167 | 2.27 % |
+| ss | 8.785 | 8.682 | 8.809 | 8.754 | 8.728 | 8.574 | 8.668 | 8.821 | 8.704 | 2.40 % |
+| ff | 7.456 | 7.388 | 7.462 | 7.487 | 7.300 | 7.408 | 7.237 | 7.504 | 7.254 | 2.94 % |
+
+Every process holds 3 % with the combined ends.
 
 ## The drift table of the fixed-current cell
 
