@@ -290,8 +290,10 @@ def block_deck(header, netlist, vdd):
               f"Vinjp injp 0 {injection_p.text()}\nCinjp injp btp {INJECTION_F:.3e}",
               f"Vinjn injn 0 {injection_n.text()}\nCinjn injn btn {INJECTION_F:.3e}\n"]
     saved = " ".join(BLOCK_COLUMNS[3:-1])
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option noinit",
-              f"tran 0.1n {schedule['stop']:.3f}n",
+    # Fifteen digits, so that the sub-picosecond steps that ngspice takes at some comparator
+    # edges do not print as repeated times (one ss mismatch sample did).
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+              "option noinit", f"tran 0.1n {schedule['stop']:.3f}n",
               "let cdiff = v(cinp) - v(cinn)", "let bdiff = v(btp) - v(btn)", "let vd = v(vd)",
               f"wrdata block.txt cdiff bdiff {saved} vd",
               "rusage all", ".endc", ".end"]

@@ -272,3 +272,8 @@ def test_backend_ramp_clock_fits_its_window():
     assert len(rises) == ch.BACKEND_RAMP_DECISIONS
     assert rises[0] > schedule["backend_ramp_start"]
     assert rises[-1] + ch.BACKEND_RAMP_HIGH_NS < schedule["backend_ramp_stop"]
+
+
+def test_block_deck_prints_times_to_fifteen_digits():
+    text, _ = ch.block_deck("header.spice", "netlist.spice", VDD)
+    assert "set numdgt=15" in text.splitlines()

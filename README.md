@@ -17,35 +17,35 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ca69f27 on this machine on 2026-12-21, which ran the unit tests and then both sign-off runs (66.8 minutes of wall time and 439 minutes of user CPU time on 8 cores, with nothing else running beside it). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 160793b on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (95.9 minutes of wall time and 611 minutes of user CPU time on 8 cores, with two low-priority simulation threads of ours beside it for its last 35 minutes). One item of that run gave no figure and is mended since, as the table says. Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.80 | 1.57 | 1.04 | schematic | met |
-| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 25.2 | 48.4 | 18.4 | schematic | met |
-| Handover margin | at least 5 ns | 33.2 | 12.3 | 38.5 | schematic | met |
-| Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 2 | 1 | 1 | model, schematic | open at tt |
-| Residue gain | 7.04 to 8.96 | 8.38 | 8.65 | 7.23 | schematic | met |
-| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.28 to 8.45 | 8.48 to 8.78 | 7.19 to 7.27 | schematic | met |
-| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.06 | 0.09 | 0.30 | schematic | met |
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.97 | 1.58 | 1.42 | schematic | met |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.7 | 46.3 | 18.3 | schematic | met |
+| Handover margin | at least 5 ns | 33.7 | 14.4 | 38.7 | schematic | met |
+| Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
+| Residue gain | 7.04 to 8.96 | 8.30 | 8.55 | 7.17 | schematic | met |
+| Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | schematic | met |
+| Residue INL over +-50 mV, share of 800 mV | at most 0.4 % (ss, ff) | 0.06 | 0.10 | 0.30 | schematic | met |
 | Residue memory after a 5 ns idle | at most 0.5 % (our row) | 0.000 | 0.004 | 0.000 | schematic | met |
-| Amplifier done spread over five handovers | at most 0.3 ns (our row, ss) | | 3.99 | | schematic | open |
-| Amplifier done shift with 60 fF on its most sensitive node | at most 0.5 ns (our row, ss) | | 18.3 | | schematic | open |
-| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 11.5, 14.8 | 9.7, 13.2 | 18.9, 22.5 | schematic | met |
-| Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | schematic | met |
-| SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.98 | 55.89 | 56.77 | model | met |
-| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.32 to 58.85 | 55.05 to 57.04 in six, two without a figure | 55.48 to 57.61 | model | open at ss |
-| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.4 (25 C), 108.6 (85 C) | | | schematic | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.674 | | | schematic | met |
+| Amplifier done spread over five handovers | at most 0.3 ns (our row, ss) | | 0.26 | | schematic | met |
+| Amplifier done shift with 60 fF on its most sensitive node | at most 0.5 ns (our row, ss) | | 10.1 | | schematic | open |
+| Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 12.4, 15.7 | 10.5, 14.7 | 19.8, 23.3 | schematic | met |
+| Coarse step | 49 to 51 mV (our row) | 50.01 | 50.82 | 49.21 | schematic | met |
+| SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.78 | 57.47 | 56.60 | model | met |
+| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.26 to 58.88 | 56.62 to 58.19 in seven; sample 4 gave no figure in this run and 56.97 dB alone after the fix | 55.57 to 57.21 | model | met after the fix |
+| Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.5 (25 C), 108.7 (85 C) | | | schematic | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.710 | | | schematic | met |
 | Output logic bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | | Icarus | met |
 | Output logic in the stock flow, slow and fast, 5 % derate | setup and hold slack at least 0, no route violation | 0.070 ns, 0.275 ns, 0 | | | OpenROAD | met |
 | Drawn residue core: DRC | zero errors | pass | | | layout | met |
 | Drawn residue core: LVS against the schematic | match | fails: the drawing has the old detector | | | layout | open |
 | Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | no figure | no figure | no figure | extracted | open |
 
-The amplifier's done now fires when its loop current has fallen to a fixed fraction of its own early value, instead of at a fixed current (the note on done on a current ratio). Over supply and temperature the residue gain now drifts by 2.33 % at tt, 2.35 % at ss and 2.91 % at ff after the trim at 1.80 V and 25 C (`make drift` on the cells of ca69f27, single handovers), against 8.0, 6.7 and 7.8 % before, and every row holds at the five corner crossings (`make crossings`), so SNDR meets 55 dB at every corner. Its costs are a later done at ss (22.8 ns against 13.7 ns) and 0.17 mW more power: 0.560 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient. The backend reset delay in clock_gen was rebuilt so that the later done still fits the 50 ns period at ss (the note on the conversion cycle at ss).
+The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio). Its reference step is now delivered from low-impedance copies of the diode pair, so it holds from one handover to the next: done spreads 0.26 ns over five handovers at ss instead of 3.99 ns, and the steady gain falls 2.6 % from the trim point to the ss corner instead of 3.6 %, which lifted SNDR at ss from 55.9 to 57.5 dB. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). The two clock_gen timers now discharge a gate capacitance through a poly resistor and spread 1.33 times over the corners and crossings instead of 2.4 times, which shortened the wait between handovers at ss by 3 ns (the note on the spread of the clock_gen timers). The model's characterisation now gives the backend comparator time to decide; its trip had been read 2 mV off at tt, which was the largest term of the 2 LSB model error before. Power is 0.596 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
 
-What is open: two mismatch samples at ss give no SNDR, one because its conversion cycle is 0.5 ns too long and one because the model's characterisation finds no backend comparator trip in its ramp; the model and the transistors differ by 2 LSB at one level at tt; the detector's done moves by 4 ns between the first handover after a long idle and the following ones at ss, and by up to 18 ns with 60 fF on a node of its delay chain; and the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
+What is open: 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -58,7 +58,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes, latency
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of d978f45 with an empty HOME it took 5.4 minutes, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.29 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 66.8 minutes on 8 cores on a clean clone of ca69f27, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of d978f45 with an empty HOME it took 5.4 minutes, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.29 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 95.9 minutes on 8 cores on a clean clone of 160793b, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
 
 ## Ports
 

@@ -6,38 +6,38 @@ Each figure says where it comes from. Schematic figures are transistor-level sim
 
 ## Characteristics
 
-From `.ci/run` on a clean clone of commit ca69f27 on 2026-12-21, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit 160793b on 2026-12-22, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | | bit | |
 | Sample rate | | 20 | | | MS/s | |
 | Full scale | differential | 1.6 | | | Vpp | |
-| Latency, sampling edge to backend done | worst of 64 levels | 25.2 | 48.4 | 18.4 | ns | schematic |
+| Latency, sampling edge to backend done | worst of 64 levels | 24.7 | 46.3 | 18.3 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
-| Handover margin, backend done to next handover | worst of 64 levels | 33.2 | 12.3 | 38.5 | ns | schematic |
-| Amplifier idle before the next handover | shortest of 64 levels | 27.2 | 8.9 | 33.4 | ns | schematic |
-| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.80 | 1.57 | 1.04 | LSB | schematic |
-| Model against transistors on the ramp | same trim, worst code | 2 | 1 | 1 | LSB | model, schematic |
-| Coarse step | trial 1 with the real top-plate load | 50.00 | 50.74 | 49.17 | mV | schematic |
-| Residue gain | +-50 mV sweep | 8.38 | 8.65 | 7.23 | V/V | schematic |
-| Residue gain, 8 mismatch samples | least to greatest | 8.28 to 8.45 | 8.48 to 8.78 | 7.19 to 7.27 | V/V | schematic |
-| Residue INL | share of 800 mV | 0.06 | 0.09 | 0.30 | % | schematic |
+| Handover margin, backend done to next handover | worst of 64 levels | 33.7 | 14.4 | 38.7 | ns | schematic |
+| Amplifier idle before the next handover | shortest of 64 levels | 27.5 | 7.8 | 32.7 | ns | schematic |
+| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.97 | 1.58 | 1.42 | LSB | schematic |
+| Model against transistors on the ramp | same trim, worst code | 1 | 1 | 1 | LSB | model, schematic |
+| Coarse step | trial 1 with the real top-plate load | 50.01 | 50.82 | 49.20 | mV | schematic (ramp) |
+| Residue gain | +-50 mV sweep | 8.30 | 8.55 | 7.17 | V/V | schematic |
+| Residue gain, 8 mismatch samples | least to greatest | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | V/V | schematic |
+| Residue INL | share of 800 mV | 0.06 | 0.10 | 0.30 | % | schematic |
 | Residue memory, +-40 mV then zero, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.000) | 0.004 (0.007) | 0.000 (0.000) | % | schematic |
 | Residue input offset | sample sigma of 8 mismatch samples | 3.25 | 3.34 | 3.14 | mV | schematic |
-| Amplifier handover to done, first handover | nominal (8 mismatch samples) | 7.2 (6.2 to 8.2) | 22.8 (18.5 to 28.3) | 3.6 (3.3 to 4.0) | ns | schematic |
-| Amplifier done spread over five handovers 50 ns apart | nominal | | 3.99 | | ns | schematic |
-| Amplifier done shift with 60 fF on `q8` | nominal | | 18.3 | | ns | schematic |
-| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 11.5, 14.8 | 9.7, 13.2 | 18.9, 22.5 | mV | schematic |
-| SNDR, 2 MHz, -0.5 dBFS, after trim | nominal | 58.98 | 55.89 | 56.77 | dB | model |
-| SNDR, 8 mismatch samples | least to greatest | 58.32 to 58.85 | 55.05 to 57.04 (six; two give no figure) | 55.48 to 57.61 | dB | model |
-| SFDR | nominal | 76.3 | 69.0 | 71.5 | dB | model |
-| ENOB | nominal | 9.51 | 8.99 | 9.14 | bit | model |
-| Trim word found by the estimator | nominal | 662 | 766 | 482 | | model |
-| Input-referred noise, estimate | 25 C / 85 C | 98.4 / 108.6 | | | uV rms | schematic |
-| Power, vdd and references and logic | 20 MS/s | 0.674 | | | mW | schematic |
+| Amplifier handover to done, first handover | nominal (8 mismatch samples) | 6.5 (5.8 to 8.1) | 20.4 (16.3 to 28.5) | 3.3 (3.1 to 3.9) | ns | schematic |
+| Amplifier done spread over five handovers 50 ns apart | nominal | | 0.26 | | ns | schematic |
+| Amplifier done shift with 60 fF on `rda` | nominal | | 10.1 | | ns | schematic |
+| Overrange left at 3 sigma, high and low end | 8 mismatch samples | 12.4, 15.7 | 10.5, 14.7 | 19.8, 23.3 | mV | schematic |
+| SNDR, 2 MHz, -0.5 dBFS, after trim | nominal | 58.78 | 57.47 | 56.60 | dB | model |
+| SNDR, 8 mismatch samples | least to greatest | 58.26 to 58.88 | 56.62 to 58.19 (seven; see below) | 55.57 to 57.21 | dB | model |
+| SFDR | nominal | 76.8 | 72.2 | 71.3 | dB | model |
+| ENOB | nominal | 9.47 | 9.25 | 9.11 | bit | model |
+| Trim word found by the estimator | nominal | 660 | 776 | 490 | | model |
+| Input-referred noise, estimate | 25 C / 85 C | 98.5 / 108.7 | | | uV rms | schematic |
+| Power, vdd and references and logic | 20 MS/s | 0.710 | | | mW | schematic |
 
-Power is 0.560 mW for the analog part (0.506 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The analog part rose by 0.17 mW with the done on a current ratio, whose auto-zeroed inverter stages idle at their thresholds. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner nominally; at ss two of the eight mismatch samples give no figure (see the last section).
+Power is 0.596 mW for the analog part (0.543 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The done on a current ratio added 0.17 mW, because its auto-zeroed inverter stages idle at their thresholds, and its copies of the reference pair and wider delay chain another 0.036 mW. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner, nominally and in every mismatch sample that gave a figure. In that run ss sample 4 gave none: its characterisation stopped because the block transient printed two equal times at a sub-picosecond step. The block transient now prints fifteen digits, and the same sample rerun alone with that change gave 56.97 dB (scratch run of `benches/model.py` on its header and netlist from that run, 5.1 minutes).
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates, the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
@@ -49,26 +49,26 @@ The ramp plot shows each code against the ideal straight line, so a full-scale e
 
 ## Dynamic performance
 
-SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit ca69f27. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit 160793b. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
 
 | Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
 |---|---|---|---|---|---|---|---|
-| tt | 8.256 | 8.256 | 662 | 58.98 dB | 76.3 dB | 9.51 | 21.4 mV |
-| ss | 8.644 | 8.329 | 766 | 55.89 dB | 69.0 dB | 8.99 | 21.3 mV |
-| ff | 7.519 | 7.279 | 482 | 56.77 dB | 71.5 dB | 9.14 | 26.8 mV |
+| tt | 8.259 | 8.259 | 660 | 58.78 dB | 76.8 dB | 9.47 | 21.4 mV |
+| ss | 8.725 | 8.499 | 776 | 57.47 dB | 72.2 dB | 9.25 | 20.4 mV |
+| ff | 7.519 | 7.270 | 490 | 56.60 dB | 71.3 dB | 9.11 | 26.8 mV |
 
-The gains are the model's amplifier gains from the two characterisations of each corner's run. The weight trims the backend's own step as well as the gain, so what sets the sawtooth is the ratio of the two. At ss that ratio falls by about 3.6 % from the trim condition to 1.71 V and 0 C and at ff by about 3.2 %, which costs about 3.1 and 2.2 dB against tt; with the fixed-current done it fell by about 6 % at ss. The overrange margin is the backend range left at the input after half a coarse step and the three offsets of that run's parameters.
+The gains are the model's amplifier gains from the two characterisations of each corner's run. The weight trims the backend's own step as well as the gain, so what sets the sawtooth is the ratio of the two. At ss that ratio falls by about 2.6 % from the trim condition to 1.71 V and 0 C and at ff by about 3.3 %, which costs about 1.3 and 2.2 dB against tt. With the first detector in the cell it fell by 3.6 % at ss, because its reference lost its step over repeated handovers, and with the fixed-current done by about 6 %. The overrange margin is the backend range left at the input after half a coarse step and the three offsets of that run's parameters.
 
 ![Output spectrum of the model at the worst corner](img/model_spectrum.png)
 
-The spectrum is the model's tone at ss, the corner with the lowest SNDR in the run, drawn by `scripts/plot_datasheet.py`. The skirts around the tone and its third harmonic are the sawtooth of the residual gain error, which follows the input through the coarse codes.
+The spectrum is the model's tone at ff, the corner with the lowest SNDR in the run, drawn by `scripts/plot_datasheet.py`. The skirts around the tone and its third harmonic are the sawtooth of the residual gain error, which follows the input through the coarse codes.
 
 The figures of merit below use the tt SNDR of the model and the tt power of the schematic from the same run. The Walden figure is P / (2^ENOB f_s) and the Schreier figure SNDR + 10 log10(f_s / 2 / P).
 
 | Figure of merit | tt |
 |---|---|
-| Walden, P / (2^ENOB f_s) | 46.4 fJ/conversion-step |
-| Schreier, SNDR + 10 log10(f_s / 2P) | 160.7 dB |
+| Walden, P / (2^ENOB f_s) | 50.0 fJ/conversion-step |
+| Schreier, SNDR + 10 log10(f_s / 2P) | 160.3 dB |
 
 ## Comparison
 
@@ -77,12 +77,12 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 | Process | SKY130, 1.8 V | 40 nm CMOS | 65 nm CMOS |
 | Architecture | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-channel two-step SAR sharing one op-amp |
 | Resolution, sample rate | 10 bit, 20 MS/s | 200 MS/s | 11 bit, 60 MS/s |
-| Latency | 25.2 ns at tt, 48.4 ns at ss (schematic) | 8 ns | not given |
-| SNDR | 59.0 dB at tt, 55.9 dB at ss (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
-| Power | 0.67 mW (schematic, tt) | 5.8 mW | 2.1 mW |
-| Walden figure of merit | 46.4 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
-| Schreier figure of merit | 160.7 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
-| Source | CI run of commit ca69f27 | measured silicon | measured silicon |
+| Latency | 24.7 ns at tt, 46.3 ns at ss (schematic) | 8 ns | not given |
+| SNDR | 58.8 dB at tt, 56.6 dB at ff (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
+| Power | 0.71 mW (schematic, tt) | 5.8 mW | 2.1 mW |
+| Walden figure of merit | 50.0 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
+| Schreier figure of merit | 160.3 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
+| Source | CI run of commit 160793b | measured silicon | measured silicon |
 
 Both references are measured silicon in much faster processes, so their figures are anchors rather than targets. Latency is the time from the sampling edge to the finished code inside the converter, before the output register.
 
@@ -116,7 +116,7 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## Verification of the output logic
 
-From the same CI run of commit ca69f27.
+From the same CI run of commit 160793b.
 
 | Check | Bench | Result |
 |---|---|---|
@@ -157,11 +157,9 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 
 `signoff/pending` lists each of these with its best figure and reason.
 
-- SNDR over the mismatch samples at ss: six give 55.05 to 57.04 dB, but sample 2 loses codes because its conversion cycle at ss is 50.5 ns, over the 50 ns period, and in sample 6 the model's characterisation finds no backend comparator trip inside its ramp (the note on the conversion cycle at ss).
-- The model and the transistors differ by 2 LSB at one level of ramp part 5 at tt (-473.05 mV); every other part at every corner agrees within 1 LSB. The cause is not found yet.
-- The amplifier's done moves with its history and its load at ss: over five handovers 50 ns apart it spreads by 3.99 ns, the first after a long idle being the latest, and 60 fF on `q8`, a node of its delay chain, moves it by 18.3 ns; 17 of the 20 detector nodes screened move it by more than 0.5 ns (the note on done on a current ratio).
+- 60 fF on the detector's replica drain `rda` moves the amplifier's done by 10.1 ns at ss, against 0.5 ns, and ten other detector nodes by more than 0.5 ns. Six attempts are recorded in the note on done on a current ratio.
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core still has the fixed-current detector, so it fails LVS against the schematic, its planted layout fault cannot show, and its gain row has no figure.
 - The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
-- CI took 66.8 minutes on 8 cores (clean clone of ca69f27) against the 30 minutes that the specification aims at.
+- CI took 95.9 minutes on 8 cores (clean clone of 160793b) against the 30 minutes that the specification aims at.
 
-Met since the previous run: the gain drift over supply and temperature is 2.33 % at tt, 2.35 % at ss and 2.91 % at ff (`make drift` on the cells of ca69f27, single handovers, against 3 %), every row holds at the five corner crossings (`make crossings`, with model SNDR of 57.22 and 56.35 dB at the two low-supply hot crossings), and SNDR meets 55 dB at every corner nominally.
+Met since the previous run: SNDR over the mismatch samples at every corner, the model's agreement with the transistors within 1 LSB in every ramp part, and the spread of done over five handovers at ss (0.26 ns). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and the residue and overrange rows hold at the five corner crossings (the note on corner crossings).

@@ -71,3 +71,18 @@ The transistor decks of the ramp took about a third longer than in the run of d7
 | power, converter part | 1 | 3.4 minutes |
 
 The residue bench doubled with the new detector's sixty-odd devices. A whole sign-off run of the working tree before the commit took 78.3 minutes with up to three scratch simulations beside it. `make crossings` took 18.2 minutes of wall time and 74.5 minutes of CPU time (partly beside that run), and `make drift` 12.0 minutes on one thread.
+
+## The clean-clone run of 160793b, with attempt 10 of the detector
+
+`.ci/run` on a clean clone of 160793b took 95.9 minutes of wall time and 611 minutes of user CPU time on 8 cores. Two low-priority threads of `make crossings` ran beside it for its last 35 minutes. The converter's spec stage took 4655 s. Times below are ngspice's elapsed times in each run folder, or the run folder's file times where a deck prints none, all under the run's own load.
+
+| Bench | Runs | Time |
+|---|---|---|
+| ramp, one part | 24, 273 minutes in all | 643 to 757 s each with the model's characterisation |
+| model | 27, 126 minutes in all | |
+| residue | 27, 137 minutes in all | 267 to 343 s each |
+| overrange | 27, 44 minutes in all | 70 to 113 s each |
+| done_timing | 1 | 153 s |
+| power, converter part | 1 | 294 s |
+
+Every converter bench is slower than in the run of ca69f27. The detector's delay chain is six times wider and its reference has copies at four times the current, and the model's block transient now gives the backend comparator 96 decisions of 1.5 ns instead of 40 of 1 ns. The run failed on one item: ss mismatch sample 4 of the model bench gave no figure, because its block transient printed two equal times (the note on the conversion cycle at ss). The block transient now prints fifteen digits, and that sample alone then took 304 s and gave 56.97 dB. The whole run was not repeated on the commit with that change.
