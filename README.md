@@ -58,7 +58,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes, latency
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of d978f45 with an empty HOME it took 5.4 minutes, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.29 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 95.9 minutes on 8 cores on a clean clone of 160793b, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of 091423b with an empty HOME it took 10.5 minutes, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.35 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 95.9 minutes on 8 cores on a clean clone of 160793b, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
 
 ## Ports
 

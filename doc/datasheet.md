@@ -162,4 +162,4 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 - The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
 - CI took 95.9 minutes on 8 cores (clean clone of 160793b) against the 30 minutes that the specification aims at.
 
-Met since the previous run: SNDR over the mismatch samples at every corner, the model's agreement with the transistors within 1 LSB in every ramp part, and the spread of done over five handovers at ss (0.26 ns). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and the residue and overrange rows hold at the five corner crossings (the note on corner crossings).
+Met since the previous run: SNDR over the mismatch samples at every corner, the model's agreement with the transistors within 1 LSB in every ramp part, and the spread of done over five handovers at ss (0.26 ns). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and every row holds at the five corner crossings, with model SNDR of 58.24 and 56.67 dB at the two low-supply hot crossings (the note on corner crossings).

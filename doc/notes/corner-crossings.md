@@ -67,3 +67,17 @@ Three things miss. The gain at ff_low_hot is still below 7.04, for the reason ab
 | tt_rc_low | 8.35 | 0.063 % | 6.1 ns | 49.29 mV | 1.50 LSB | 24.0 ns | 34.4 ns | 1 LSB | |
 
 Every row holds at all five crossings now. The gain at ff_low_hot is 7.26 (7.00 before), the model's SNDR at the two low-supply hot crossings is 57.22 and 56.35 dB (53.08 and 53.81 before), and the model agrees with the transistors within 1 LSB at tt_rc_low. The overrange margins at the crossings are 20.5 to 29.7 mV (nominal, no mismatch). The `corner_crossings` pending row is gone.
+
+## Rerun with attempt 10 of the detector
+
+`make crossings` was rerun on the cells of 160793b (attempt 10 of the detector and the resistor timers in clock_gen, schematic, no mismatch). The block benches ran in the working tree before that commit beside other runs; the ramp parts ran at low priority beside the clean-clone CI run of 160793b.
+
+| Crossing | Residue gain | Residue INL | Done | Coarse step | Overrange high, low | Ramp local INL | Latency | Handover margin | Model error |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 8.65 | 0.077 % | 13.1 ns | 50.62 mV | 21.1, 20.9 mV | 1.31 LSB | 36.9 ns | 24.0 ns | 1 LSB |
+| ff_cold | 7.48 | 0.139 % | 3.5 ns | 49.21 mV | 28.3, 28.0 mV | 0.57 LSB | 17.6 ns | 39.1 ns | 1 LSB |
+| ff_low_hot | 7.21 | 0.129 % | 4.7 ns | 49.25 mV | 30.1, 29.8 mV | 0.85 LSB | 21.5 ns | 36.4 ns | 1 LSB |
+| tt_rc_high | 8.30 | 0.058 % | 7.9 ns | 50.58 mV | 23.2, 22.9 mV | 1.38 LSB | 25.9 ns | 32.4 ns | 1 LSB |
+| tt_rc_low | 8.27 | 0.060 % | 5.4 ns | 49.29 mV | 23.4, 23.2 mV | 1.25 LSB | 23.5 ns | 34.9 ns | 1 LSB |
+
+Every row holds at all five crossings. The lowest gain is 7.21 at ff_low_hot, above 7.04. The model bench at the two low-supply hot crossings (run after the CI run, on the working tree of 091423b) gave SNDR of 58.24 dB at ss_hot and 56.67 dB at ff_low_hot.
