@@ -260,15 +260,14 @@ def test_input_error_needs_two_symmetric_finite_points():
         ch.input_error({-0.75: float("nan"), 0.75: 0.001})
 
 
-
 # Backend ramp
 
 def test_backend_ramp_clock_fits_its_window():
     text, schedule = ch.block_deck("header.spice", "netlist.spice", VDD)
     line = next(line for line in text.splitlines() if line.startswith("Vbclk "))
     values = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    rises = [float(t.rstrip("n")) for t, v, (_, before) in
-             zip(values[2::2], values[3::2], zip(values[0::2], values[1::2])) if float(v) > 0 and float(before) == 0]
+    points = [(float(t.rstrip("n")), float(v)) for t, v in zip(values[::2], values[1::2])]
+    rises = [t for (_, before), (t, after) in zip(points, points[1:]) if before == 0 and after > 0]
     assert len(rises) == ch.BACKEND_RAMP_DECISIONS
     assert rises[0] > schedule["backend_ramp_start"]
     assert rises[-1] + ch.BACKEND_RAMP_HIGH_NS < schedule["backend_ramp_stop"]
