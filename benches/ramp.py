@@ -19,6 +19,8 @@ SAMPLES = 8
 # takes one more period and the first sampling edge is at 130 ns.
 RISING_EDGE_RESET_PART = 8
 RISING_EDGE_RESET_NS = cd.FIRST_FALL_NS + cd.PERIOD_NS / 2
+# The threshold part is held to local INL alone, so it skips the model's characterisation.
+MODEL_PARTS = range(1, 9)
 CODE_BITS = [f"code{bit}" for bit in range(9, -1, -1)]
 COARSE_BITS = [f"xdut.r{bit}" for bit in range(5, -1, -1)]
 BACKEND_BITS = [f"xdut.b{bit}" for bit in range(5, -1, -1)]
@@ -130,6 +132,10 @@ def main():
     print(f"handover_margin_ns = {np.min(margin) * 1e9:.3f}")
     print(f"idle_ns = {np.min(idle) * 1e9:.3f}")
     print(f"coarse_step_mv = {rf.coarse_step(levels, coarse, residue, minimum_distance=2) * 1000:.3f}")
+
+    if part not in MODEL_PARTS:
+        print(f"  part {part} is not compared with the model")
+        return
 
     # behavioural model at the same corner, on the same levels, trim word and reset release
     model_dir = os.path.join(workdir, "model")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes tests/cases/ramp_levels.csv, the 64 DC levels of the ramp bench."""
+"""Writes tests/cases/ramp_levels.csv, the DC levels of the ramp bench."""
 import sys
 
 PITCH_MV = 24.9
@@ -12,6 +12,11 @@ SHIFTS = [1, 2, 3, 4, -3, -2, -1, -4]
 BLOCK_ORDER = [1, 5, 2, 6, 3, 7, 4, 8]
 LIMIT_MV = 784.0
 MIN_STEP_MV = 500.0
+
+# part 9 sits exactly on coarse trial thresholds, multiples of half a coarse step, in the same
+# far-apart order as the ramp parts
+THRESHOLD_PART = 9
+THRESHOLD_LEVELS_MV = [-700.0, 100.0, -525.0, 0.0, 525.0, -25.0, 675.0, -275.0]
 
 
 def levels():
@@ -30,6 +35,18 @@ def levels():
                                  f"less than {MIN_STEP_MV} mV")
             rows.append((part, index, level / 1000.0))
             previous = level
+    rows.extend(threshold_levels())
+    return rows
+
+
+def threshold_levels():
+    rows = []
+    for index, level in enumerate(THRESHOLD_LEVELS_MV):
+        if abs(level) > LIMIT_MV or level % 25.0 != 0:
+            raise ValueError(f"threshold level {level:.3f} mV is outside +-{LIMIT_MV} mV or off the 25 mV grid")
+        if index and abs(level - THRESHOLD_LEVELS_MV[index - 1]) < MIN_STEP_MV:
+            raise ValueError(f"threshold part steps by less than {MIN_STEP_MV} mV at index {index}")
+        rows.append((THRESHOLD_PART, index, level / 1000.0))
     return rows
 
 
