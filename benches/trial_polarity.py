@@ -30,9 +30,9 @@ TRACK_NS = 2.0
 DELTA_CHANGE_NS = 0.3
 READ_LEAD_NS = 0.2
 PLATE_LEAD_NS = 0.1
-# Conversion window from track falling to the read. Coarse done came at most 9.3 ns after track
-# fell at tt, 15.0 ns at ss and 7.0 ns at ff over whole scans; a process not listed gets the longest.
-WINDOW_NS = {"tt": 11.0, "ss": 20.0, "ff": 9.0}
+# Conversion window from track falling to the read. Coarse done came at most 14.1 ns after track
+# fell at tt, 24.1 ns at ss and 10.4 ns at ff over whole scans; a process not listed gets the longest.
+WINDOW_NS = {"tt": 17.0, "ss": 28.0, "ff": 13.0}
 
 # ngspice
 # A 10 ps step gave the same bands of bad trials as 5 ps, trial 1 at tt in 2 uV steps and trials
