@@ -179,3 +179,8 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - Blocks the drift target and the crossing gain
      - Split the nfet stack's voltage first, with ``gcn`` at about 0.7 vdd, and make K grow with temperature only if the crossings still need it. The drift table includes the combined ends.
      - In the cell: ``gcn`` at 2/3 of the supply, chosen between four strings for the hot end and the ff INL (the note on done on a current ratio). ``make drift`` runs the combined ends; ``residue_drift`` in ``signoff/pending`` holds its figures.
+   * - 31
+     - Both comparator outputs dip together first, so decoding each against a gate threshold set both polarities near balance.
+     - Codes a coarse step off
+     - Decide on the outputs' difference; keepers on trial latch nodes.
+     - ``trial_polarity``, ``threshold_inl`` rows.
