@@ -65,7 +65,7 @@ test: unit signoff
 # block benches, one ramp part and the model's SNDR at the corner crossings, outside CI
 # Both halves always run, so that a miss in the blocks still leaves the ramp's figures.
 CROSSINGS := ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low
-CROSSING_BENCHES := residue overrange
+CROSSING_BENCHES := residue overrange trial_polarity
 
 crossings: setup all
 	mkdir -p build

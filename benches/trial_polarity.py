@@ -32,7 +32,9 @@ READ_LEAD_NS = 0.2
 PLATE_LEAD_NS = 0.1
 # Conversion window from track falling to the read. Coarse done came at most 14.1 ns after track
 # fell at tt, 24.1 ns at ss and 10.4 ns at ff over whole scans; a process not listed gets the longest.
+# A supply below 1.8 V gets the longest too, because ff at 1.71 V and 85 C overran the ff window.
 WINDOW_NS = {"tt": 17.0, "ss": 28.0, "ff": 13.0}
+NOMINAL_VDD = 1.8
 
 # ngspice
 # A 10 ps step gave the same bands of bad trials as 5 ps, trial 1 at tt in 2 uV steps and trials
@@ -175,6 +177,8 @@ def main():
     vdd = float(cd.environment("SIGNOFF_VDD"))
     common_mode = float(os.environ.get("SIGNOFF_VCM", "0.9"))
     window_ns = WINDOW_NS.get(process, max(WINDOW_NS.values()))
+    if vdd < NOMINAL_VDD:
+        window_ns = max(WINDOW_NS.values())
     results = {}
     delays = {}
     runs = []

@@ -33,7 +33,7 @@ XTOD outp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 * decision nodes, precharged while clk is low
 * fpb falls only once outp stands an lvt threshold above outn, and fnb only for the opposite
 * sign, so the two never fall together, even while both outputs dip in common or hang near
-* balance. Decoding each output against a gate threshold set both polarities near balance.
+* balance.
 XFPR fpb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XFPD fpb outp outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; lvt for the lowest threshold on outp - outn
 XFNR fnb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -34,8 +34,10 @@ def plot_ramp(spec, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     for corner, style in (("tt", "o"), ("ss", "s"), ("ff", "^")):
         rows = []
-        for folder in sorted(glob.glob(os.path.join(spec, "ramp", f"{corner}_part_*"))):
-            rows += ramp_rows(folder)
+        # parts 1 to 8 make the ramp; part 9 sits on the coarse thresholds
+        for part in range(1, 9):
+            for folder in sorted(glob.glob(os.path.join(spec, "ramp", f"{corner}_part_{part}"))):
+                rows += ramp_rows(folder)
         if not rows:
             continue
         level, code, valid = (np.array(column) for column in zip(*rows))

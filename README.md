@@ -17,13 +17,15 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 160793b on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (95.9 minutes of wall time and 611 minutes of user CPU time on 8 cores, with two low-priority simulation threads of ours beside it for its last 35 minutes). One item of that run gave no figure and is mended since, as the table says. Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b9a7 on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (43.7 minutes of wall time on 8 cores and 246 minutes of CPU time on the machine, which includes `make demo` on a second clean clone beside it for its first 5 minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.97 | 1.58 | 1.42 | schematic | met |
-| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 24.7 | 46.3 | 18.3 | schematic | met |
-| Handover margin | at least 5 ns | 33.7 | 14.4 | 38.7 | schematic | met |
+| Ramp local INL, nominal trim (worst of 8 parts) | at most 3 LSB | 1.97 | 1.58 | 1.25 | schematic | met |
+| Local INL, eight levels exactly on coarse thresholds (ramp part 9) | at most 3 LSB (our row) | 1.38 | 1.47 | 1.03 | schematic | met |
+| Coarse trials setting both polarities or leaving a control between the rails, input stepped across each trial's balance point | 0 (our row) | 0 | 0 | 0 | schematic | met |
+| Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 26.2 | 47.1 | 19.1 | schematic | met |
+| Handover margin | at least 5 ns | 32.6 | 14.1 | 38.3 | schematic | met |
 | Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
 | Residue gain | 7.04 to 8.96 | 8.30 | 8.55 | 7.17 | schematic | met |
 | Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | schematic | met |
@@ -32,18 +34,18 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 1607
 | Amplifier done spread over five handovers | at most 0.3 ns (our row, ss) | | 0.26 | | schematic | met |
 | Amplifier done shift with 60 fF on its most sensitive node | at most 0.5 ns (our row, ss) | | 10.1 | | schematic | open |
 | Overrange left at 3 sigma, high and low end | at least 0 mV (our rows) | 12.4, 15.7 | 10.5, 14.7 | 19.8, 23.3 | schematic | met |
-| Coarse step | 49 to 51 mV (our row) | 50.01 | 50.82 | 49.21 | schematic | met |
+| Coarse step | 49 to 51 mV (our row) | 50.00 | 50.74 | 49.17 | schematic | met |
 | SNDR, 2 MHz, -0.5 dBFS, after trim | at least 55 dB (stretch 58 at tt) | 58.78 | 57.47 | 56.60 | model | met |
-| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.26 to 58.88 | 56.62 to 58.19 in seven; sample 4 gave no figure in this run and 56.97 dB alone after the fix | 55.57 to 57.21 | model | met after the fix |
+| SNDR, 8 fixed-seed mismatch samples | at least 55 dB (our row) | 58.26 to 58.88 | 56.62 to 58.19 | 55.57 to 57.21 | model | met |
 | Input-referred noise, estimate from .noise and kT/C | at most 350 uV | 98.5 (25 C), 108.7 (85 C) | | | schematic | met |
-| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.710 | | | schematic | met |
+| Power at 20 MS/s, with logic and references | at most 1.6 mW | 0.693 | | | schematic | met |
 | Output logic bench and reset test | 0 failures, 0 unknown bits | 0, 0 | | | Icarus | met |
 | Output logic in the stock flow, slow and fast, 5 % derate | setup and hold slack at least 0, no route violation | 0.070 ns, 0.275 ns, 0 | | | OpenROAD | met |
 | Drawn residue core: DRC | zero errors | pass | | | layout | met |
 | Drawn residue core: LVS against the schematic | match | fails: the drawing has the old detector | | | layout | open |
 | Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | no figure | no figure | no figure | extracted | open |
 
-The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio). Its reference step is now delivered from low-impedance copies of the diode pair, so it holds from one handover to the next: done spreads 0.26 ns over five handovers at ss instead of 3.99 ns, and the steady gain falls 2.6 % from the trim point to the ss corner instead of 3.6 %, which lifted SNDR at ss from 55.9 to 57.5 dB. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). The two clock_gen timers now discharge a gate capacitance through a poly resistor and spread 1.33 times over the corners and crossings instead of 2.4 times, which shortened the wait between handovers at ss by 3 ns (the note on the spread of the clock_gen timers). The model's characterisation now gives the backend comparator time to decide; its trip had been read 2 mV off at tt, which was the largest term of the 2 LSB model error before. Power is 0.596 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
+Each comparator decision is taken from the difference of the comparator's two outputs, so every trial sets exactly one polarity, even when the comparator is slow near balance (the note on trial latches that set both polarities near balance). Ramp part 9 places its eight levels exactly on coarse thresholds, and the trial polarity bench steps the coarse comparator's input across every trial's balance point in 5 uV steps. The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio), and it spreads 0.26 ns over five handovers at ss. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). Power is 0.579 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
 
 What is open: 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
 
@@ -58,7 +60,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes, latency
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of 091423b with an empty HOME it took 10.5 minutes, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.35 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 95.9 minutes on 8 cores on a clean clone of 160793b, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of f27b9a7 with an empty HOME it took 4.6 minutes beside a CI run, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.35 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 43.7 minutes on 8 cores on a clean clone of f27b9a7, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
 
 ## Ports
 
@@ -84,7 +86,7 @@ The corrected code is D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded and clipped
 | `layout/` | the Magic script that draws the residue core from the kit's generators |
 | `rtl/` | the output logic and its single-vector wrapper for d_cosim |
 | `model/` | the behavioural model of the converter in real-number SystemVerilog, and its list-driven testbench |
-| `benches/` | the benches that `signoff` runs: ramp, residue, overrange, noise, power, model, and the output logic's bench and reset test |
+| `benches/` | the benches that `signoff` runs: ramp, residue, overrange, trial polarity, noise, power, model, and the output logic's bench and reset test |
 | `flow/` | the script and settings that take the output logic through the kit's stock OpenROAD flow |
 | `scripts/` | deck writers, the characterisation of the model, the figure code of the benches, the weight estimator, the cosim build and synthesis |
 | `tests/` | unit tests of the figure code, the cosim smoke deck, the ramp levels (`tests/cases/`) and the planted faults (`tests/faults/`) |

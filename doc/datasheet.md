@@ -6,20 +6,22 @@ Each figure says where it comes from. Schematic figures are transistor-level sim
 
 ## Characteristics
 
-From `.ci/run` on a clean clone of commit 160793b on 2026-12-22, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit f27b9a7 on 2026-12-22, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | | bit | |
 | Sample rate | | 20 | | | MS/s | |
 | Full scale | differential | 1.6 | | | Vpp | |
-| Latency, sampling edge to backend done | worst of 64 levels | 24.7 | 46.3 | 18.3 | ns | schematic |
+| Latency, sampling edge to backend done | worst of 64 levels | 26.2 | 47.1 | 19.1 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
-| Handover margin, backend done to next handover | worst of 64 levels | 33.7 | 14.4 | 38.7 | ns | schematic |
-| Amplifier idle before the next handover | shortest of 64 levels | 27.5 | 7.8 | 32.7 | ns | schematic |
-| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.97 | 1.58 | 1.42 | LSB | schematic |
+| Handover margin, backend done to next handover | worst of 64 levels | 32.6 | 14.1 | 38.3 | ns | schematic |
+| Amplifier idle before the next handover | shortest of 64 levels | 26.5 | 7.5 | 32.4 | ns | schematic |
+| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.97 | 1.58 | 1.25 | LSB | schematic |
+| Local INL over eight levels exactly on coarse thresholds | ramp part 9, nominal trim | 1.38 | 1.47 | 1.03 | LSB | schematic |
+| Coarse trials setting both polarities or leaving a control between the rails | input stepped across each trial's balance point, 103 to 107 conversions | 0 | 0 | 0 | | schematic |
 | Model against transistors on the ramp | same trim, worst code | 1 | 1 | 1 | LSB | model, schematic |
-| Coarse step | trial 1 with the real top-plate load | 50.01 | 50.82 | 49.20 | mV | schematic (ramp) |
+| Coarse step | trial 1 with the real top-plate load, mean of 8 parts | 50.02 | 50.84 | 49.21 | mV | schematic (ramp) |
 | Residue gain | +-50 mV sweep | 8.30 | 8.55 | 7.17 | V/V | schematic |
 | Residue gain, 8 mismatch samples | least to greatest | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | V/V | schematic |
 | Residue INL | share of 800 mV | 0.06 | 0.10 | 0.30 | % | schematic |
@@ -30,14 +32,14 @@ From `.ci/run` on a clean clone of commit 160793b on 2026-12-22, which runs both
 | Amplifier done shift with 60 fF on `rda` | nominal | | 10.1 | | ns | schematic |
 | Overrange left at 3 sigma, high and low end | 8 mismatch samples | 12.4, 15.7 | 10.5, 14.7 | 19.8, 23.3 | mV | schematic |
 | SNDR, 2 MHz, -0.5 dBFS, after trim | nominal | 58.78 | 57.47 | 56.60 | dB | model |
-| SNDR, 8 mismatch samples | least to greatest | 58.26 to 58.88 | 56.62 to 58.19 (seven; see below) | 55.57 to 57.21 | dB | model |
+| SNDR, 8 mismatch samples | least to greatest | 58.26 to 58.88 | 56.62 to 58.19 | 55.57 to 57.21 | dB | model |
 | SFDR | nominal | 76.8 | 72.2 | 71.3 | dB | model |
 | ENOB | nominal | 9.47 | 9.25 | 9.11 | bit | model |
 | Trim word found by the estimator | nominal | 660 | 776 | 490 | | model |
 | Input-referred noise, estimate | 25 C / 85 C | 98.5 / 108.7 | | | uV rms | schematic |
-| Power, vdd and references and logic | 20 MS/s | 0.710 | | | mW | schematic |
+| Power, vdd and references and logic | 20 MS/s | 0.693 | | | mW | schematic |
 
-Power is 0.596 mW for the analog part (0.543 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The done on a current ratio added 0.17 mW, because its auto-zeroed inverter stages idle at their thresholds, and its copies of the reference pair and wider delay chain another 0.036 mW. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner, nominally and in every mismatch sample that gave a figure. In that run ss sample 4 gave none: its characterisation stopped because the block transient printed two equal times at a sub-picosecond step. The block transient now prints fifteen digits, and the same sample rerun alone with that change gave 56.97 dB (scratch run of `benches/model.py` on its header and netlist from that run, 5.1 minutes).
+Power is 0.579 mW for the analog part (0.526 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The done on a current ratio added 0.17 mW, because its auto-zeroed inverter stages idle at their thresholds, and its copies of the reference pair and wider delay chain another 0.036 mW. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner, nominally and in all eight mismatch samples of each.
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates, the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
@@ -49,7 +51,7 @@ The ramp plot shows each code against the ideal straight line, so a full-scale e
 
 ## Dynamic performance
 
-SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit 160793b. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit f27b9a7. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
 
 | Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
 |---|---|---|---|---|---|---|---|
@@ -67,8 +69,8 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 
 | Figure of merit | tt |
 |---|---|
-| Walden, P / (2^ENOB f_s) | 50.0 fJ/conversion-step |
-| Schreier, SNDR + 10 log10(f_s / 2P) | 160.3 dB |
+| Walden, P / (2^ENOB f_s) | 48.8 fJ/conversion-step |
+| Schreier, SNDR + 10 log10(f_s / 2P) | 160.4 dB |
 
 ## Comparison
 
@@ -77,12 +79,12 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 | Process | SKY130, 1.8 V | 40 nm CMOS | 65 nm CMOS |
 | Architecture | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-channel two-step SAR sharing one op-amp |
 | Resolution, sample rate | 10 bit, 20 MS/s | 200 MS/s | 11 bit, 60 MS/s |
-| Latency | 24.7 ns at tt, 46.3 ns at ss (schematic) | 8 ns | not given |
+| Latency | 26.2 ns at tt, 47.1 ns at ss (schematic) | 8 ns | not given |
 | SNDR | 58.8 dB at tt, 56.6 dB at ff (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
-| Power | 0.71 mW (schematic, tt) | 5.8 mW | 2.1 mW |
-| Walden figure of merit | 50.0 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
-| Schreier figure of merit | 160.3 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
-| Source | CI run of commit 160793b | measured silicon | measured silicon |
+| Power | 0.69 mW (schematic, tt) | 5.8 mW | 2.1 mW |
+| Walden figure of merit | 48.8 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
+| Schreier figure of merit | 160.4 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
+| Source | CI run of commit f27b9a7 | measured silicon | measured silicon |
 
 Both references are measured silicon in much faster processes, so their figures are anchors rather than targets. Latency is the time from the sampling edge to the finished code inside the converter, before the output register.
 
@@ -118,7 +120,7 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## Verification of the output logic
 
-From the same CI run of commit 160793b.
+From the same CI run of commit f27b9a7.
 
 | Check | Bench | Result |
 |---|---|---|
@@ -162,6 +164,6 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 - 60 fF on the detector's replica drain `rda` moves the amplifier's done by 10.1 ns at ss, against 0.5 ns, and ten other detector nodes by more than 0.5 ns. Six attempts are recorded in the note on done on a current ratio.
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core still has the fixed-current detector, so it fails LVS against the schematic, its planted layout fault cannot show, and its gain row has no figure.
 - The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
-- CI took 95.9 minutes on 8 cores (clean clone of 160793b) against the 30 minutes that the specification aims at.
+- CI took 43.7 minutes on 8 cores (clean clone of f27b9a7) against the 30 minutes that the specification aims at.
 
-Met since the previous run: SNDR over the mismatch samples at every corner, the model's agreement with the transistors within 1 LSB in every ramp part, and the spread of done over five handovers at ss (0.26 ns). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and every row holds at the five corner crossings, with model SNDR of 58.24 and 56.67 dB at the two low-supply hot crossings (the note on corner crossings).
+Met since the previous run: the threshold part of the ramp (1.03 to 1.47 LSB) and the trial polarity bench (no bad trial at any corner), after the ready detector took its decisions from the difference of the comparator outputs and the trial latches got keepers (the note on trial latches that set both polarities near balance). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and every row holds at the five corner crossings, with model SNDR of 58.24 and 56.67 dB at the two low-supply hot crossings (the note on corner crossings). The trial polarity bench and the threshold part hold at the five crossings too, with no bad trial and at most 2.09 LSB (cells of f27b9a7).

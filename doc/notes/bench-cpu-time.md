@@ -86,3 +86,18 @@ The residue bench doubled with the new detector's sixty-odd devices. A whole sig
 | power, converter part | 1 | 294 s |
 
 Every converter bench is slower than in the run of ca69f27. The detector's delay chain is six times wider and its reference has copies at four times the current, and the model's block transient now gives the backend comparator 96 decisions of 1.5 ns instead of 40 of 1 ns. The run failed on one item: ss mismatch sample 4 of the model bench gave no figure, because its block transient printed two equal times (the note on the conversion cycle at ss). The block transient now prints fifteen digits, and that sample alone then took 304 s and gave 56.97 dB. The whole run was not repeated on the commit with that change.
+
+## The clean-clone run of f27b9a7, with the threshold part and the trial polarity bench
+
+`.ci/run` on a clean clone of f27b9a7 took 43.7 minutes of wall time on 8 cores. The machine spent 246 minutes of CPU time over the run, which includes `make demo` on a second clean clone for its first 5 minutes (4.6 minutes of wall time). The converter's spec stage took 2197 s and its three planted faults 200 s. Times below are ngspice's elapsed times in each run folder, the trial polarity bench's own CPU figures, or the run folder's file times where a deck prints none.
+
+| Bench | Runs | Time |
+|---|---|---|
+| ramp, one part | 27, 89 minutes in all | transistor deck 148 to 186 s at tt, 131 to 163 s at ss, 130 to 152 s at ff; characterisation 45 to 63 s; part 9 (no characterisation) 123 to 134 s |
+| model | 27, 44 minutes in all | |
+| residue | 27, 42 minutes in all | 82 to 107 s each |
+| trial polarity | 3, 28 minutes in all | 520 s at tt, 750 s at ss, 424 s at ff |
+| overrange | 27, 14 minutes in all | 27 to 33 s each |
+| power, converter part | 1 | 82 s |
+
+The residue bench, whose cells and deck did not change, took 82 to 107 s a run against 267 to 343 s in the run of 160793b, so most of the difference from that run is the machine's load, not the circuits.

@@ -81,3 +81,17 @@ Every row holds at all five crossings now. The gain at ff_low_hot is 7.26 (7.00 
 | tt_rc_low | 8.27 | 0.060 % | 5.4 ns | 49.29 mV | 23.4, 23.2 mV | 1.25 LSB | 23.5 ns | 34.9 ns | 1 LSB |
 
 Every row holds at all five crossings. The lowest gain is 7.21 at ff_low_hot, above 7.04. The model bench at the two low-supply hot crossings (run after the CI run, on the working tree of 091423b) gave SNDR of 58.24 dB at ss_hot and 56.67 dB at ff_low_hot.
+
+## Trial polarity and the threshold part
+
+After the trial decision fix (the note on trial latches that set both polarities near balance), the trial polarity bench and ramp part 9 were run at the five crossings (`signoff sim benches/crossings.toml trial_polarity` and `ramp --at part=9`, cells of f27b9a7, schematic).
+
+| Crossing | Bad trials | Conversions | Slowest coarse done | Part 9 local INL | Part 9 latency |
+|---|---|---|---|---|---|
+| ss_hot | 0 | 99 | 18.00 ns | 2.09 LSB | 39.2 ns |
+| ff_cold | 0 | 112 | 10.52 ns | 0.53 LSB | 18.5 ns |
+| ff_low_hot | 0 | 99 | 13.01 ns | 0.55 LSB | 22.8 ns |
+| tt_rc_high | 0 | 107 | 13.94 ns | 1.97 LSB | 27.5 ns |
+| tt_rc_low | 0 | 107 | 13.85 ns | 1.73 LSB | 25.0 ns |
+
+The first run at ff_low_hot failed, because the bench then chose its conversion window by process alone, and the ff window of 13 ns was shorter than the loop takes at 1.71 V. A supply below 1.8 V now gets the longest window (28 ns), and the rerun is the row above. The sign-off corners are unchanged by this, since ss already had the longest window. `make crossings` now includes the trial polarity bench.

@@ -35,7 +35,7 @@ Attempt 1 is exclusive too, but it needs the two outputs a pfet threshold apart 
 
 With both changes the trial polarity bench counts no bad trial at any corner, over 107, 103 and 107 conversions at tt, ss and ff (`signoff sim` of the bench on the cells of this change, schematic). Trial 1 now flips at -2.5 uV at every corner, against -92.5, +42.5 and -525 uV with the old decoding, whose gate thresholds had added an offset of their own.
 
-A decision now takes the comparator's regeneration time, so the conversion is slower. Ramp part 9 on the fixed cells gave a latency of 26.0, 48.4 and 19.0 ns at tt, ss and ff, against 24.8, 46.0 and 18.1 ns before, and a handover margin of 12.8 ns at ss against 14.7 ns (new decoding without the keepers). With the keepers too, part 9 at ss gave 48.3 ns and 12.9 ns, and part 4 at ss gave 47.0 ns, 14.4 ns and a model error of 1 LSB.
+A decision now takes the comparator's regeneration time, so the conversion is slower. In the clean-clone CI run of f27b9a7 the worst latency over the 64 ramp levels was 26.2, 47.1 and 19.1 ns at tt, ss and ff, against 24.7, 46.3 and 18.3 ns in the run of 160793b, and the handover margin at ss was 14.1 ns against 14.4 ns. The same run gave no bad trial at any corner in the trial polarity bench and a local INL of 1.38, 1.47 and 1.03 LSB on part 9, and every other row held where it held before. The analog power fell from 0.596 to 0.579 mW. The old decoding's gates sat near their trip points through every common-mode dip, which is the likely share, but no run separated it.
 
 ## Checks of the fix
 
