@@ -12,12 +12,10 @@ XRNS vrefn snubn sky130_fd_pr__res_generic_po w=1.6 l=1 $ 31 ohm
 XCNS snubn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF snubber
 
 * vcm divider
-* The two halves are identical so vcm stays at the midpoint at every corner. Every amplifier
-* reset draws charge from vcm, and the divider's source resistance sets how far vcm settles
-* below the midpoint, which slows the backend comparator. About 53 kohm in total keeps that
-* drop near 8 mV and the 10 ohm reference feed drop near 0.2 mV.
-XRDH vrefp vcm vss sky130_fd_pr__res_high_po_0p35 l=13 $ about 13 kohm, 34 uA through the divider at tt
-XRDL vcm vrefn vss sky130_fd_pr__res_high_po_0p35 l=13 $ about 13 kohm, 34 uA through the divider at tt
-XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=89.3 l=89.3 $ 16 pF, a reset's draw moves vcm by about 2 mV
+* The two halves are identical so vcm stays at the midpoint at every corner. About
+* 105 kohm in total keeps the 10 ohm reference feed drop below 0.1 mV.
+XRDH vrefp vcm vss sky130_fd_pr__res_high_po_0p35 l=52 $ about 53 kohm, 8.5 uA through the divider at tt
+XRDL vcm vrefn vss sky130_fd_pr__res_high_po_0p35 l=52 $ about 53 kohm, 8.5 uA through the divider at tt
+XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF against a 26 kohm source
 
 .ends ref_network
