@@ -157,7 +157,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 26
      - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
      - Memory and tracking at ss
-     - The request also waits for a timer that runs only while ``amp`` is low (``clock_gen``). It and the backend reset delay before it discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings (the note on the spread of the clock_gen timers), against 4.1 to 9.9 ns for the starved nfets they replace, so that the later done on a current ratio fits the 50 ns period at ss in every mismatch sample.
+     - The request also waits for a timer that runs only while ``amplify``, the amplifier's own control, is low (``clock_gen``). It and the backend reset delay discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings (the note on the spread of the clock_gen timers). Both start at backend done and run side by side (row 32).
      - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 5 ns idle.
    * - 27
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
@@ -184,3 +184,8 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - Codes a coarse step off
      - Decide on the outputs' difference; keepers on trial latch nodes.
      - ``trial_polarity``, ``threshold_inl`` rows.
+   * - 32
+     - At ss under mismatch the amplifier, backend and both timers in series exceed 50 ns, so latency grows until a sample is lost.
+     - Loses samples
+     - Start the amplifier's reset at backend done, beside the reset delay.
+     - ``sequence`` rows.

@@ -26,6 +26,9 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b
 | Coarse trials setting both polarities or leaving a control between the rails, input stepped across each trial's balance point | 0 (our row) | 0 | 0 | 0 | schematic | met |
 | Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 26.2 | 47.1 | 19.1 | schematic | met |
 | Handover margin | at least 5 ns | 32.6 | 14.1 | 38.3 | schematic | met |
+| 32 conversions in a row at +12.5 mV, 3 fixed-seed mismatch samples: samples lost, codes not valid | 0, 0 (our rows, ss) | | 0, 0 | | schematic | met |
+| Same run: largest code distance from the median | at most 3 LSB (our row, ss) | | 1 | | schematic | met |
+| Same run: latency growth from the first conversion to the last | at most 1 ns (our row, ss) | | 0.50 to 1.12 | | schematic | open |
 | Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
 | Residue gain | 7.04 to 8.96 | 8.30 | 8.55 | 7.17 | schematic | met |
 | Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | schematic | met |
@@ -45,9 +48,9 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b
 | Drawn residue core: LVS against the schematic | match | fails: the drawing has the old detector | | | layout | open |
 | Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | no figure | no figure | no figure | extracted | open |
 
-Each comparator decision is taken from the difference of the comparator's two outputs, so every trial sets exactly one polarity, even when the comparator is slow near balance (the note on trial latches that set both polarities near balance). Ramp part 9 places its eight levels exactly on coarse thresholds, and the trial polarity bench steps the coarse comparator's input across every trial's balance point in 5 uV steps. The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio), and it spreads 0.26 ns over five handovers at ss. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). Power is 0.579 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
+The amplifier's reset starts at backend done and its idle timer runs beside the backend reset delay, so at ss the converter keeps up with the clock in 32 conversions in a row under mismatch (the note on conversions in a row at ss under mismatch). Each comparator decision is taken from the difference of the comparator's two outputs, so every trial sets exactly one polarity, even when the comparator is slow near balance (the note on trial latches that set both polarities near balance). Ramp part 9 places its eight levels exactly on coarse thresholds, and the trial polarity bench steps the coarse comparator's input across every trial's balance point in 5 uV steps. The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio), and it spreads 0.26 ns over five handovers at ss. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). Power is 0.579 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
 
-What is open: 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
+What is open: 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; in 32 conversions in a row at ss the latency still grows by up to 1.12 ns against 1 ns, because vcm settles lower over the first periods; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -86,7 +89,7 @@ The corrected code is D = 512 + 32 (R - 16) + (B - 32) 32/W, rounded and clipped
 | `layout/` | the Magic script that draws the residue core from the kit's generators |
 | `rtl/` | the output logic and its single-vector wrapper for d_cosim |
 | `model/` | the behavioural model of the converter in real-number SystemVerilog, and its list-driven testbench |
-| `benches/` | the benches that `signoff` runs: ramp, residue, overrange, trial polarity, noise, power, model, and the output logic's bench and reset test |
+| `benches/` | the benches that `signoff` runs: ramp, sequence, residue, overrange, trial polarity, noise, power, model, and the output logic's bench and reset test |
 | `flow/` | the script and settings that take the output logic through the kit's stock OpenROAD flow |
 | `scripts/` | deck writers, the characterisation of the model, the figure code of the benches, the weight estimator, the cosim build and synthesis |
 | `tests/` | unit tests of the figure code, the cosim smoke deck, the ramp levels (`tests/cases/`) and the planted faults (`tests/faults/`) |
