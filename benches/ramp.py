@@ -81,11 +81,8 @@ def main():
     threshold = vdd / 2
 
     # sampling edges from the synchronised reset, checked against the schedule that placed the levels
-    edges = rf.sampling_edges(time, signals["clk"], signals["rst_sync_n"], threshold)
-    if len(edges) < SAMPLES + 2:
-        raise cd.BenchError(f"only {len(edges)} sampling edges after reset")
-    if abs(edges[0] - first_ns * 1e-9) > 1e-9:
-        raise cd.BenchError(f"first sampling edge at {edges[0] * 1e9:.2f} ns, the levels assume {first_ns:.2f} ns")
+    edges = rf.placed_sampling_edges(time, signals["clk"], signals["rst_sync_n"], threshold, SAMPLES + 2,
+                                     first_ns * 1e-9)
 
     # codes registered on the second rising edge after each sampling edge
     read_times = edges[2:SAMPLES + 2] + 2e-9

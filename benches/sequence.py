@@ -40,12 +40,8 @@ def main():
 
     time, signals = rf.read_wrdata(data, [short(name) for name in SAVED])
     threshold = vdd / 2
-    edges = rf.sampling_edges(time, signals["clk"], signals["rst_sync_n"], threshold)
-    if len(edges) < SAMPLES + 2:
-        raise cd.BenchError(f"only {len(edges)} sampling edges after reset")
-    if abs(edges[0] - first_ns * 1e-9) > 1e-9:
-        raise cd.BenchError(f"first sampling edge at {edges[0] * 1e9:.2f} ns, the deck assumes {first_ns:.2f} ns")
-    edges = edges[:SAMPLES + 2]
+    edges = rf.placed_sampling_edges(time, signals["clk"], signals["rst_sync_n"], threshold, SAMPLES + 2,
+                                     first_ns * 1e-9)[:SAMPLES + 2]
 
     # samples taken, and how long each tracked
     track_rises = rf.crossings(time, signals["track"], threshold, rising=True)

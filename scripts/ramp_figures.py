@@ -72,6 +72,16 @@ def sampling_edges(time, clk, reset_n, threshold):
     return edges[edges > release]
 
 
+def placed_sampling_edges(time, clk, reset_n, threshold, count, first_s):
+    """Sampling edges after reset, at least count of them, the first where the deck placed it."""
+    edges = sampling_edges(time, clk, reset_n, threshold)
+    if len(edges) < count:
+        raise FigureError(f"only {len(edges)} sampling edges after reset")
+    if abs(edges[0] - first_s) > 1e-9:
+        raise FigureError(f"first sampling edge at {edges[0] * 1e9:.2f} ns, the deck assumes {first_s * 1e9:.2f} ns")
+    return edges
+
+
 def pair_after(starts, events, count):
     """For each of the first count starts, the first event after it that no earlier start took."""
     if len(starts) < count:

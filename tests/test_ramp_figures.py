@@ -147,6 +147,20 @@ def test_sampling_edges_start_after_the_synchronised_reset():
     assert rf.sampling_edges(time, clk, later, 0.9) == pytest.approx([150e-9], abs=0.2e-9)
 
 
+def test_placed_sampling_edges_check_the_count_and_the_first_edge():
+    time = np.linspace(0, 190e-9, 1901)
+    clk = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    reset = np.where(time > 55.3e-9, 1.8, 0.0)
+    edges = rf.placed_sampling_edges(time, clk, reset, 0.9, 2, 100e-9)
+    assert edges == pytest.approx([100e-9, 150e-9], abs=0.2e-9)
+    with pytest.raises(rf.FigureError):
+        rf.placed_sampling_edges(time, clk, reset, 0.9, 3, 100e-9)
+    with pytest.raises(rf.FigureError):
+        rf.placed_sampling_edges(time, clk, reset, 0.9, 2, 150e-9)
+    with pytest.raises(rf.FigureError):
+        rf.placed_sampling_edges(time, clk, reset, 0.9, 2, 50e-9)
+
+
 @pytest.mark.parametrize("reset", [
     np.zeros(2001),
     np.where(np.linspace(0, 200e-9, 2001) > 55e-9, 1.8, 0.0) * (np.linspace(0, 200e-9, 2001) < 120e-9),
