@@ -28,8 +28,8 @@ TRIM = 512
 MODEL_SEED = 1
 MISSED_CODE_LSB = 1023
 SAVED = (["clk", "valid"] + CODE_BITS + COARSE_BITS + BACKEND_BITS
-         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.amp", "xdut.xcore.amplify", "xdut.xcore.ctp",
-            "xdut.xcore.ctn", "xdut.rst_sync_n", "xdut.xcore.vcm"])
+         + ["xdut.xcore.bdone", "xdut.xcore.cdone", "xdut.xcore.amp", "xdut.xcore.ctp", "xdut.xcore.ctn",
+            "xdut.rst_sync_n", "xdut.xcore.vcm"])
 
 
 def short(name):
@@ -103,13 +103,12 @@ def main():
 
     # residue on the coarse plates at handover, after the last trial has switched
     amp_rises = rf.crossings(time, signals["amp"], threshold, rising=True)
+    amp_falls = rf.crossings(time, signals["amp"], threshold, rising=False)
     handover = rf.pair_after(edges, amp_rises, SAMPLES)
     residue = rf.value_at(time, signals["ctp"], handover) - rf.value_at(time, signals["ctn"], handover)
 
-    # amplifier idle from each sample's amplify falling, its reset, to the next handover
-    amplify_rises = rf.crossings(time, signals["amplify"], threshold, rising=True)
-    amplify_falls = rf.crossings(time, signals["amplify"], threshold, rising=False)
-    idle = rf.idle_times(amplify_falls[amplify_falls > edges[0]], amplify_rises, SAMPLES)
+    # amplifier idle from each sample's amp falling to the next handover
+    idle = rf.idle_times(amp_falls[amp_falls > edges[0]], amp_rises, SAMPLES)
 
     print(f"ramp part {part} at {corner}: rst_n released at {release_ns:g} ns, first sampling edge at "
           f"{edges[0] * 1e9:.2f} ns")

@@ -19,7 +19,7 @@ Xcseq coutp coutn clkc track rst test_mode force5 force4 force3 force2 force1 fo
 + coarse_sequencer
 
 * residue amplifier, crossed onto the backend arrays inside the core
-Xres ctp ctn btp btn amplify fdone bclk boutp boutn vcm vdd vss residue_core
+Xres ctp ctn btp btn amp fdone bclk boutp boutn vcm vdd vss residue_core
 
 * backend stage
 Xbdacp btp vrefp vrefn bdp1 bdp2 bdp3 bdp4 bdp5 bdn1 bdn2 bdn3 bdn4 bdn5 vdd vss backend_cdac
@@ -28,5 +28,5 @@ Xbseq boutp boutn bclk amp fdone bdp1 bdp2 bdp3 bdp4 bdp5 bdn1 bdn2 bdn3 bdn4 bd
 + b5 b4 b3 b2 b1 b0 bdone done vdd vss backend_sequencer
 
 * timing
-Xclk clk rst_n cdone fdone bdone track rst rst_sync_n par amp amplify vdd vss clock_gen
+Xclk clk rst_n cdone fdone bdone track rst rst_sync_n par amp vdd vss clock_gen
 .ends ardent_core

@@ -1,5 +1,5 @@
 * clock_gen: reset synchroniser, sample parity, track gate and handover interlock
-.subckt clock_gen clk rst_n cdone fdone bdone track rst rst_sync_n par amp amplify vdd vss
+.subckt clock_gen clk rst_n cdone fdone bdone track rst rst_sync_n par amp vdd vss
 
 * clock buffer
 XC1N clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -83,12 +83,11 @@ XH5P h4 busy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 
 * amplifier idle timer
 * A late amplifier or backend done can end amp only a few gate delays before the next request,
-* which would cut the residue reset short. busy holds the request off until amplify has been low
-* for at least 5 ns and is set again at once when amplify rises. The ramp is the same resistor and
-* gate capacitance discharge as bt above. It runs beside the backend reset delay, because the
-* amplifier's reset starts at backend done.
-XIT1N timer_in amplify vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIT1P timer_in amplify vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* which would cut the residue reset short. busy holds the request off until amp has been low for
+* at least 5 ns and is set again at once when amp rises. The ramp is the same resistor and gate
+* capacitance discharge as bt above.
+XIT1N timer_in amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIT1P timer_in amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XITN timer_switch timer_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XITR timer timer_switch vss sky130_fd_pr__res_high_po_0p35 l=108 ; about 104 kohm, at least 5 ns at tt with low R and a margin for mismatch
 XITP timer timer_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; strong restore as amp rises
@@ -119,23 +118,11 @@ XAB2N amp ab1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd
 XAB2P amp ab1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 Cwamp amp vss 5f
 
-* amplify = amp latch and not backend done, for the residue amplifier
-* The amplifier's reset starts at backend done, while amp holds the raw code for the output logic
-* until the backend reset delay has passed.
-XAF1N amplifyb al af1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; series pair, twice the width
-XAF2N af1 bdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAF1P amplifyb al vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAF2P amplifyb bdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAF3N amplify amplifyb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; as the amp driver
-XAF3P amplify amplifyb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-Cwamplify amplify vss 5f
-
-* handed-over latch, set while amplify is up and the amplifier not yet done
+* handed-over latch, set while amp is up and the amplifier not yet done
 * It tells a handover of this sample from an older amplification that is still in the backend.
-* amp would set it again, since it stays up after the amplifier's reset has cleared fdone.
-XV1N sv amplifyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XV1N sv ab1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV2N sv fdone vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XV1P sv amplifyb v1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XV1P sv ab1 v1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XV2P v1 fdone vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XV3N hov track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XV4N hov hovb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

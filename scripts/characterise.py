@@ -598,15 +598,14 @@ Xbseq boutp boutn bclk bamp fdone bdp1 bdp2 bdp3 bdp4 bdp5 bdn1 bdn2 bdn3 bdn4 b
 + b5 b4 b3 b2 b1 b0 bdone bstrobe vdd 0 backend_sequencer
 
 * clock generator: the second handover waits for the first sample's backend reset
-* Coarse done, amplifier done and backend done are behavioural here and follow the clock
-* generator as the blocks do: they are set at fixed times, amplifier done is cleared while
-* amplify is low and backend done while amp is low.
+* Coarse done, amplifier done and backend done are behavioural here and follow amp as the
+* blocks do: they are set at fixed times and cleared while amp is low.
 Vgclk gclk 0 pwl(0 {{vdd}} 2n {{vdd}} 2.1n 0 4n 0 4.1n {{vdd}} 6n {{vdd}} 6.1n 0 10n 0 10.1n {{vdd}} 20n {{vdd}} 20.1n 0 22n 0 22.1n {{vdd}})
 Vgrst grst 0 pwl(0 0 1n 0 1.1n {{vdd}})
 Bgcd gcdone 0 V = {{vdd}} * ((time > 13n) * (time < 20.5n) + (time > 25n))
-Bgfd gfdone 0 V = {{vdd}} * (v(gamplify) > {{vdd / 2}}) * (time > 16n)
+Bgfd gfdone 0 V = {{vdd}} * (v(gamp) > {{vdd / 2}}) * (time > 16n)
 Bgbd gbdone 0 V = {{vdd}} * (v(gamp) > {{vdd / 2}}) * (time > 19n)
-Xgen gclk grst gcdone gfdone gbdone gtrack grstl grst_sync_n gpar gamp gamplify vdd 0 clock_gen
+Xgen gclk grst gcdone gfdone gbdone gtrack grstl grst_sync_n gpar gamp vdd 0 clock_gen
 
 .control
 set num_threads=1

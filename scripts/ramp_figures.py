@@ -104,12 +104,12 @@ def latencies(sampling_edges, backend_done, count):
     return done - np.asarray(sampling_edges[:count])
 
 
-def idle_times(amplify_falls, amplify_rises, count):
-    """Amplifier idle from each of the first count amplify falls to the next amplify rise."""
-    falls = np.sort(np.asarray(amplify_falls, dtype=float))
-    if np.any(~np.isfinite(falls)) or np.any(~np.isfinite(np.asarray(amplify_rises, dtype=float))):
-        raise FigureError("amplify edges are not finite")
-    rises = pair_after(falls, amplify_rises, count)
+def idle_times(amp_falls, amp_rises, count):
+    """Amplifier idle from each of the first count amp falls to the next amp rise."""
+    falls = np.sort(np.asarray(amp_falls, dtype=float))
+    if np.any(~np.isfinite(falls)) or np.any(~np.isfinite(np.asarray(amp_rises, dtype=float))):
+        raise FigureError("amp edges are not finite")
+    rises = pair_after(falls, amp_rises, count)
     return rises - falls[:count]
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Amplifier idle in clock_gen when the handover request waits only on its own timers."""
+"""Amplifier idle in clock_gen when the handover request waits only on the idle timer."""
 
 import argparse
 import os
@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from residue_plateau import CORNERS, header  # noqa: E402
 
-MEASURES = ("amplify_fall", "busy_fall", "sa_rise", "amplify_rise")
+MEASURES = ("amp_fall", "busy_fall", "sa_rise", "amp_rise")
 
 
 def deck(corner, cell):
@@ -28,19 +28,19 @@ Vcdone cdone 0 pwl(0 0 60n 0 60.1n {vdd})
 Vfdone fdone 0 pwl(0 0 70n 0 70.1n {vdd})
 
 * backend done as soon as amp is up after 75 ns and gone as soon as amp falls, so that
-* only the idle timer and the backend reset delay hold the next request
+* only the idle timer holds the next request
 Vgo go 0 pwl(0 0 75n 0 75.1n {vdd})
 Bbdone bdone 0 V = {vdd} * u(v(go) - {vdd / 2}) * u(v(amp) - {vdd / 2})
 
-Xdut clk rst_n cdone fdone bdone track rst rst_sync_n par amp amplify vdd vss clock_gen
+Xdut clk rst_n cdone fdone bdone track rst rst_sync_n par amp vdd vss clock_gen
 
 .control
 set num_threads=1
 tran 10p 130n
-meas tran amplify_fall when v(amplify)={vdd / 2} fall=1
-meas tran busy_fall when v(xdut.busy)={vdd / 2} fall=1 from=amplify_fall
-meas tran sa_rise when v(xdut.sa)={vdd / 2} rise=1 from=amplify_fall
-meas tran amplify_rise when v(amplify)={vdd / 2} rise=1 from=amplify_fall
+meas tran amp_fall when v(amp)={vdd / 2} fall=1
+meas tran busy_fall when v(xdut.busy)={vdd / 2} fall=1 from=amp_fall
+meas tran sa_rise when v(xdut.sa)={vdd / 2} rise=1 from=amp_fall
+meas tran amp_rise when v(amp)={vdd / 2} rise=1 from=amp_fall
 .endc
 .end
 """
@@ -80,12 +80,12 @@ def main():
     missing = False
     for corner in args.corners:
         found = run(corner, os.path.abspath(args.cell), os.path.abspath(args.out))
-        fall = found["amplify_fall"]
+        fall = found["amp_fall"]
         spans = {name: (found[name] - fall) * 1e9 if found[name] is not None and fall is not None else float("nan")
                  for name in MEASURES[1:]}
         missing |= any(value is None for value in found.values())
-        print(f"{corner}  amplify falling to busy low {spans['busy_fall']:5.2f} ns  "
-              f"to request {spans['sa_rise']:5.2f} ns  to amplify rising {spans['amplify_rise']:5.2f} ns")
+        print(f"{corner}  amp falling to busy low {spans['busy_fall']:5.2f} ns  "
+              f"to request {spans['sa_rise']:5.2f} ns  to amp rising {spans['amp_rise']:5.2f} ns")
     return 1 if missing else 0
 
 
