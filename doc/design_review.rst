@@ -157,7 +157,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 26
      - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
      - Memory and tracking at ss
-     - The request also waits for a timer that runs only while ``amplify``, the amplifier's own control, is low (``clock_gen``). It and the backend reset delay discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings (the note on the spread of the clock_gen timers). Both start at backend done and run side by side (row 32).
+     - The request also waits for a timer that runs only while ``amp`` is low (``clock_gen``). It and the backend reset delay before it discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings (the note on the spread of the clock_gen timers), against 4.1 to 9.9 ns for the starved nfets they replace. In series they still do not fit the 50 ns period at ss in every mismatch sample (row 32).
      - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 5 ns idle.
    * - 27
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
@@ -187,5 +187,5 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 32
      - At ss under mismatch the amplifier, backend and both timers in series exceed 50 ns, so latency grows until a sample is lost.
      - Loses samples
-     - Start the amplifier's reset at backend done, beside the reset delay.
-     - ``sequence`` rows.
+     - Not mended. An earlier amplifier reset moved two ss codes from the model.
+     - ``sequence`` rows, listed.

@@ -17,7 +17,7 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b9a7 on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (43.7 minutes of wall time on 8 cores and 246 minutes of CPU time on the machine, which includes `make demo` on a second clean clone beside it for its first 5 minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b9a7 on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (43.7 minutes of wall time on 8 cores and 246 minutes of CPU time on the machine, which includes `make demo` on a second clean clone beside it for its first 5 minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason. The two sequence rows are the exception: they come from the sequence bench, added after that run, on the cells of ddccaea, which are those of f27b9a7 (`signoff sim signoff/ardent_pipe.toml sequence --corner ss --samples 3`).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -26,9 +26,8 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b
 | Coarse trials setting both polarities or leaving a control between the rails, input stepped across each trial's balance point | 0 (our row) | 0 | 0 | 0 | schematic | met |
 | Latency, sampling edge to backend done | at most 90 ns (stretch 60) | 26.2 | 47.1 | 19.1 | schematic | met |
 | Handover margin | at least 5 ns | 32.6 | 14.1 | 38.3 | schematic | met |
-| 32 conversions in a row at +12.5 mV, 3 fixed-seed mismatch samples: samples lost, codes not valid | 0, 0 (our rows, ss) | | 0, 0 | | schematic | met |
-| Same run: largest code distance from the median | at most 3 LSB (our row, ss) | | 1 | | schematic | met |
-| Same run: latency growth from the first conversion to the last | at most 1 ns (our row, ss) | | 0.50 to 1.12 | | schematic | open |
+| 32 conversions in a row at +12.5 mV, mismatch seeds 1 to 3: samples lost and codes not valid | 0 (our rows, ss) | | 1, 0, 2 lost; 1, 0, 2 not valid | | schematic | open |
+| Same run: largest code distance from the median; latency growth, first to last | at most 3 LSB; at most 1 ns (our rows, ss) | | 12, 1, 33 LSB; 9.79, 12.18, 5.61 ns | | schematic | open |
 | Model against transistors, same trim (worst of 8 parts) | at most 1.5 LSB | 1 | 1 | 1 | model, schematic | met |
 | Residue gain | 7.04 to 8.96 | 8.30 | 8.55 | 7.17 | schematic | met |
 | Residue gain, 8 fixed-seed mismatch samples | 7.04 to 8.96 | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | schematic | met |
@@ -48,9 +47,9 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b
 | Drawn residue core: LVS against the schematic | match | fails: the drawing has the old detector | | | layout | open |
 | Drawn residue core: gain, extracted | 7.04 to 8.96 (our row) | no figure | no figure | no figure | extracted | open |
 
-The amplifier's reset starts at backend done and its idle timer runs beside the backend reset delay, so at ss the converter keeps up with the clock in 32 conversions in a row under mismatch (the note on conversions in a row at ss under mismatch). Each comparator decision is taken from the difference of the comparator's two outputs, so every trial sets exactly one polarity, even when the comparator is slow near balance (the note on trial latches that set both polarities near balance). Ramp part 9 places its eight levels exactly on coarse thresholds, and the trial polarity bench steps the coarse comparator's input across every trial's balance point in 5 uV steps. The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio), and it spreads 0.26 ns over five handovers at ss. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). Power is 0.579 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
+Each comparator decision is taken from the difference of the comparator's two outputs, so every trial sets exactly one polarity, even when the comparator is slow near balance (the note on trial latches that set both polarities near balance). Ramp part 9 places its eight levels exactly on coarse thresholds, and the trial polarity bench steps the coarse comparator's input across every trial's balance point in 5 uV steps. The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio), and it spreads 0.26 ns over five handovers at ss. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). Power is 0.579 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
 
-What is open: 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; in 32 conversions in a row at ss the latency still grows by up to 1.12 ns against 1 ns, because vcm settles lower over the first periods; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
+What is open: at ss the amplifier, the backend and both clock_gen timers in series take more than the 50 ns period in mismatch samples, so in 32 conversions in a row each handover comes later until a sample is lost (the sequence bench, on the cells of ddccaea; the note on conversions in a row at ss under mismatch); 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
 
 ## Getting started
 

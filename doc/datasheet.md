@@ -16,8 +16,7 @@ From `.ci/run` on a clean clone of commit f27b9a7 on 2026-12-22, which runs both
 | Latency, sampling edge to backend done | worst of 64 levels | 26.2 | 47.1 | 19.1 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
 | Handover margin, backend done to next handover | worst of 64 levels | 32.6 | 14.1 | 38.3 | ns | schematic |
-| Samples lost in 32 conversions in a row at +12.5 mV | 3 mismatch samples | | 0 | | | schematic |
-| Latency growth over the same 32 conversions, first to last | 3 mismatch samples | | 0.50 to 1.12 | | ns | schematic |
+| Samples lost in 32 conversions in a row at +12.5 mV | 3 mismatch samples, sequence bench on the cells of ddccaea | | 0 to 2 | | | schematic |
 | Amplifier idle before the next handover | shortest of 64 levels | 26.5 | 7.5 | 32.4 | ns | schematic |
 | Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.97 | 1.58 | 1.25 | LSB | schematic |
 | Local INL over eight levels exactly on coarse thresholds | ramp part 9, nominal trim | 1.38 | 1.47 | 1.03 | LSB | schematic |
@@ -96,7 +95,7 @@ The rising edge of `clk` samples the input on the top plates of the coarse array
 
 In both stages a ready detector reads each decision from the comparator's two outputs. A decision is taken only once one output stands a threshold above the other, so every trial sets exactly one polarity, even when the comparator is slow near balance. A comparator that has not decided when its timeout expires is tipped towards a positive decision.
 
-Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small cascoded replicas of the input pfets, has fallen to a fixed fraction of its own value about a nanosecond after handover. The share left unsettled depends on that ratio and not on the current itself, so the gain holds over supply and temperature. The fraction comes from MIM units and a step between two static diodes, delivered from low-impedance copies of the pair so that it holds from one handover to the next, and three auto-zeroed inverter stages compare it, storing their own offset at the start. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic and starts the amplifier's reset at once. The backend's trials, which hold the raw code, are cleared at least 5 ns later. The next handover waits for that delay and for at least 5 ns of amplifier reset, so a late done cannot shorten the reset. Both timers discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings in the clock_gen testbench, and they run side by side from backend done. At ss the amplifier, the backend and the longer timer path then take at most about 44 ns of the 50 ns period in the three mismatch samples of the sequence bench, which converts one level for 32 periods in a row.
+Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small cascoded replicas of the input pfets, has fallen to a fixed fraction of its own value about a nanosecond after handover. The share left unsettled depends on that ratio and not on the current itself, so the gain holds over supply and temperature. The fraction comes from MIM units and a step between two static diodes, delivered from low-impedance copies of the pair so that it holds from one handover to the next, and three auto-zeroed inverter stages compare it, storing their own offset at the start. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset. This delay, and the amplifier's idle below, come from a poly resistor discharging a gate capacitance, 5.3 to 7.1 ns over the corners and crossings in the clock_gen testbench, so that the slow corner does not lengthen the conversion cycle much, and only then may the next handover start. The next handover also waits until `amp` has been low for at least 5 ns, so a late done cannot shorten the amplifier's reset.
 
 Tracking starts at the later of `clk` falling and amplifier done. `rst_n` may be released at any time. One synchroniser in clock_gen releases it on the second falling `clk` edge after it rises, and that one signal resets both the analog control and the output logic, so the first sampling edge is the rising edge that follows and its code is read two periods later. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
 
@@ -163,8 +162,8 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 
 `signoff/pending` lists each of these with its best figure and reason.
 
+- At ss the amplifier, the backend and both clock_gen timers in series take more than the 50 ns period in mismatch samples. In 32 conversions in a row at +12.5 mV each handover comes about 0.4 to 1.2 ns later than the one before, until a sample is not tracked: 1, 0 and 2 samples lost in three mismatch samples, with codes up to 33 LSB off just before a loss. Starting the amplifier's reset at backend done fitted the period, but moved two ss ramp codes 3 LSB from the model (the note on conversions in a row at ss under mismatch).
 - 60 fF on the detector's replica drain `rda` moves the amplifier's done by 10.1 ns at ss, against 0.5 ns, and ten other detector nodes by more than 0.5 ns. Six attempts are recorded in the note on done on a current ratio.
-- In 32 conversions in a row at ss the latency grows by 0.50 to 1.12 ns from the first conversion to the last over three mismatch samples, against 1 ns, because vcm settles about 10 mV low over the first periods after reset and slows the backend. A stiffer divider met the row but moved the model's agreement at one crossing to 2 LSB (the note on conversions in a row at ss under mismatch).
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core still has the fixed-current detector, so it fails LVS against the schematic, its planted layout fault cannot show, and its gain row has no figure.
 - The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
 - CI took 43.7 minutes on 8 cores (clean clone of f27b9a7) against the 30 minutes that the specification aims at.

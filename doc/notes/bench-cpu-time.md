@@ -101,3 +101,7 @@ Every converter bench is slower than in the run of ca69f27. The detector's delay
 | power, converter part | 1 | 82 s |
 
 The residue bench, whose cells and deck did not change, took 82 to 107 s a run against 267 to 343 s in the run of 160793b, so most of the difference from that run is the machine's load, not the circuits.
+
+## The clean-clone run of d1d4345, with the sequence bench
+
+`.ci/run` on a clean clone of d1d4345, whose clock_gen started the amplifier's reset at backend done (attempt 1 in the note on conversions in a row at ss under mismatch, not kept), took 39.8 minutes of wall time on 8 cores, with `make demo` on a second clean clone beside it for its first 3.6 minutes. The converter's spec stage took 2018 s and its three planted faults 179 s. The sequence bench's three ss runs took 398, 403 and 407 s of ngspice elapsed time, in parallel with the other benches. On the cells of ddccaea, three sequence runs alone on the machine took 8.3 minutes of CPU time each.

@@ -82,7 +82,3 @@ Times are in ns. The coarse and backend loop figures did not move by more than 0
 ## Not run
 
 Mismatch samples were not run, so the 0.12 ns of margin at tt with low R and C does not cover resistor or threshold mismatch. The ramp, the model bench and a whole `signoff run` were not run with the new cell. clock_gen is not drawn, so the resistor's extracted capacitance is not included beyond the kit model's own.
-
-## Later change
-
-The idle timer now starts from `amplify` falling, at backend done, and runs beside the backend reset delay (the note on conversions in a row at ss under mismatch). The timers themselves are unchanged.

@@ -36,7 +36,3 @@ Over the eight samples SNDR ran from 55.03 dB (sample 7) to 56.94 dB (sample 8),
 
 In the clean-clone CI run of 160793b every sample at every corner gave SNDR of at least 55 dB except ss sample 4, which gave no figure: its block transient wrote two rows with the same time, at a sub-picosecond step near a comparator edge, and the characterisation refuses a time column that does not increase. The deck now sets `numdgt=15`, and that sample rerun alone (`benches/model.py` on its header and netlist from the run) gave 56.97 dB. Every ramp part at every corner agreed with the model within 1 LSB in that run, and the longest latency at ss was 46.3 ns with a handover margin of at least 14.4 ns.
 
-
-## Later change
-
-Even with these timers the cycle did not fit 50 ns in every mismatch sample of the whole converter at ss, whose amplifier is slower than in the characterisation. The amplifier's reset now starts at backend done and its idle timer runs beside the backend reset delay, so the handover wait at ss is 8.24 ns in the model's characterisation (the note on conversions in a row at ss under mismatch).

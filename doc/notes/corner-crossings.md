@@ -95,17 +95,3 @@ After the trial decision fix (the note on trial latches that set both polarities
 | tt_rc_low | 0 | 107 | 13.85 ns | 1.73 LSB | 25.0 ns |
 
 The first run at ff_low_hot failed, because the bench then chose its conversion window by process alone, and the ff window of 13 ns was shorter than the loop takes at 1.71 V. A supply below 1.8 V now gets the longest window (28 ns), and the rerun is the row above. The sign-off corners are unchanged by this, since ss already had the longest window. `make crossings` now includes the trial polarity bench.
-
-## Amplifier reset at backend done
-
-With the amplifier's reset moved to backend done (the note on conversions in a row at ss under mismatch), ramp part 4 was run at the five crossings (`signoff sim benches/crossings.toml ramp --at part=4`, cells of 2db337e, schematic). The residue, overrange and trial polarity benches do not include clock_gen and were not rerun.
-
-| Crossing | Ramp local INL | Latency | Handover margin | Amplifier idle | Model error |
-|---|---|---|---|---|---|
-| ss_hot | 1.31 LSB | 38.3 ns | 23.2 ns | 23.6 ns | 1 LSB |
-| ff_cold | 0.77 LSB | 18.2 ns | 38.8 ns | 39.0 ns | 1 LSB |
-| ff_low_hot | 0.95 LSB | 22.4 ns | 35.9 ns | 36.1 ns | 1 LSB |
-| tt_rc_high | 0.65 LSB | 26.9 ns | 31.9 ns | 32.1 ns | 1 LSB |
-| tt_rc_low | 1.25 LSB | 24.4 ns | 34.4 ns | 34.7 ns | 1 LSB |
-
-Every row holds. With the stiffer vcm divider that was tried and not kept, tt_rc_low gave a model error of 2 LSB (941 against 939 at +659.75 mV).
