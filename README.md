@@ -17,7 +17,7 @@ ardent-pipe is a 10-bit, 20 MS/s two-stage SAR ADC hard block on SKY130 at 1.8 V
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b9a7 on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (43.7 minutes of wall time on 8 cores and 246 minutes of CPU time on the machine, which includes `make demo` on a second clean clone beside it for its first 5 minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason. The two sequence rows are the exception: they come from the sequence bench, added after that run, on the cells of ddccaea, which are those of f27b9a7 (`signoff sim signoff/ardent_pipe.toml sequence --corner ss --samples 3`).
+Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b9a7 on this machine on 2026-12-22, which ran the unit tests and then both sign-off runs (43.7 minutes of wall time on 8 cores and 246 minutes of CPU time on the machine, which includes `make demo` on a second clean clone beside it for its first 5 minutes). Transistor figures are from the schematics, simulated in ngspice. The residue core is drawn, but the drawing still has the amplifier's old done detector, so it no longer matches the schematic, and the converter simulates the schematic, which has no wire estimates because it is the drawing's LVS reference; the rows that the specification holds on the extracted core are therefore judged on that schematic. SNDR comes from the behavioural model, whose block parameters each bench simulates at its own corner. Both runs ended in SIGNOFF OPEN, not PASS: everything still open stands in `signoff/pending` with its reason. The two sequence rows are the exception: the sequence bench was added after that run, and they come from the clean-clone CI run of 279ce38, whose cells are those of f27b9a7 and which gave the same figures in every other row.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ make demo    # the whole converter at tt on one part of the ramp: codes, latency
 make test    # unit tests, then the whole sign-off run
 ```
 
-`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of f27b9a7 with an empty HOME it took 4.6 minutes beside a CI run, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.35 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 43.7 minutes on 8 cores on a clean clone of f27b9a7, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
+`make demo` converts eight DC levels (part 4 of the ramp, -703 mV to +660 mV, taken in an order that steps by at least 0.5 V) on the transistor-level converter with the output logic in d_cosim, characterises the blocks for the behavioural model, runs the model on the same levels, and prints the codes of both, the latency and the figures of that part. On a fresh clone of 279ce38 with an empty HOME it took 3.9 minutes beside a CI run, including the builds of the cosim library, the synthesised logic and the layout, and printed a local INL of 1.35 LSB with the model within 1 LSB of every code. `make test` is what CI runs (`.ci/run`), and took 41.0 minutes on 8 cores on a clean clone of 279ce38, almost all of it in the two sign-off runs. That is more than the 30 minutes that the specification aims at, and `signoff/pending` says so. It prints `signoff/pending` before the sign-off run. `make flow` runs the output logic through the stock flow alone, and `make plots` redraws the datasheet's plots from the last sign-off run. `make drift`, `make crossings`, `make plateau` and `make idle` run the longer sweeps outside CI, whose results are kept in the notes under `doc/notes/`.
 
 ## Ports
 

@@ -16,7 +16,7 @@ From `.ci/run` on a clean clone of commit f27b9a7 on 2026-12-22, which runs both
 | Latency, sampling edge to backend done | worst of 64 levels | 26.2 | 47.1 | 19.1 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
 | Handover margin, backend done to next handover | worst of 64 levels | 32.6 | 14.1 | 38.3 | ns | schematic |
-| Samples lost in 32 conversions in a row at +12.5 mV | 3 mismatch samples, sequence bench on the cells of ddccaea | | 0 to 2 | | | schematic |
+| Samples lost in 32 conversions in a row at +12.5 mV | 3 mismatch samples, sequence bench, CI run of 279ce38 | | 0 to 2 | | | schematic |
 | Amplifier idle before the next handover | shortest of 64 levels | 26.5 | 7.5 | 32.4 | ns | schematic |
 | Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.97 | 1.58 | 1.25 | LSB | schematic |
 | Local INL over eight levels exactly on coarse thresholds | ramp part 9, nominal trim | 1.38 | 1.47 | 1.03 | LSB | schematic |
@@ -166,6 +166,6 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 - 60 fF on the detector's replica drain `rda` moves the amplifier's done by 10.1 ns at ss, against 0.5 ns, and ten other detector nodes by more than 0.5 ns. Six attempts are recorded in the note on done on a current ratio.
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core still has the fixed-current detector, so it fails LVS against the schematic, its planted layout fault cannot show, and its gain row has no figure.
 - The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
-- CI took 43.7 minutes on 8 cores (clean clone of f27b9a7) against the 30 minutes that the specification aims at.
+- CI took 41.0 minutes on 8 cores (clean clone of 279ce38) against the 30 minutes that the specification aims at.
 
 Met since the previous run: the threshold part of the ramp (1.03 to 1.47 LSB) and the trial polarity bench (no bad trial at any corner), after the ready detector took its decisions from the difference of the comparator outputs and the trial latches got keepers (the note on trial latches that set both polarities near balance). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and every row holds at the five corner crossings, with model SNDR of 58.24 and 56.67 dB at the two low-supply hot crossings (the note on corner crossings). The trial polarity bench and the threshold part hold at the five crossings too, with no bad trial and at most 2.09 LSB (cells of f27b9a7).
