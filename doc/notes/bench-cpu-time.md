@@ -106,4 +106,4 @@ The residue bench, whose cells and deck did not change, took 82 to 107 s a run a
 
 `.ci/run` on a clean clone of d1d4345, whose clock_gen started the amplifier's reset at backend done (attempt 1 in the note on conversions in a row at ss under mismatch, not kept), took 39.8 minutes of wall time on 8 cores, with `make demo` on a second clean clone beside it for its first 3.6 minutes. The converter's spec stage took 2018 s and its three planted faults 179 s. The sequence bench's three ss runs took 398, 403 and 407 s of ngspice elapsed time, in parallel with the other benches. On the cells of ddccaea, three sequence runs alone on the machine took 8.3 minutes of CPU time each.
 
-`.ci/run` on a clean clone of 279ce38, with the cells of ddccaea again, took 41.0 minutes of wall time on 8 cores, and the machine spent 254 minutes of CPU time over it, including `make demo` on a second clean clone for its first 3.9 minutes. The converter's spec stage took 2086 s and its three planted faults 172 s. The sequence bench's three ss runs took 433, 436 and 466 s and the ramp's transistor decks 112 to 156 s (ngspice's elapsed times).
+`.ci/run` on a clean clone of 279ce38, with the cells of ddccaea again, took 41.0 minutes of wall time on 8 cores, and the machine spent 254 minutes of CPU time over it, including `make demo` on a second clean clone for its first 3.9 minutes. Otherwise only short Python reads of earlier waveforms ran beside it. The converter's spec stage took 2086 s and its three planted faults 172 s. The sequence bench's three ss runs took 433, 436 and 466 s and the ramp's transistor decks 112 to 156 s (ngspice's elapsed times).
