@@ -26,8 +26,8 @@ Strackn inn cinn track 0 bench_switch
 .model bench_switch sw vt=0.5 vh=0.05 ron=50 roff=1e13
 
 * handover at 1.5 ns, backend comparator held in precharge
-* The memory run resets at amp_off and hands over again 5 ns later, the shortest idle
-* that a 10 ns handover margin leaves, so it covers every corner.
+* The memory run resets at amp_off and hands over again 3 ns later, below the shortest
+* idle that clock_gen's idle timer allows at any corner (3.3 ns at tt with low R and C).
 Vamp amp 0 pwl(0 0 1.5n 0 1.6n {vdd} {amp_off} {vdd} {amp_off+0.1e-9} 0 {amp_on2} 0 {amp_on2+0.1e-9} {vdd})
 Vbclk bclk 0 0
 
@@ -74,8 +74,8 @@ end
 * The two second residues are compared with each other, so that what the first cycle
 * leaves in the bias and the reservoir, the same for both signs, does not count.
 alterparam amp_off = 36e-9
-alterparam amp_on2 = 41e-9
-alterparam track2 = 40.5e-9
+alterparam amp_on2 = 39e-9
+alterparam track2 = 38.5e-9
 alterparam vd = 0.04
 alterparam swing = -0.02
 reset

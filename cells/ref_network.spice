@@ -12,10 +12,14 @@ XRNS vrefn snubn sky130_fd_pr__res_generic_po w=1.6 l=1 $ 31 ohm
 XCNS snubn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF snubber
 
 * vcm divider
-* The two halves are identical so vcm stays at the midpoint at every corner. About
-* 105 kohm in total keeps the 10 ohm reference feed drop below 0.1 mV.
-XRDH vrefp vcm vss sky130_fd_pr__res_high_po_0p35 l=52 $ about 53 kohm, 8.5 uA through the divider at tt
-XRDL vcm vrefn vss sky130_fd_pr__res_high_po_0p35 l=52 $ about 53 kohm, 8.5 uA through the divider at tt
-XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF against a 26 kohm source
+* The two halves are identical so vcm stays at the midpoint at every corner. The backend
+* plates' resets draw vcm's only load current, so vcm settles below the midpoint by the
+* divider's source resistance times that current, and the backend comparator at ss slows
+* with it. About 49 kohm in total keeps the ss backend within 0.35 ns of its first
+* conversion over a run, and the reference feed drop at 0.2 mV per side, within the 20 uA
+* budget.
+XRDH vrefp vcm vss sky130_fd_pr__res_high_po_0p35 l=24 $ about 24 kohm, 18 uA through the divider at tt and 20 uA at ff
+XRDL vcm vrefn vss sky130_fd_pr__res_high_po_0p35 l=24 $ about 24 kohm, 18 uA through the divider at tt and 20 uA at ff
+XCVCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF against a 12 kohm source
 
 .ends ref_network

@@ -157,8 +157,8 @@ The first cut was measured and the plan for closing the corners was reviewed aga
    * - 26
      - The next handover request fires as soon as the delayed backend done clears, a few gate delays after ``amp`` falls. At ss a done at 20 ns plus a forced backend decision leaves about 3 ns of amplifier reset, below the 5 ns at which memory is measured.
      - Memory and tracking at ss
-     - The request also waits for a timer that runs only while ``amp`` is low (``clock_gen``). It and the backend reset delay before it discharge a gate capacitance through a poly resistor, 5.3 to 7.1 ns over the corners and crossings (the note on the spread of the clock_gen timers), against 4.1 to 9.9 ns for the starved nfets they replace. In series they still do not fit the 50 ns period at ss in every mismatch sample (row 32).
-     - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 5 ns idle.
+     - The request also waits for a timer that runs only while ``amp`` is low (``clock_gen``). It and the backend reset delay before it discharge a gate capacitance through a poly resistor (the note on the spread of the clock_gen timers); the idle timer has half the resistor, 3.3 to 4.4 ns of ``amp`` low over the corners and crossings (row 32).
+     - ``make idle`` (clock_gen testbench with a late backend done, outside CI); ramp ``idle_ns``; ``residue_memory`` row at a 3 ns idle.
    * - 27
      - An offset in the detector's comparison scales done exponentially in its size over the thermal voltage. A pair with 8 mV at 3 sigma takes done at ss from 17.1 to about 22 ns and moves the gain by about 7.5 %.
      - Gain under mismatch and latency at ss
@@ -185,7 +185,7 @@ The first cut was measured and the plan for closing the corners was reviewed aga
      - Decide on the outputs' difference; keepers on trial latch nodes.
      - ``trial_polarity``, ``threshold_inl`` rows.
    * - 32
-     - At ss under mismatch the amplifier, backend and both timers in series exceed 50 ns, so latency grows until a sample is lost.
+     - At ss under mismatch the second stage and both timers exceed 50 ns, so latency grows until a sample is lost.
      - Loses samples
-     - Not mended. An earlier amplifier reset moved two ss codes from the model.
-     - ``sequence`` rows, listed.
+     - Idle timer halved, memory at 3 ns; stiffer vcm divider. Eight samples fit.
+     - ``sequence`` rows.

@@ -49,7 +49,7 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit f27b
 
 Each comparator decision is taken from the difference of the comparator's two outputs, so every trial sets exactly one polarity, even when the comparator is slow near balance (the note on trial latches that set both polarities near balance). Ramp part 9 places its eight levels exactly on coarse thresholds, and the trial polarity bench steps the coarse comparator's input across every trial's balance point in 5 uV steps. The amplifier's done fires when its loop current has fallen to a fixed fraction of its own early value (the note on done on a current ratio), and it spreads 0.26 ns over five handovers at ss. Over supply and temperature the single-handover gain drifts by 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b). Power is 0.579 mW for the analog part and 0.114 mW for the output logic as kit cells in its own transient.
 
-What is open: at ss the amplifier, the backend and both clock_gen timers in series take more than the 50 ns period in mismatch samples, so in 32 conversions in a row each handover comes later until a sample is lost (the sequence bench in the clean-clone CI run of 279ce38; the note on conversions in a row at ss under mismatch); 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
+What is open: 60 fF on the detector's replica drain moves its done by 10.1 ns at ss, and six attempts have not met the row; the drawn core, which still has the old detector, no longer matches the schematic, so its LVS, its planted layout fault and its gain row are open until it is redrawn; at tt with low R and C, a crossing run outside CI, the model differs from the transistors by 2 LSB at one level of ramp part 4 since the stiffer vcm divider (the note on the corner crossings); and CI takes longer than the specification's aim. The three planted faults of the converter (two in cells, one in the logic) were each caught. All of these are listed in `signoff/pending`.
 
 ## Getting started
 

@@ -95,7 +95,7 @@ The rising edge of `clk` samples the input on the top plates of the coarse array
 
 In both stages a ready detector reads each decision from the comparator's two outputs. A decision is taken only once one output stands a threshold above the other, so every trial sets exactly one polarity, even when the comparator is slow near balance. A comparator that has not decided when its timeout expires is tipped towards a positive decision.
 
-Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small cascoded replicas of the input pfets, has fallen to a fixed fraction of its own value about a nanosecond after handover. The share left unsettled depends on that ratio and not on the current itself, so the gain holds over supply and temperature. The fraction comes from MIM units and a step between two static diodes, delivered from low-impedance copies of the pair so that it holds from one handover to the next, and three auto-zeroed inverter stages compare it, storing their own offset at the start. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset. This delay, and the amplifier's idle below, come from a poly resistor discharging a gate capacitance, 5.3 to 7.1 ns over the corners and crossings in the clock_gen testbench, so that the slow corner does not lengthen the conversion cycle much, and only then may the next handover start. The next handover also waits until `amp` has been low for at least 5 ns, so a late done cannot shorten the amplifier's reset.
+Handover is the moment the coarse stage is done. The amplifier's reset switches release the backend top plates, its reservoir is floated across the two inverters, and it integrates the residue onto the backend arrays. Its outputs cross over to the backend, so the residue gain is +8. The amplifier reports done when the current of its floating loop, seen through two small cascoded replicas of the input pfets, has fallen to a fixed fraction of its own value about a nanosecond after handover. The share left unsettled depends on that ratio and not on the current itself, so the gain holds over supply and temperature. The fraction comes from MIM units and a step between two static diodes, delivered from low-impedance copies of the pair so that it holds from one handover to the next, and three auto-zeroed inverter stages compare it, storing their own offset at the start. A timeout stands behind it only as a guard, and no corner or mismatch sample reached it. Done switches the cascodes off, which isolates the held residue from the next tracking, and starts the backend. The backend resolves +-400 mV in 64 steps of 12.5 mV, twice the nominal residue range, so that gain error and the offsets of the coarse comparator and the amplifier fit inside. Backend done strobes the raw code into the output logic. At least 5 ns later the backend and the amplifier are reset. This delay comes from a poly resistor discharging a gate capacitance, 5.3 to 7.1 ns over the corners and crossings in the clock_gen testbench, so that the slow corner does not lengthen the conversion cycle much. The next handover also waits until `amp` has been low for at least 3 ns (3.3 to 4.4 ns over the corners and crossings, from the same circuit with half the resistor), so a late done cannot shorten the amplifier's reset below the idle at which its memory is measured. At ss the amplifier, the backend and these two timers follow one another in every cycle, and in eight mismatch samples of the sequence bench (seeds 1 to 3 as in CI, 4 to 8 run by hand on the same netlist before the commit; the note on conversions in a row at ss under mismatch) they left 0.65 to 6.75 ns of the 50 ns period before the handover that coarse done sets.
 
 Tracking starts at the later of `clk` falling and amplifier done. `rst_n` may be released at any time. One synchroniser in clock_gen releases it on the second falling `clk` edge after it rises, and that one signal resets both the analog control and the output logic, so the first sampling edge is the rising edge that follows and its code is read two periods later. A sample parity toggles at each sampling edge and travels with the raw code. The output logic writes each raw code into the entry of a two-entry buffer that its parity selects, and reads the entry of the matching parity on the second rising edge after sampling.
 

@@ -48,3 +48,5 @@ The ff ramp, the other ramp parts and corners, the residue testbench, mismatch s
 The backend reset delay (`bt`) now uses the same starved-nfet structure as the idle timer, which took 3 ns out of the wait at ss so that the later done on a current ratio fits the 50 ns period (the note on the conversion cycle at ss).
 
 Both timers were then changed again: each now discharges a gate capacitance through a poly resistor, which spreads 1.33 times over the corners and crossings instead of 2.4 times, and `make idle` gives 6.20, 6.80 and 5.93 ns at tt, ss and ff (the note on the spread of the clock_gen timers). The starved nfet had given 4.05 ns of idle at ff and 0 C, under the 5 ns at which memory is measured, which the three-corner runs above did not see.
+
+The idle timer's resistor was later halved to 54 um, because at ss the backend reset delay and this idle in series did not fit the 50 ns period in slow mismatch samples. `make idle` now gives 3.27, 3.68 and 3.09 ns from `amp` falling to `busy` low at tt, ss and ff, and the memory case runs at 3 ns (the note on conversions in a row at ss under mismatch).

@@ -82,3 +82,7 @@ Times are in ns. The coarse and backend loop figures did not move by more than 0
 ## Not run
 
 Mismatch samples were not run, so the 0.12 ns of margin at tt with low R and C does not cover resistor or threshold mismatch. The ramp, the model bench and a whole `signoff run` were not run with the new cell. clock_gen is not drawn, so the resistor's extracted capacitance is not included beyond the kit model's own.
+
+## Later change
+
+The idle timer's resistor is now 54 um, half that of the backend reset delay, and the residue memory is measured at 3 ns of idle. The idle then gives 2.83 to 3.72 ns to `busy` low and 3.33 to 4.40 ns to `amp` rising over the corners and crossings; the backend reset delay is unchanged (the note on conversions in a row at ss under mismatch).

@@ -1,6 +1,6 @@
 # Conversions in a row at ss under mismatch
 
-At ss the second half of the pipeline is the amplifier, the backend and both clock_gen timers in series: backend done starts the backend reset delay, its end clears `amp`, and only then do the amplifier's reset and its idle timer begin. In a mismatch sample whose amplifier is a little slow that adds up to more than the 50 ns period. Each handover then waits for the interlock rather than for coarse done, comes later than the one before, and shortens the next sample's tracking, which starts at amplifier done, until a sampling edge comes before tracking has started. This is not mended yet, and the four sequence rows stand in `signoff/pending`.
+At ss the second half of the pipeline is the amplifier, the backend and both clock_gen timers in series: backend done starts the backend reset delay, its end clears `amp`, and only then do the amplifier's reset and its idle timer begin. In a mismatch sample whose amplifier is a little slow that added up to more than the 50 ns period. Each handover then waited for the interlock rather than for coarse done, came later than the one before, and shortened the next sample's tracking, which starts at amplifier done, until a sampling edge came before tracking had started. Attempt 2 (a shorter amplifier idle timer) fitted the cycle, and attempt 3 (a stiffer vcm divider) took out the creep that remained; both are in the cells.
 
 ## How it shows
 
@@ -22,9 +22,48 @@ The sequence bench at ss then lost no sample, kept every code valid and within 1
 
 The clean-clone CI run of d1d4345 with this cell missed the model's agreement at ss: ramp part 5 gave 941 against the model's 944 at +684.65 mV, and part 7 gave 973 against 976 at +734.45 mV. Every other row held as before. At +684.65 mV the coarse code was 30 where the cells of ddccaea give 29 (residues -26.0 and +23.4 mV at handover). One coarse decision near balance went the other way, and the nominal trim's sawtooth at the ss gain turns the other path into 2 to 3 LSB. With the old timing the amplifier's reset comes about 4 ns into the coarse conversion at ss and lowers the floating plates' common mode by about 3 mV. With the new timing it came about 3.5 ns before the sampling edge, the plates still held the input within 0.02 mV at the edge, and the coarse residues at handover moved by up to 1.7 mV at the same coarse codes. A scratch run of part 5 with vcm held by an ideal 0.9 V source gave the same 941. The cell was not kept.
 
-Any change that starts the amplifier's reset earlier at ss moves it out of the coarse conversion, and with it the coarse decisions near balance. The next attempt needs the model and the transistors to take the same coarse decisions near balance at ss, or a cycle that is shorter without moving the reset.
+Any change that starts the amplifier's reset earlier at ss moves it out of the coarse conversion, and with it the coarse decisions near balance. The next attempts therefore shorten the cycle without moving the reset.
 
-## The vcm divider
+## Attempt 2: a shorter amplifier idle timer
+
+The amplifier's reset still starts when `amp` falls, after the backend reset delay, so nothing in the coarse conversion moves. Only the idle timer, which holds the next handover request until `amp` has been low long enough, is shorter: its poly resistor went from 108 to 54 um. The timer exists so that a late done cannot cut the amplifier's reset short, and the reset needs far less than the 5 ns that it gave. The memory case of the residue bench, run with 2 ns and 3 ns from `amp` falling to the next handover (scratch copies of the deck, `signoff sim signoff/ardent_pipe.toml residue --corner tt,ss,ff -j 3`):
+
+| Idle | tt | ss | ff | Worst of 8 samples at ss |
+|---|---|---|---|---|
+| 5 ns (CI run of f27b9a7) | 0.000 % | 0.004 % | 0.000 % | 0.007 % |
+| 3 ns | 0.019 % | 0.040 % | 0.001 % | 0.213 % |
+| 2 ns | 0.292 % | 0.203 % | 0.033 % | not run |
+
+Memory rises fast below 3 ns, so the memory case now runs at 3 ns. `tests/clock_gen_idle.py` on a scratch copy extended to the crossings gives `amp` low for 3.78, 4.39 and 3.49 ns at tt, ss and ff, 4.40 at ss hot, 3.33 at ff cold, 3.42 at ff low hot, 4.19 and 3.34 ns at tt with high and low R and C, so the shortest is 0.34 ns over the measured idle. The backend reset delay is unchanged, because it keeps the raw code and the coarse hold bank for the output logic and places the amplifier's reset inside the coarse conversion, where the model's characterisation sees it.
+
+The sequence bench at ss with this cell and the divider as built lost no sample, kept every code valid and within 1 LSB of the median, and set every handover by coarse done (11.8 to 11.9 ns after the edge):
+
+| Seed | Latency, first to last | Worst latency | Backend, first and last | Shortest room before coarse done |
+|---|---|---|---|---|
+| 1 | +0.83 ns | 48.09 ns | 12.38, 13.25 ns | 1.97 ns |
+| 2 | +1.82 ns | 47.92 ns | 12.35, 14.15 ns | 2.03 ns |
+| 3 | +1.17 ns | 48.61 ns | 12.63, 13.58 ns | 1.38 ns |
+
+The room is the time from the end of the idle timer (4.39 ns after `amp` falls at ss) to the handover that coarse done sets. The latency still crept up as vcm settled low (below), and at seed 2 the last conversion also took a backend decision near balance (code 521 against 520 elsewhere, 14.15 ns of backend). Growth missed the 1 ns row at seeds 2 and 3.
+
+## Attempt 3: a stiffer vcm divider
+
+The backend plates' resets draw vcm's only load current, so vcm settles below the midpoint by the divider's source resistance times that current, and the backend comparator at ss slows with it. The divider's halves went from 52 to 24 um (about 24 kohm each, 12 kohm source), on top of attempt 2. An operating point of ref_network alone gives 18.1, 16.7 and 19.9 uA through the divider at tt, ss and ff, within the 20 uA budget, and 0.2 mV of drop on each 10 ohm reference feed. Halves of 22 um gave 21.6 uA at ff, over the budget.
+
+| Divider halves | Latency, first to last (seeds 1, 2, 3) | Backend, first to last |
+|---|---|---|
+| 52 um (attempt 2) | +0.83, +1.82, +1.17 ns | +0.87, +1.80, +0.95 ns |
+| 24 um (kept) | +0.44, +0.37, +0.61 ns | +0.31, +0.34, +0.35 ns |
+| 22 um | +0.33, +0.29, +0.48 ns | |
+| 13 um (34 uA, over the budget) | +0.13, +0.15, +0.29 ns | |
+
+With 24 um halves every sample was taken, every code valid and within 1 LSB of the median, the worst latency 47.95, 47.37 and 47.92 ns, and the shortest room before coarse done 2.11, 2.59 and 2.08 ns at seeds 1 to 3. The same bench run by hand on the same header and netlist with seeds 4 to 8 (outside CI, about 9 minutes of CPU each) also took every sample and kept every code valid and within 1 LSB of the median, with growths of +0.14, +0.39, +0.30, +0.63 and +0.46 ns. Their rooms were 4.30, 6.75, 3.99, 0.65 and 1.85 ns. Seed 7 has the slowest amplifier of the eight (24.8 to 25.4 ns from handover to done, against 18.6 to 23.5 ns in the other seven), a worst latency of 49.66 ns and 12.6 ns of tracking, so the cycle fits every sample of the eight, but with under 1 ns to spare in the slowest.
+
+A model characterisation that took vcm and the reference drop from ref_network itself, instead of an ideal 0.9 V through 10 ohm, was tried with it (scratch, not kept). At ss ramp part 6 it moved the model's code at +709.55 mV from 958 to 959 against the transistors' 957, with the old cells as with the new ones, so the characterisation keeps the ideal vcm.
+
+With both changes and the characterisation as before, every ramp part at tt, ss and ff (`signoff sim signoff/ardent_pipe.toml ramp --corner ss -j 3` and `--corner tt,ff -j 5`, before the commit) kept its rows: local INL at most 1.74 LSB, the model within 1 LSB of every code, latency at most 48.26 ns and handover margin at least 12.95 ns at ss, and the shortest idle 6.28 ns at ss (ramp part 9), so the shorter timer never set a handover there. At the five crossings ramp part 4 kept every row except the model's agreement at tt with low R and C, where +659.75 mV gave 941 against the model's 939 (940 with the divider as built). The divider's current through the reference feeds, which the model's characterisation does not carry, moved that code over a boundary; two attempts at it are in the note on the corner crossings, and the miss is listed.
+
+## The vcm divider under attempt 1
 
 Under attempt 1 the latency growth row was attempted through the divider, on scratch copies of the cell netlist at seed 3 with only ref_network changed (one run each, about 9 minutes).
 

@@ -95,3 +95,22 @@ After the trial decision fix (the note on trial latches that set both polarities
 | tt_rc_low | 0 | 107 | 13.85 ns | 1.73 LSB | 25.0 ns |
 
 The first run at ff_low_hot failed, because the bench then chose its conversion window by process alone, and the ff window of 13 ns was shorter than the loop takes at 1.71 V. A supply below 1.8 V now gets the longest window (28 ns), and the rerun is the row above. The sign-off corners are unchanged by this, since ss already had the longest window. `make crossings` now includes the trial polarity bench.
+
+## Ramp part 4 with the shorter idle timer and the stiffer vcm divider
+
+`signoff sim benches/crossings.toml ramp --corner ss_hot,ff_cold,ff_low_hot,tt_rc_high,tt_rc_low --at part=4 -j 5` on the working tree before the commit that halved the idle timer's resistor and took the divider's halves from 52 to 24 um (schematic, no mismatch; the note on conversions in a row at ss under mismatch):
+
+| Crossing | Local INL | Latency | Handover margin | Idle | Coarse step | Model error |
+|---|---|---|---|---|---|---|
+| ss_hot | 0.72 LSB | 38.2 ns | 23.4 ns | 16.5 ns | 50.62 mV | 1 LSB |
+| ff_cold | 0.57 LSB | 18.2 ns | 38.8 ns | 33.2 ns | 49.25 mV | 1 LSB |
+| ff_low_hot | 0.95 LSB | 22.3 ns | 36.0 ns | 30.4 ns | 49.30 mV | 1 LSB |
+| tt_rc_high | 0.79 LSB | 27.0 ns | 31.8 ns | 24.8 ns | 50.58 mV | 1 LSB |
+| tt_rc_low | 1.50 LSB | 24.4 ns | 34.3 ns | 29.1 ns | 49.30 mV | **2 LSB** |
+
+At tt_rc_low the transistors give 941 at +659.75 mV against the model's 939, the level that missed in the rerun on 2985697. With the divider as built they gave 940. The divider now draws 18 uA at tt and more with low R, and its current through the two 10 ohm reference feeds shrinks the reference span by about 0.04 %, about 0.2 LSB at this level, which the model's characterisation, whose references carry no divider, does not see. Two more attempts, each one run of this part and of ss part 6 (scratch copies, not kept):
+
+- The characterisation with ref_network on its reference feeds and vcm still ideal: tt_rc_low part 4 within 1 LSB, but ss part 6 then gave 959 at +709.55 mV against the transistors' 957 (2 LSB). With the divider's vcm as well, the same 959 came with the old cells too.
+- Divider halves of 30 um with the characterisation as before: ss part 6 within 1 LSB, tt_rc_low part 4 still 941 against 939.
+
+The model already lies about 1 LSB below the transistors at the top of the range at tt_rc_low and about 1 LSB above them at ss, so any shift of the reference span moves one of the two levels over 1.5 LSB. This miss stands in `signoff/pending` as `corner_crossings`. The other four crossings keep every row.

@@ -27,3 +27,7 @@ The drift moves the amplified residue by at most a third of an LSB and changed o
 The same runs show a different error. At -703.4 mV the codes vary by 3 LSB from one conversion to the next with vcm held fixed. A third scratch run of this level (as built, not kept) saved the trial bits, the references and the comparator clock as well. Every conversion took the same trial bits (R = 2) with the same reference difference at handover (899.81 mV) and the same 25 ns of tracking. The coarse plates hold exactly -703.40 mV 0.2 ns after every sampling edge, but at the first comparator clock they read about -670 mV in even conversions and about -674 mV in odd ones (-669.3, -674.2, -670.4, -673.0, -669.8, -674.6, -670.8, -673.5 mV), and the residue at handover follows (6.9, 3.6, 3.8, 3.6, 6.4, 3.1, 4.5, 4.1 mV). At +22 mV the same alternation is below 0.2 mV, so the error grows with the input, like a difference of about 0.5 % in the coarse attenuation between even and odd conversions. The parity signal itself only reaches a hold latch in the coarse sequencer, so we do not know yet what alternates. It arises between the sampling edge and the first comparison, in cells we did not change, and it is not caused by vcm. In seven of the eight tt ramp parts the largest deviation from the line is the first conversion, an even one at the level nearest negative full scale (2.07 LSB in part 4).
 
 The 33 mV is the coarse comparator's kickback, and the alternation comes from reading the plates on its slope at a `clkc` edge that moves by a few picoseconds with the parity. The sample itself does not move (front-sample-kickback.md).
+
+## Later change
+
+Over 32 conversions in a row at ss the settled vcm slowed the backend by about 0.9 ns, which made the latency creep by more than the sequence bench allows. The divider's halves are now 24 um (about 24 kohm each, 18 uA at tt and 20 uA at ff), which cut that slowing to about 0.35 ns (the note on conversions in a row at ss under mismatch).
