@@ -6,27 +6,28 @@ Each figure says where it comes from. Schematic figures are transistor-level sim
 
 ## Characteristics
 
-From `.ci/run` on a clean clone of commit f27b9a7 on 2026-12-22, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
+From `.ci/run` on a clean clone of commit 69e25ef on 2026-12-23, which runs both sign-off runs (`signoff run signoff/residue_core.toml` and `signoff run signoff/ardent_pipe.toml`). Corners are tt (1.80 V, 25 C), ss (1.71 V, 0 C, high R and C) and ff (1.89 V, 85 C, low R and C).
 
 | Parameter | Condition | tt | ss | ff | Unit | Source |
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | | bit | |
 | Sample rate | | 20 | | | MS/s | |
 | Full scale | differential | 1.6 | | | Vpp | |
-| Latency, sampling edge to backend done | worst of 64 levels | 26.2 | 47.1 | 19.1 | ns | schematic |
+| Latency, sampling edge to backend done | worst of 64 levels | 25.8 | 48.3 | 19.2 | ns | schematic |
 | Code delay | | 2 | | | clk periods | schematic |
-| Handover margin, backend done to next handover | worst of 64 levels | 32.6 | 14.1 | 38.3 | ns | schematic |
-| Samples lost in 32 conversions in a row at +12.5 mV | 3 mismatch samples, sequence bench, CI run of 279ce38 | | 0 to 2 | | | schematic |
-| Amplifier idle before the next handover | shortest of 64 levels | 26.5 | 7.5 | 32.4 | ns | schematic |
-| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.97 | 1.58 | 1.25 | LSB | schematic |
-| Local INL over eight levels exactly on coarse thresholds | ramp part 9, nominal trim | 1.38 | 1.47 | 1.03 | LSB | schematic |
+| Handover margin, backend done to next handover | worst of 64 levels | 33.1 | 12.9 | 38.2 | ns | schematic |
+| Samples lost in 32 conversions in a row at +12.5 mV | 3 mismatch samples, sequence bench | | 0 | | | schematic |
+| Latency growth, first to last of those 32 conversions | 3 mismatch samples | | 0.37 to 0.61 | | ns | schematic |
+| Amplifier idle before the next handover | shortest of 64 levels | 26.9 | 6.3 | 32.3 | ns | schematic |
+| Local INL over each 8-level part of the ramp | nominal trim, worst part | 1.73 | 1.74 | 1.21 | LSB | schematic |
+| Local INL over eight levels exactly on coarse thresholds | ramp part 9, nominal trim | 1.38 | 1.47 | 1.33 | LSB | schematic |
 | Coarse trials setting both polarities or leaving a control between the rails | input stepped across each trial's balance point, 103 to 107 conversions | 0 | 0 | 0 | | schematic |
 | Model against transistors on the ramp | same trim, worst code | 1 | 1 | 1 | LSB | model, schematic |
-| Coarse step | trial 1 with the real top-plate load, mean of 8 parts | 50.02 | 50.84 | 49.21 | mV | schematic (ramp) |
+| Coarse step | trial 1 with the real top-plate load, mean of 8 parts | 50.01 | 50.83 | 49.19 | mV | schematic (ramp) |
 | Residue gain | +-50 mV sweep | 8.30 | 8.55 | 7.17 | V/V | schematic |
 | Residue gain, 8 mismatch samples | least to greatest | 8.21 to 8.45 | 8.34 to 8.78 | 7.13 to 7.24 | V/V | schematic |
 | Residue INL | share of 800 mV | 0.06 | 0.10 | 0.30 | % | schematic |
-| Residue memory, +-40 mV then zero, 5 ns idle | nominal (worst of 8 samples) | 0.000 (0.000) | 0.004 (0.007) | 0.000 (0.000) | % | schematic |
+| Residue memory, +-40 mV then zero, 3 ns idle | nominal (worst of 8 samples) | 0.019 (0.021) | 0.040 (0.213) | 0.001 (0.001) | % | schematic |
 | Residue input offset | sample sigma of 8 mismatch samples | 3.25 | 3.34 | 3.14 | mV | schematic |
 | Amplifier handover to done, first handover | nominal (8 mismatch samples) | 6.5 (5.8 to 8.1) | 20.4 (16.3 to 28.5) | 3.3 (3.1 to 3.9) | ns | schematic |
 | Amplifier done spread over five handovers 50 ns apart | nominal | | 0.26 | | ns | schematic |
@@ -38,9 +39,9 @@ From `.ci/run` on a clean clone of commit f27b9a7 on 2026-12-22, which runs both
 | ENOB | nominal | 9.47 | 9.25 | 9.11 | bit | model |
 | Trim word found by the estimator | nominal | 660 | 776 | 490 | | model |
 | Input-referred noise, estimate | 25 C / 85 C | 98.5 / 108.7 | | | uV rms | schematic |
-| Power, vdd and references and logic | 20 MS/s | 0.693 | | | mW | schematic |
+| Power, vdd and references and logic | 20 MS/s | 0.709 | | | mW | schematic |
 
-Power is 0.579 mW for the analog part (0.526 mW from vdd, 0.040 mW from vrefp, 0.013 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The done on a current ratio added 0.17 mW, because its auto-zeroed inverter stages idle at their thresholds, and its copies of the reference pair and wider delay chain another 0.036 mW. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner, nominally and in all eight mismatch samples of each.
+Power is 0.595 mW for the analog part (0.525 mW from vdd, 0.053 mW from vrefp, 0.017 mW from vrefn) and 0.114 mW for the output logic, simulated as kit cells in its own transient with the converter's clock and `done`. The done on a current ratio added 0.17 mW, because its auto-zeroed inverter stages idle at their thresholds, and its copies of the reference pair and wider delay chain another 0.036 mW. The amplifier's done came from its ratio threshold at every corner and in every mismatch sample. SNDR meets 55 dB at every corner, nominally and in all eight mismatch samples of each.
 
 The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds the sampled kT/C of the coarse top plates, the backend reset kT/C referred through the gain of 8, and the amplifier's and backend comparator's .noise spectra at operating points taken from a transient, each seen through its own integration window. The amplifier term holds the inverter sources at their mid-window voltages, which removes the degeneration, so it overstates that part.
 
@@ -52,7 +53,7 @@ The ramp plot shows each code against the ideal straight line, so a full-scale e
 
 ## Dynamic performance
 
-SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit f27b9a7. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
+SNDR comes from the behavioural model, trimmed as a production test would trim a part, in the same CI run of commit 69e25ef. The model bench characterises the blocks at the corner's process with 1.80 V and 25 C, finds the trim word with the weight estimator from forced-code conversions, then characterises them again at the corner and converts a coherent 2.002 MHz tone at -0.5 dBFS (2048 samples, fixed seeds for the noise). The sawtooth that the gain drift between the two conditions leaves is what separates the corners.
 
 | Corner | Gain at 1.80 V, 25 C | Gain at the corner | Trim | SNDR | SFDR | ENOB | Overrange margin |
 |---|---|---|---|---|---|---|---|
@@ -70,8 +71,8 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 
 | Figure of merit | tt |
 |---|---|
-| Walden, P / (2^ENOB f_s) | 48.8 fJ/conversion-step |
-| Schreier, SNDR + 10 log10(f_s / 2P) | 160.4 dB |
+| Walden, P / (2^ENOB f_s) | 49.9 fJ/conversion-step |
+| Schreier, SNDR + 10 log10(f_s / 2P) | 160.3 dB |
 
 ## Comparison
 
@@ -80,12 +81,12 @@ The figures of merit below use the tt SNDR of the model and the tt power of the 
 | Process | SKY130, 1.8 V | 40 nm CMOS | 65 nm CMOS |
 | Architecture | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-stage SAR, asynchronous pipelining, floating-inverter residue amplifier | two-channel two-step SAR sharing one op-amp |
 | Resolution, sample rate | 10 bit, 20 MS/s | 200 MS/s | 11 bit, 60 MS/s |
-| Latency | 26.2 ns at tt, 47.1 ns at ss (schematic) | 8 ns | not given |
+| Latency | 25.8 ns at tt, 48.3 ns at ss (schematic) | 8 ns | not given |
 | SNDR | 58.8 dB at tt, 56.6 dB at ff (model, 2 MHz) | 71.1 dB low frequency, 66.1 dB near Nyquist | 57.6 dB |
-| Power | 0.69 mW (schematic, tt) | 5.8 mW | 2.1 mW |
-| Walden figure of merit | 48.8 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
-| Schreier figure of merit | 160.4 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
-| Source | CI run of commit f27b9a7 | measured silicon | measured silicon |
+| Power | 0.71 mW (schematic, tt) | 5.8 mW | 2.1 mW |
+| Walden figure of merit | 49.9 fJ/step | 9.9 fJ/step (from its low-frequency SNDR) | 57 fJ/step |
+| Schreier figure of merit | 160.3 dB | 173.5 dB low frequency, 168.5 dB near Nyquist | 159.1 dB (from its SNDR and power) |
+| Source | CI run of commit 69e25ef | measured silicon | measured silicon |
 
 Both references are measured silicon in much faster processes, so their figures are anchors rather than targets. Latency is the time from the sampling edge to the finished code inside the converter, before the output register.
 
@@ -121,7 +122,7 @@ The weight is measured in test mode. With `test_mode` high the six coarse trial 
 
 ## Verification of the output logic
 
-From the same CI run of commit f27b9a7.
+From the same CI run of commit 69e25ef.
 
 | Check | Bench | Result |
 |---|---|---|
@@ -162,10 +163,10 @@ The rows to the left are the transistors, with their tracks and the trunks besid
 
 `signoff/pending` lists each of these with its best figure and reason.
 
-- At ss the amplifier, the backend and both clock_gen timers in series take more than the 50 ns period in mismatch samples. In 32 conversions in a row at +12.5 mV each handover comes about 0.4 to 1.2 ns later than the one before, until a sample is not tracked: 1, 0 and 2 samples lost in three mismatch samples, with codes up to 33 LSB off just before a loss. Starting the amplifier's reset at backend done fitted the period, but moved two ss ramp codes 3 LSB from the model (the note on conversions in a row at ss under mismatch).
 - 60 fF on the detector's replica drain `rda` moves the amplifier's done by 10.1 ns at ss, against 0.5 ns, and ten other detector nodes by more than 0.5 ns. Six attempts are recorded in the note on done on a current ratio.
 - The converter simulates the residue core's schematic, not its extraction, so the rows that the specification holds on the extracted core (gain, gain under mismatch, linearity) are judged on the schematic. The drawn core still has the fixed-current detector, so it fails LVS against the schematic, its planted layout fault cannot show, and its gain row has no figure.
 - The amplifier's input offset is 3.25 to 3.34 mV sample sigma against the plan's 5 mV at 3 sigma. The overrange rows hold with it.
-- CI took 41.0 minutes on 8 cores (clean clone of 279ce38) against the 30 minutes that the specification aims at.
+- At tt with low R and C, a corner crossing run outside CI, the model differs from the transistors by 2 LSB at +659.75 mV in ramp part 4 (941 against 939), since the stiffer vcm divider's current shrinks the reference span by about 0.04 % (the note on the corner crossings).
+- CI took 57.5 minutes on 8 cores (clean clone of 69e25ef) against the 30 minutes that the specification aims at.
 
-Met since the previous run: the threshold part of the ramp (1.03 to 1.47 LSB) and the trial polarity bench (no bad trial at any corner), after the ready detector took its decisions from the difference of the comparator outputs and the trial latches got keepers (the note on trial latches that set both polarities near balance). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and every row holds at the five corner crossings, with model SNDR of 58.24 and 56.67 dB at the two low-supply hot crossings (the note on corner crossings). The trial polarity bench and the threshold part hold at the five crossings too, with no bad trial and at most 2.09 LSB (cells of f27b9a7).
+Met since the previous run: the four rows of 32 conversions in a row at ss under mismatch (no sample lost, every code valid and within 1 LSB of the median, latency growth 0.37 to 0.61 ns), after the amplifier's idle timer was halved and the vcm divider made stiffer (the note on conversions in a row at ss under mismatch). The gain drift over supply and temperature is 2.27 % at tt, 2.40 % at ss and 2.94 % at ff (`make drift` on the cells of 160793b, single handovers, against 3 %), and on the cells of 160793b every row held at the five corner crossings, with model SNDR of 58.24 and 56.67 dB at the two low-supply hot crossings (the note on corner crossings); on the cells of 69e25ef ramp part 4 keeps every row at four of them, and at tt with low R and C misses the model's agreement (above). The trial polarity bench and the threshold part hold at the five crossings too, with no bad trial and at most 2.09 LSB (cells of f27b9a7).

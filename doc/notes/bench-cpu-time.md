@@ -107,3 +107,17 @@ The residue bench, whose cells and deck did not change, took 82 to 107 s a run a
 `.ci/run` on a clean clone of d1d4345, whose clock_gen started the amplifier's reset at backend done (attempt 1 in the note on conversions in a row at ss under mismatch, not kept), took 39.8 minutes of wall time on 8 cores, with `make demo` on a second clean clone beside it for its first 3.6 minutes. The converter's spec stage took 2018 s and its three planted faults 179 s. The sequence bench's three ss runs took 398, 403 and 407 s of ngspice elapsed time, in parallel with the other benches. On the cells of ddccaea, three sequence runs alone on the machine took 8.3 minutes of CPU time each.
 
 `.ci/run` on a clean clone of 279ce38, with the cells of ddccaea again, took 41.0 minutes of wall time on 8 cores, and the machine spent 254 minutes of CPU time over it, including `make demo` on a second clean clone for its first 3.9 minutes. Otherwise only short Python reads of earlier waveforms ran beside it. The converter's spec stage took 2086 s and its three planted faults 172 s. The sequence bench's three ss runs took 433, 436 and 466 s and the ramp's transistor decks 112 to 156 s (ngspice's elapsed times).
+
+## The clean-clone run of 69e25ef, with the shorter idle timer and the stiffer vcm divider
+
+`.ci/run` on a clean clone of 69e25ef took 57.5 minutes of wall time on 8 cores, and the machine spent 369 minutes of CPU time over it, including `make demo` on a second clean clone for its first 5.3 minutes. Nothing else ran beside it. The converter's spec stage took 2967 s and its three planted faults 245 s. Times below are ngspice's elapsed times in each run folder.
+
+| Bench | Runs | Time |
+|---|---|---|
+| ramp, one part | 27, 126 minutes in all | 221 to 314 s each |
+| model | 27, 61 minutes in all | 87 to 193 s each |
+| sequence | 3, 33 minutes in all | 630 to 708 s each |
+| trial polarity | 3, 36 minutes in all | 530 to 970 s |
+| power, converter part | 1 | 160 s |
+
+The trial polarity bench, whose cells did not change, took 36 minutes against 28 in the run of f27b9a7, and the sequence bench 630 to 708 s against 513 to 538 s for the same cells in the working tree before the commit, so most of the longer run is the machine's load rather than the circuits.

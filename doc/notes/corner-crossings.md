@@ -113,4 +113,4 @@ At tt_rc_low the transistors give 941 at +659.75 mV against the model's 939, the
 - The characterisation with ref_network on its reference feeds and vcm still ideal: tt_rc_low part 4 within 1 LSB, but ss part 6 then gave 959 at +709.55 mV against the transistors' 957 (2 LSB). With the divider's vcm as well, the same 959 came with the old cells too.
 - Divider halves of 30 um with the characterisation as before: ss part 6 within 1 LSB, tt_rc_low part 4 still 941 against 939.
 
-The model already lies about 1 LSB below the transistors at the top of the range at tt_rc_low and about 1 LSB above them at ss, so any shift of the reference span moves one of the two levels over 1.5 LSB. This miss stands in `signoff/pending` as `corner_crossings`. The other four crossings keep every row.
+The model already lies about 1 LSB below the transistors at the top of the range at tt_rc_low and about 1 LSB above them at ss, so any shift of the reference span moves one of the two levels over 1.5 LSB. Over the 64 levels of the same cells at each corner (the ramp runs before the commit, in the note on conversions in a row at ss under mismatch), the model's codes above +500 mV lie on average 1.00 LSB below the transistors' at tt and 0.50 below at ff, and those below -500 mV 0.73 and 0.27 LSB above them, so at tt and ff the transistors' codes spread about 0.2 % wider than the model's; at ss the two ends lie 0.58 and 0.18 LSB above. The divider's drop explains only a fifth of that spread at tt, and the rest is not yet found. This miss stands in `signoff/pending` as `corner_crossings`. The other four crossings keep every row.
