@@ -85,9 +85,9 @@ XH5P h4 busy vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=
 * A late amplifier or backend done can end amp only a few gate delays before the next request,
 * which would cut the residue reset short. busy holds the request off until amp has been low for
 * at least 3 ns, the idle at which the residue memory is measured, and is set again at once when
-* amp rises. The ramp is the same resistor and gate capacitance discharge as bt above. It is half
-* the backend reset delay, because at ss the two run in series in every cycle: amplifier, backend,
-* backend reset delay and this idle must fit the 50 ns period in the slow mismatch samples.
+* amp rises. The ramp is the same resistor and gate capacitance discharge as bt above, with half
+* its resistor, because at ss amplifier, backend, backend reset delay and this idle follow one
+* another in every cycle and must fit the 50 ns period in the slow mismatch samples.
 XIT1N timer_in amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XIT1P timer_in amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XITN timer_switch timer_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -121,3 +121,7 @@ The residue bench, whose cells and deck did not change, took 82 to 107 s a run a
 | power, converter part | 1 | 160 s |
 
 The trial polarity bench, whose cells did not change, took 36 minutes against 28 in the run of f27b9a7, and the sequence bench 630 to 708 s against 513 to 538 s for the same cells in the working tree before the commit, so most of the longer run is the machine's load rather than the circuits.
+
+`.ci/run` on a clean clone of 0a46780, whose changes from 69e25ef are documents, plots and `signoff/pending` only, took 52.4 minutes of wall time on 8 cores and 338 minutes of CPU time on the machine, with `make demo` on a second clean clone beside it for its first 5.5 minutes and nothing else. The converter's spec stage took 2712 s and its three planted faults 194 s, and its results table equals that of 69e25ef.
+
+`make demo` then ran in that CI clone itself, after its CI run and with the machine otherwise idle, as a new user's first command would: 4.8 minutes, local INL 1.35 LSB, the model within 1 LSB of every code.

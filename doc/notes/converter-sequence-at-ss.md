@@ -34,7 +34,7 @@ The amplifier's reset still starts when `amp` falls, after the backend reset del
 | 3 ns | 0.019 % | 0.040 % | 0.001 % | 0.213 % |
 | 2 ns | 0.292 % | 0.203 % | 0.033 % | not run |
 
-Memory rises fast below 3 ns, so the memory case now runs at 3 ns. `tests/clock_gen_idle.py` on a scratch copy extended to the crossings gives `amp` low for 3.78, 4.39 and 3.49 ns at tt, ss and ff, 4.40 at ss hot, 3.33 at ff cold, 3.42 at ff low hot, 4.19 and 3.34 ns at tt with high and low R and C, so the shortest is 0.34 ns over the measured idle. The backend reset delay is unchanged, because it keeps the raw code and the coarse hold bank for the output logic and places the amplifier's reset inside the coarse conversion, where the model's characterisation sees it.
+Memory rises fast below 3 ns, so the memory case now runs at 3 ns. `tests/clock_gen_idle.py` on a scratch copy extended to the crossings gives `amp` low for 3.78, 4.39 and 3.49 ns at tt, ss and ff, 4.40 at ss hot, 3.33 at ff cold, 3.42 at ff low hot, 4.19 and 3.34 ns at tt with high and low R and C, so the shortest is 0.34 ns over the measured idle. The backend reset delay is unchanged, because it keeps the raw code and the coarse hold bank for the output logic and it sets when the amplifier's reset comes in the coarse conversion, which attempt 1 showed moves coarse decisions near balance.
 
 The sequence bench at ss with this cell and the divider as built lost no sample, kept every code valid and within 1 LSB of the median, and set every handover by coarse done (11.8 to 11.9 ns after the edge):
 
@@ -44,7 +44,7 @@ The sequence bench at ss with this cell and the divider as built lost no sample,
 | 2 | +1.82 ns | 47.92 ns | 12.35, 14.15 ns | 2.03 ns |
 | 3 | +1.17 ns | 48.61 ns | 12.63, 13.58 ns | 1.38 ns |
 
-The room is the time from the end of the idle timer (4.39 ns after `amp` falls at ss) to the handover that coarse done sets. The latency still crept up as vcm settled low (below), and at seed 2 the last conversion also took a backend decision near balance (code 521 against 520 elsewhere, 14.15 ns of backend). Growth missed the 1 ns row at seeds 2 and 3.
+The room is the time from the end of the idle timer (4.39 ns after `amp` falls at ss) to the handover that coarse done sets, read from the bench's saved `amp` and `bdone` waveforms by a scratch script (not kept). The latency still crept up as vcm settled low (below), and at seed 2 the last conversion also took a backend decision near balance (code 521 against 520 elsewhere, 14.15 ns of backend). Growth missed the 1 ns row at seeds 2 and 3.
 
 ## Attempt 3: a stiffer vcm divider
 
